@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUN_DIR := build/signoff/wiltune.sim.tune_ac/spec/tune_ac/tt
+
+.PHONY: run test pytest signoff sim clean
+
+# Power-up tuning and the AC response at tt
+run:
+	signoff sim signoff/wiltune.toml tune_ac --corner tt --samples 0
+	$(PYTHON) -m wiltune.plot $(RUN_DIR) build/plots
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# signoff prints its own verdict last; OPEN exits 0, FAIL and ERROR do not
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+# One bench at one corner while designing: make sim BENCH=settle CORNER=tt
+BENCH ?= tune_ac
+CORNER ?= tt
+sim:
+	signoff sim signoff/wiltune.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+.title wiltune integrators measured in place after power-up tuning
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include design/gm_cell.spice
+.include design/cmfb_amp.spice
+.include design/replica_bias.spice
+.include design/bias.spice
+.include design/rectifier.spice
+.include design/vtoi.spice
+.include design/wiltune.spice
+
+.param vdd=1.8
+.param supply_start=0
+
+.include benches/harness.spice
+
+* SIGNAL SOURCE
+vsigp sigp vcm dc 0 ac 0.5
+vsign sign vcm dc 0 ac 0.5 180
+rsigp sigp inp 1k
+rsign sign inn 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vtune)
+tran 5n 80u 0 10n
+meas tran vtune_settled avg v(vtune) from=75u to=80u
+alter vhold dc = $&vtune_settled
+alter rhold 1
+
+* The reference drives the master and the signal drives the ladder in the
+* same run. Each ratio below is one integrator's output over its own input.
+alter @vrefp[acmag] = 0.5
+alter @vrefn[acmag] = 0.5
+alter @vrefn[acphase] = 180
+save all
+ac dec 40 100 100meg
+let h = (v(xdut.xcore.outp)-v(xdut.xcore.outn))/(v(xdut.xcore.gatep)-v(xdut.xcore.gaten))
+wrdata integrator_master.txt h
+let h2 = (v(xdut.xladder.n2p)-v(xdut.xladder.n2n))/(v(xdut.xladder.n1p)-v(xdut.xladder.n1n)-v(outp)+v(outn))
+wrdata integrator_ota_2.txt h2
+.endc
+.end

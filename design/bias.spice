@@ -1,0 +1,39 @@
+.subckt bias ibias vcm vbn vbp vbc vbt vdd vss
+
+* REFERENCE
+XN_in ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS unit
+* vbn feeds gates only, so the filter resistor carries no current and vbn equals the diode voltage.
+XR_vbn ibias vbn vss sky130_fd_pr__res_high_po_0p35 l=100 $ about 100 kohm
+XC_vbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.9 pF, keeps ibias pin noise off the tails
+
+* PMOS UNIT
+XN_p vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS unit
+XP_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS unit
+
+* TAIL BIAS
+XP_t vbt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS unit
+XN_t vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one tail unit
+
+* CASCODE BIAS
+XN_c vbc ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS unit
+XP_c vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ W/L sets the load Vsd, chosen for DC gain at ss, 1.62 V, 85 C
+
+* COMMON MODE
+XR_top1 vdd t1 vss sky130_fd_pr__res_high_po_0p35 l=10 $ three units over five give 0.625 vdd, 21 uA at 1.8 V
+XR_top2 t1 t2 vss sky130_fd_pr__res_high_po_0p35 l=10
+XR_top3 t2 vcm vss sky130_fd_pr__res_high_po_0p35 l=10
+XR_bot1 vcm b1 vss sky130_fd_pr__res_high_po_0p35 l=10
+XR_bot2 b1 b2 vss sky130_fd_pr__res_high_po_0p35 l=10
+XR_bot3 b2 b3 vss sky130_fd_pr__res_high_po_0p35 l=10
+XR_bot4 b3 b4 vss sky130_fd_pr__res_high_po_0p35 l=10
+XR_bot5 b4 vss vss sky130_fd_pr__res_high_po_0p35 l=10
+XC_vcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF against the 20 kohm divider
+
+* WIRE LOAD
+Cw_t1 t1 vss 12f
+Cw_t2 t2 vss 12f
+Cw_b1 b1 vss 12f
+Cw_b2 b2 vss 12f
+Cw_b3 b3 vss 12f
+Cw_b4 b4 vss 12f
+.ends bias

@@ -1,0 +1,48 @@
+* Elliptic ladder, 0.2 dB / 40 dB, third order, by signal-flow graph
+
+.subckt ladder inp inn outp outn vctrl vdp vcm vbn vbp vbc vbt vdd vss
+
+* TRANSCONDUCTORS
+xota_in inp inn inp inn n1p n1n vctrl vdp vcmfb1 vcmfb1 vbn vbp vbc vbt vdd vss gm_cell
+xota_1 n1n n1p n2n n2p n1p n1n vctrl vdp vcmfb1 vcmfb1 vbn vbp vbc vbt vdd vss gm_cell
+xota_2 n1p n1n outn outp n2p n2n vctrl vdp vcmfb2 vcmfb2 vbn vbp vbc vbt vdd vss gm_cell
+xota_3 n2p n2n outn outp outp outn vctrl vdp vcmfb3 vcmfb3 vbn vbp vbc vbt vdd vss gm_cell
+
+* COMMON-MODE FEEDBACK
+* node 1 carries ota_in and ota_1, so one amplifier trims both
+xcmfb1 n1p n1n vcm vcmfb1 vbn vdd vss cmfb_amp
+xcmfb2 n2p n2n vcm vcmfb2 vbn vdd vss cmfb_amp
+xcmfb3 outp outn vcm vcmfb3 vbn vdd vss cmfb_amp
+
+* NODE CAPACITORS
+* Each differential capacitor is split into two antiparallel MIMs so that
+* the bottom-plate parasitic loads both sides alike.
+xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+xcla n2p n2n sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+xclb n2n n2p sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+xc3a outp outn sky130_fd_pr__cap_mim_m3_1 w=39.7 l=39.7
+xc3b outn outp sky130_fd_pr__cap_mim_m3_1 w=39.7 l=39.7
+xc2p n1p outp sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+xc2n n1n outn sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+
+
+* CMFB COMPENSATION
+xcg1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcg1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcg2p n2p vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcg2n n2n vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcg3p outp vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcg3n outn vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+
+* WIRE LOAD
+cw_n1p n1p vss 30f
+cw_n1n n1n vss 30f
+cw_n2p n2p vss 25f
+cw_n2n n2n vss 25f
+cw_outp outp vss 25f
+cw_outn outn vss 25f
+cw_vcmfb1 vcmfb1 vss 20f
+cw_vcmfb2 vcmfb2 vss 15f
+cw_vcmfb3 vcmfb3 vss 15f
+.ends

@@ -1,0 +1,39 @@
+* Master integrator: gm_cell with both pairs on the AC-coupled reference
+
+.subckt master_integrator refp refn gatep gaten outp outn vcm vctrl vdp vbn vbp vbc vbt vdd vss
+
+* REFERENCE COUPLING
+* gates sit on the slave's own vcm net, so master and slave gm see one common mode
+xcacp refp gatep sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, corner 64 kHz with 500 kohm
+xcacn refn gaten sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xrbp gatep vcm vss sky130_fd_pr__res_high_po_0p35 l=500 $ 500 kohm
+xrbn gaten vcm vss sky130_fd_pr__res_high_po_0p35 l=500
+
+* INTEGRATOR
+xgm gatep gaten gatep gaten outp outn vctrl vdp vcmfb vcmfb vbn vbp vbc vbt vdd vss gm_cell
+xcmfb outp outn vcm vcmfb vbn vdd vss cmfb_amp
+
+* C_m, four units in antiparallel pairs
+xcm1 outp outn sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcm2 outn outp sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcm3 outp outn sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcm4 outn outp sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* CMFB COMPENSATION
+xcgp outp vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcgn outn vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+
+* DAMPING
+* The cell's own output resistance already gives about 45 dB, so 2 Mohm
+* across C_m only fixes the DC gain near 43 dB and the pole near 7 kHz.
+xrd1 outp dmid vss sky130_fd_pr__res_high_po_0p35 l=1000
+xrd2 dmid outn vss sky130_fd_pr__res_high_po_0p35 l=1000
+
+* WIRE LOAD
+cw_gatep gatep vss 30f
+cw_gaten gaten vss 30f
+cw_outp outp vss 30f
+cw_outn outn vss 30f
+cw_vcmfb vcmfb vss 15f
+cw_dmid dmid vss 10f
+.ends

@@ -1,0 +1,43 @@
+.subckt replica_bias vcm vctrl vdp load_gate vbn vbp vbc vbt vdd vss
+
+* QUARTER HALF CELL
+XT_a rdrain vcm rtail rtail sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the cell triode pair
+XT_b rdrain vcm rtail rtail sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XT_a
+XM_tail rtail vbt vss vss sky130_fd_pr__nfet_01v8 w=72 l=1 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74 $ quarter of half the cell tail
+XMC rout rgate rdrain vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of the cell cascode
+XP_cas rout vbc rpnode vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ quarter of the cell cascode
+XP_load rpnode load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of the cell load
+* The trim copy shares the load gate. Cell trims have the load's length and density, so
+* every CMFB amplifier settles with its output near vdp, in the middle of its range.
+XP_trim rpnode load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ quarter of the cell trim
+
+* REPLICA A1
+XA_tail a1s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one vbp unit, offset is taken up by the CMFB
+XA_ref a1m vctrl a1s a1s sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ quarter of the cell A1
+XA_in rgate rdrain a1s a1s sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ same as XA_ref
+XA_md a1m a1m vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the cell A1
+XA_mo rgate a1m vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XA_md
+
+* A3
+XB_x b3m rout b3s b3s sky130_fd_pr__nfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low gm sets the loop bandwidth
+XB_r vdp vcm b3s b3s sky130_fd_pr__nfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XB_x
+XB_tail b3s vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS unit
+XB_md b3m b3m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output reaches vdd less 0.15 V at fast_hot
+XB_mo vdp b3m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as XB_md
+
+* POLE SPLITTING
+* The capacitor goes to load_gate, not vdp, so that a break between the two cuts both
+* paths of the loop.
+XC_c rout load_gate sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF for 80 deg with ten load gates on vdp
+
+* WIRE LOAD
+Cw_rdrain rdrain vss 14f
+Cw_rtail rtail vss 14f
+Cw_rout rout vss 14f
+Cw_rgate rgate vss 13f
+Cw_rpnode rpnode vss 14f
+Cw_a1s a1s vss 13f
+Cw_a1m a1m vss 13f
+Cw_b3m b3m vss 13f
+Cw_b3s b3s vss 13f
+.ends replica_bias

@@ -1,0 +1,156 @@
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from wiltune import measure
+from wiltune.measure import MeasurementError
+from wiltune.spicedata import read_ac, read_tran
+
+AC_POINTS = 20
+TRAN_POINTS = 100
+
+
+# BENCHES
+
+def _prefixed(name, error):
+    return MeasurementError(f"{name}: {error}")
+
+
+def tune_ac(folder, options):
+    freq, h_dm = read_ac(folder / "ac_dm.txt", min_points=AC_POINTS)
+    freq_cm, h_cm = read_ac(folder / "ac_cm.txt", min_points=AC_POINTS)
+    if len(freq_cm) != len(freq) or not np.allclose(freq_cm, freq, rtol=1e-9, atol=0):
+        raise MeasurementError("ac_dm.txt and ac_cm.txt are on different frequency grids")
+    figures = measure.filter_figures(freq, h_dm, h_cm)
+    return [
+        ("f3db_mhz", figures.f3db_hz / 1e6),
+        ("gain_db", figures.gain_db),
+        ("ripple_db", figures.ripple_db),
+        ("atten_db", figures.atten_db),
+        ("cmrr_db", figures.cmrr_db),
+    ]
+
+
+def im3(folder, options):
+    time_on, v_on, _ = read_tran(folder / "im3_on.txt", min_points=TRAN_POINTS)
+    time_off, v_off, _ = read_tran(folder / "im3_off.txt", min_points=TRAN_POINTS)
+    try:
+        result = measure.two_tone(time_on, v_on)
+    except MeasurementError as error:
+        raise _prefixed("im3_on.txt", error)
+    upper_product = 2 * max(measure.TONES) - min(measure.TONES)
+    try:
+        bin4 = measure.bin_dbc(time_off, v_off, upper_product, result.smaller_tone_v)
+    except MeasurementError as error:
+        raise _prefixed("im3_off.txt", error)
+    return [
+        ("im3_dbc", result.im3_dbc),
+        ("im3_lo_dbc", result.im3_lo_dbc),
+        ("im3_hi_dbc", result.im3_hi_dbc),
+        ("tone_mv", result.smaller_tone_v * 1e3),
+        ("bin4_off_dbc", bin4),
+    ]
+
+
+def settle(folder, options):
+    period = options.period_us * 1e-6
+    time, vctrl, _ = read_tran(folder / "settle.txt", min_points=TRAN_POINTS)
+    try:
+        result = measure.settling(time, vctrl, period)
+    except MeasurementError as error:
+        raise _prefixed("settle.txt", error)
+    figures = [
+        ("settle_us", result.settle_time * 1e6),
+        ("vfinal_v", result.final_v),
+        ("ripple_mvpp", result.ripple_vpp * 1e3),
+        ("reversals", result.reversals),
+    ]
+
+    step_file = folder / "step.txt"
+    if step_file.exists():
+        time, vctrl, header = read_tran(step_file, min_points=TRAN_POINTS)
+        step_us = options.step_us if options.step_us is not None else header.get("step_us")
+        if step_us is None:
+            raise MeasurementError("step.txt: no step time (header line 'step_us = N' or --step-us)")
+        try:
+            tau = measure.step_tau(time, vctrl, step_us * 1e-6, period)
+        except MeasurementError as error:
+            raise _prefixed("step.txt", error)
+        figures.append(("tau_us", tau * 1e6))
+    return figures
+
+
+def integrator(folder, options):
+    files = sorted(folder.glob("integrator_*.txt"))
+    if not files:
+        raise MeasurementError("no integrator_*.txt file")
+
+    figures, gains, phases = [], [], []
+    for path in files:
+        name = path.stem.removeprefix("integrator_")
+        if not re.fullmatch(r"[A-Za-z0-9_]+", name):
+            raise MeasurementError(f"{path.name}: '{name}' cannot name a figure")
+        freq, h = read_ac(path, min_points=AC_POINTS)
+        try:
+            result = measure.integrator(freq, h)
+        except MeasurementError as error:
+            raise _prefixed(path.name, error)
+        figures += [
+            (f"{name}_fu_mhz", result.unity_hz / 1e6),
+            (f"{name}_excess_phase_deg", result.excess_phase_deg),
+            (f"{name}_dc_gain_db", result.dc_gain_db),
+        ]
+        gains.append(result.dc_gain_db)
+        phases.append(result.excess_phase_deg)
+
+    # Print the magnitude because a large phase lead would otherwise pass the row's maximum.
+    figures += [
+        ("dc_gain_db", min(gains)),
+        ("excess_phase_deg", max(abs(phase) for phase in phases)),
+    ]
+    return figures
+
+
+BENCHES = {
+    "tune_ac": tune_ac,
+    "im3": im3,
+    "settle": settle,
+    "startup": settle,
+    "integrator": integrator,
+}
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m wiltune.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", type=Path, help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--period-us", type=float, default=1.0, help="reference period")
+    parser.add_argument("--step-us", type=float, help="step time in step.txt")
+    options = parser.parse_args(argv)
+
+    folder = options.dir
+    if folder is None:
+        if not os.environ.get("SIGNOFF_DIR"):
+            print(f"wiltune.post {options.bench}: SIGNOFF_DIR is not set", file=sys.stderr)
+            return 2
+        folder = Path(os.environ["SIGNOFF_DIR"])
+
+    try:
+        figures = BENCHES[options.bench](folder, options)
+    except (MeasurementError, OSError) as error:
+        print(f"wiltune.post {options.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
