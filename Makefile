@@ -2,12 +2,16 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN_DIR := build/signoff/wiltune.sim.tune_ac/spec/tune_ac/tt
 
-.PHONY: run test pytest signoff sim clean
+.PHONY: run plots test pytest signoff sim clean
 
 # Power-up tuning and the AC response at tt
 run:
 	signoff sim signoff/wiltune.toml tune_ac --corner tt --samples 0
 	$(PYTHON) -m wiltune.plot $(RUN_DIR) build/plots
+
+# doc/response.png and doc/vctrl.png are copies of the make run plots
+plots: run
+	cp build/plots/response.png build/plots/vctrl.png doc/
 
 test: pytest signoff
 

@@ -6,9 +6,12 @@ ibias vdd ibias 10u
 ribias vdd ibias 20meg
 
 * REFERENCE
-* 1 MHz, 400 mVpp differential, from a 50 ohm source
-vrefp refsp 0 dc 0.9 sin(0.9 0.1 1meg 1u)
-vrefn refsn 0 dc 0.9 sin(0.9 -0.1 1meg 1u)
+* 1 MHz, 400 mVpp differential, from a 50 ohm source, centred on the vcm level
+* plus ref_cm_offset
+.param ref_cm_offset=0
+.param ref_dc={0.649*vdd+ref_cm_offset}
+vrefp refsp 0 dc {ref_dc} sin({ref_dc} 0.1 1meg 1u)
+vrefn refsn 0 dc {ref_dc} sin({ref_dc} -0.1 1meg 1u)
 rrefp refsp refp 50
 rrefn refsn refn 50
 
@@ -22,3 +25,21 @@ cloadn outn 0 0.5p
 * open while the loop tunes, then altered to 1 ohm at the settled mean
 vhold hold 0 dc 0
 rhold hold vtune 1e12
+
+* MASTER OFFSET
+* An input-referred offset enters as the output current it causes: the master
+* gives 255 uS per side for each volt of input difference at tt with vctrl at
+* its settled 0.374 V. The current rises with the supply.
+.param master_offset=0
+iofsp 0 xdut.xcore.outp dc 0 pwl(0 0 2u {255u*master_offset})
+iofsn xdut.xcore.outn 0 dc 0 pwl(0 0 2u {255u*master_offset})
+
+* MASTER OUTPUT DC
+* two 100 kHz poles take the reference out of the master's output difference
+emdc mdc_in 0 xdut.xcore.outp xdut.xcore.outn 1
+rmdc1 mdc_in mdc1 1k
+cmdc1 mdc1 0 1.59n
+emdc2 mdc2_in 0 mdc1 0 1
+rmdc2 mdc2_in mdc 1k
+cmdc2 mdc 0 1.59n
+

@@ -12,16 +12,19 @@
 .param vdd=1.8
 .param supply_start=0
 .param tone_start=66u
+.param input_cm_offset=0
 
 .include benches/harness.spice
 
 * TWO TONES
-* 300 mVpp differential each, on from tone_start; the window before it reads
-* the 4.0 MHz bin with the tones off
+* 300 mVpp differential each, on from tone_start, common mode from the vcm pin
+* plus input_cm_offset; the window before tone_start reads the 4.0 MHz bin with
+* the tones off
 vtone1p sigp t1p dc 0 sin(0 0.075 3.8meg {tone_start})
-vtone2p t1p vcm dc 0 sin(0 0.075 3.9meg {tone_start})
+vtone2p t1p sigcm dc 0 sin(0 0.075 3.9meg {tone_start})
 vtone1n sign t1n dc 0 sin(0 -0.075 3.8meg {tone_start})
-vtone2n t1n vcm dc 0 sin(0 -0.075 3.9meg {tone_start})
+vtone2n t1n sigcm dc 0 sin(0 -0.075 3.9meg {tone_start})
+vsigcm sigcm vcm dc {input_cm_offset}
 rsigp sigp inp 1k
 rsign sign inn 1k
 
@@ -29,8 +32,53 @@ rsign sign inn 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn)
+save v(outp) v(outn) v(vtune)
+save v(inn) v(inp) v(outn) v(outp)
+save v(xdut.xladder.n1n) v(xdut.xladder.n1p) v(xdut.xladder.n2n) v(xdut.xladder.n2p)
+save v(xdut.xladder.xota_1.tail) v(xdut.xladder.xota_1.xhalf_n.drain) v(xdut.xladder.xota_1.xhalf_p.drain) v(xdut.xladder.xota_2.tail)
+save v(xdut.xladder.xota_2.xhalf_n.drain) v(xdut.xladder.xota_2.xhalf_p.drain) v(xdut.xladder.xota_3.tail) v(xdut.xladder.xota_3.xhalf_n.drain)
+save v(xdut.xladder.xota_3.xhalf_p.drain) v(xdut.xladder.xota_in.tail) v(xdut.xladder.xota_in.xhalf_n.drain) v(xdut.xladder.xota_in.xhalf_p.drain)
 tran 2n 90u 45u 2n
+* TRIODE AND TAIL MARGINS
+* least gate-to-drain voltage of every slave triode device over the window,
+* less its threshold from an operating point at the settled vtune, taken last
+let gd_0 = v(inp)-v(xdut.xladder.xota_in.xhalf_n.drain)
+meas tran gd_min_0 min gd_0 from=70u to=90u
+let gd_1 = v(inn)-v(xdut.xladder.xota_in.xhalf_p.drain)
+meas tran gd_min_1 min gd_1 from=70u to=90u
+let gd_2 = v(xdut.xladder.n1n)-v(xdut.xladder.xota_1.xhalf_n.drain)
+meas tran gd_min_2 min gd_2 from=70u to=90u
+let gd_3 = v(xdut.xladder.n2n)-v(xdut.xladder.xota_1.xhalf_n.drain)
+meas tran gd_min_3 min gd_3 from=70u to=90u
+let gd_4 = v(xdut.xladder.n1p)-v(xdut.xladder.xota_1.xhalf_p.drain)
+meas tran gd_min_4 min gd_4 from=70u to=90u
+let gd_5 = v(xdut.xladder.n2p)-v(xdut.xladder.xota_1.xhalf_p.drain)
+meas tran gd_min_5 min gd_5 from=70u to=90u
+let gd_6 = v(xdut.xladder.n1p)-v(xdut.xladder.xota_2.xhalf_n.drain)
+meas tran gd_min_6 min gd_6 from=70u to=90u
+let gd_7 = v(outn)-v(xdut.xladder.xota_2.xhalf_n.drain)
+meas tran gd_min_7 min gd_7 from=70u to=90u
+let gd_8 = v(xdut.xladder.n1n)-v(xdut.xladder.xota_2.xhalf_p.drain)
+meas tran gd_min_8 min gd_8 from=70u to=90u
+let gd_9 = v(outp)-v(xdut.xladder.xota_2.xhalf_p.drain)
+meas tran gd_min_9 min gd_9 from=70u to=90u
+let gd_10 = v(xdut.xladder.n2p)-v(xdut.xladder.xota_3.xhalf_n.drain)
+meas tran gd_min_10 min gd_10 from=70u to=90u
+let gd_11 = v(outn)-v(xdut.xladder.xota_3.xhalf_n.drain)
+meas tran gd_min_11 min gd_11 from=70u to=90u
+let gd_12 = v(xdut.xladder.n2n)-v(xdut.xladder.xota_3.xhalf_p.drain)
+meas tran gd_min_12 min gd_12 from=70u to=90u
+let gd_13 = v(outp)-v(xdut.xladder.xota_3.xhalf_p.drain)
+meas tran gd_min_13 min gd_13 from=70u to=90u
+meas tran tail_min_0 min v(xdut.xladder.xota_in.tail) from=70u to=90u
+meas tran tail_min_1 min v(xdut.xladder.xota_1.tail) from=70u to=90u
+meas tran tail_min_2 min v(xdut.xladder.xota_2.tail) from=70u to=90u
+meas tran tail_min_3 min v(xdut.xladder.xota_3.tail) from=70u to=90u
+compose gd_all values $&gd_min_0 $&gd_min_1 $&gd_min_2 $&gd_min_3 $&gd_min_4 $&gd_min_5 $&gd_min_6 $&gd_min_7 $&gd_min_8 $&gd_min_9 $&gd_min_10 $&gd_min_11 $&gd_min_12 $&gd_min_13
+compose tail_all values $&tail_min_0 $&tail_min_1 $&tail_min_2 $&tail_min_3
+meas tran vtune_settled avg v(vtune) from=60u to=65u
+set tran_plot = $curplot
+
 linearize v(outp) v(outn)
 let v = v(outp)-v(outn)
 wrdata im3_on.txt v
@@ -45,5 +93,17 @@ let time = {$source_plot}.time_off
 let v = {$source_plot}.v_off
 setscale time
 wrdata im3_off.txt v
+
+* THRESHOLD AND SATURATION VOLTAGE AT THE SETTLED VTUNE
+setplot $tran_plot
+alter vhold dc = $&vtune_settled
+alter rhold 1
+op
+let vth = @m.xdut.xladder.xota_2.xhalf_n.xt_a.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vdsat_tail = @m.xdut.xladder.xota_2.xm_tail.msky130_fd_pr__nfet_01v8[vdsat]
+let triode_margin_min_v = vecmin({$tran_plot}.gd_all)-vth
+let tail_headroom_min_v = vecmin({$tran_plot}.tail_all)-vdsat_tail
+echo "triode_margin_min_v = $&triode_margin_min_v"
+echo "tail_headroom_min_v = $&tail_headroom_min_v"
 .endc
 .end

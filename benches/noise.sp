@@ -29,8 +29,11 @@ meas tran vtune_settled avg v(vtune) from=75u to=80u
 alter vhold dc = $&vtune_settled
 alter rhold 1
 save all
-noise v(outp,outn) vsig dec 20 10k 4meg
+* the summary argument keeps every device's integrated noise for the shares
+noise v(outp,outn) vsig dec 20 10k 4meg 1
 setplot noise2
+set width=1000
+print all > noise_devices.txt
 let inoise_uvrms = inoise_total*1e6
 let onoise_uvrms = onoise_total*1e6
 echo "inoise_uvrms = $&inoise_uvrms"

@@ -17,7 +17,7 @@ Xreplica vcm vctrl vdp vdp vbn vbp vbc vbt vdd 0 replica_bias
 * CELL FROM TWO HALVES, LOOP BROKEN ON THE OUT_N SIDE
 Xhalf_n vcm vcm outn vctrl a1n gaten vdp trim tail vbp vbc vdd 0 gm_half
 Xhalf_p vcm vcm outp vctrl gatep gatep vdp trim tail vbp vbc vdd 0 gm_half
-XM_tail tail vbt 0 0 sky130_fd_pr__nfet_01v8 w=576 l=1 nf=36 ad=83.52 as=88.16 pd=586.44 ps=619.02
+XM_tail tail vbt 0 0 sky130_fd_pr__nfet_01v8 w=736 l=1 nf=46 ad=106.72 as=111.36 pd=749.34 ps=781.92
 Vprobe1 a1n gaten dc 0 ac 0
 Iprobe1 0 gaten dc 0 ac 0
 Cw_tail tail 0 20f

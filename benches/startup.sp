@@ -18,12 +18,24 @@
 rsigp vcm inp 1k
 rsign vcm inn 1k
 
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vctrl)
+save v(vctrl) v(mdc) v(xdut.xcore.outp) v(xdut.xcore.outn)
 tran 5n 150u 0 10n uic
+
+* OUTPUT DC DIFFERENCE
+let dc_diff = v(xdut.xcore.outp) - v(xdut.xcore.outn)
+meas tran master_dc avg dc_diff from=145u to=150u
+let dc_size = abs(v(mdc))
+meas tran master_peak max dc_size from=0 to=150u
+let master_dc_mv = abs(master_dc)*1e3
+let master_peak_mv = master_peak*1e3
+echo "master_dc_mv = $&master_dc_mv"
+echo "master_peak_mv = $&master_peak_mv"
+
 wrdata settle.txt v(vctrl)
 .endc
 .end

@@ -19,9 +19,9 @@ XN_c vbc ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 XP_c vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ W/L sets the load Vsd, chosen for DC gain at ss, 1.62 V, 85 C
 
 * COMMON MODE
-XR_top1 vdd t1 vss sky130_fd_pr__res_high_po_0p35 l=10 $ three units over five give 0.625 vdd, 21 uA at 1.8 V
-XR_top2 t1 t2 vss sky130_fd_pr__res_high_po_0p35 l=10
-XR_top3 t2 vcm vss sky130_fd_pr__res_high_po_0p35 l=10
+XR_top1 vdd t1 vss sky130_fd_pr__res_high_po_0p35 l=9 $ 27 um of poly above vcm and 50 um below give 0.65 vdd for tail headroom at slow_cold
+XR_top2 t1 t2 vss sky130_fd_pr__res_high_po_0p35 l=9
+XR_top3 t2 vcm vss sky130_fd_pr__res_high_po_0p35 l=9
 XR_bot1 vcm b1 vss sky130_fd_pr__res_high_po_0p35 l=10
 XR_bot2 b1 b2 vss sky130_fd_pr__res_high_po_0p35 l=10
 XR_bot3 b2 b3 vss sky130_fd_pr__res_high_po_0p35 l=10

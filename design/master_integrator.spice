@@ -14,18 +14,18 @@ xgm gatep gaten gatep gaten outp outn vctrl vdp vcmfb vcmfb vbn vbp vbc vbt vdd 
 xcmfb outp outn vcm vcmfb vbn vdd vss cmfb_amp
 
 * C_m, four units in antiparallel pairs
-xcm1 outp outn sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcm1 outp outn sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pF each, 39.4 pF for unity gain at 1 MHz with g_d near 250 uS
 xcm2 outn outp sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcm3 outp outn sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcm4 outn outp sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * CMFB COMPENSATION
-xcgp outp vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcgp outp vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF per side, as on every slave node
 xcgn outn vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * DAMPING
-* The cell's own output resistance already gives about 45 dB, so 2 Mohm
-* across C_m only fixes the DC gain near 43 dB and the pole near 7 kHz.
+* The cell's own output resistance already sets most of the DC loss. 2 Mohm
+* across C_m bounds the DC gain should a later cell have more output resistance.
 xrd1 outp dmid vss sky130_fd_pr__res_high_po_0p35 l=1000
 xrd2 dmid outn vss sky130_fd_pr__res_high_po_0p35 l=1000
 

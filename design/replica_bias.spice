@@ -1,9 +1,9 @@
 .subckt replica_bias vcm vctrl vdp load_gate vbn vbp vbc vbt vdd vss
 
 * QUARTER HALF CELL
-XT_a rdrain vcm rtail rtail sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the cell triode pair
-XT_b rdrain vcm rtail rtail sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XT_a
-XM_tail rtail vbt vss vss sky130_fd_pr__nfet_01v8 w=72 l=1 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74 $ quarter of half the cell tail
+XT_a rdrain vcm rtail rtail sky130_fd_pr__nfet_01v8_lvt w=2.25 l=1.5 ad=0.65 as=0.65 pd=5.08 ps=5.08 $ quarter of the cell triode pair
+XT_b rdrain vcm rtail rtail sky130_fd_pr__nfet_01v8_lvt w=2.25 l=1.5 ad=0.65 as=0.65 pd=5.08 ps=5.08 $ same as XT_a
+XM_tail rtail vbt vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ quarter of half the cell tail
 XMC rout rgate rdrain vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of the cell cascode
 XP_cas rout vbc rpnode vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ quarter of the cell cascode
 XP_load rpnode load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of the cell load

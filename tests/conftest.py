@@ -7,7 +7,7 @@ CASES = Path(__file__).parent.parent / "build" / "cases"
 
 
 def pytest_sessionstart(session):
-    # The decks' ngspice output is made fresh for every session and never committed.
+    # The decks' ngspice output is made fresh for every test run and never committed.
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH; the measurement tests read its output")
     if CASES.exists():

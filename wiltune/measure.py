@@ -397,3 +397,50 @@ def integrate_noise(freq, density, f_low, f_high):
     segments = np.where(np.abs(slope + 1) < 1e-9, flicker, power_law)
     segments = np.where((band[1:] > 0) & (band[:-1] > 0), segments, trapezoid)
     return float(np.sqrt(np.sum(segments)))
+
+
+# NOISE SHARES
+
+NOISE_GROUPS = (
+    ("a1", "xa_"),
+    ("triode", "xt_"),
+    ("load", "xp_"),
+    ("cascode", "xmc"),
+    ("tail", "xm_tail"),
+)
+
+
+def noise_group(path):
+    """Device group of one noise source, from the instance names on its path."""
+    parts = path.lower().split(".")
+    if any(part.startswith("xcmfb") for part in parts):
+        return "cmfb"
+    for group, prefix in NOISE_GROUPS:
+        if any(part.startswith(prefix) for part in parts):
+            return group
+    return "other"
+
+
+def noise_shares(sources, total_v):
+    """Shares in percent of the output noise power by device group.
+
+    sources maps each source's path to its integrated rms output noise. Their
+    powers must add up to total_v squared, which catches a source that was
+    read twice or missed.
+    """
+    if not sources:
+        raise MeasurementError("no noise sources")
+    if not np.isfinite(total_v) or total_v <= 0:
+        raise MeasurementError(f"total output noise {total_v!r} is not a positive number")
+    power = {}
+    for path, value in sources.items():
+        if not np.isfinite(value) or value < 0:
+            raise MeasurementError(f"noise of {path} is {value!r}")
+        group = noise_group(path)
+        power[group] = power.get(group, 0.0) + value * value
+    summed = sum(power.values())
+    if abs(np.sqrt(summed) / total_v - 1) > 0.01:
+        raise MeasurementError(
+            f"sources add up to {np.sqrt(summed):.4g} V, not the total {total_v:.4g} V")
+    return {group: 100 * value / summed for group, value in sorted(power.items())}
+

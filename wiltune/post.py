@@ -8,7 +8,7 @@ import numpy as np
 
 from wiltune import measure
 from wiltune.measure import MeasurementError
-from wiltune.spicedata import read_ac, read_tran
+from wiltune.spicedata import read_ac, read_noise_sources, read_tran
 
 AC_POINTS = 20
 TRAN_POINTS = 100
@@ -115,12 +115,22 @@ def integrator(folder, options):
     return figures
 
 
+def noise(folder, options):
+    total, sources = read_noise_sources(folder / "noise_devices.txt")
+    try:
+        shares = measure.noise_shares(sources, total)
+    except MeasurementError as error:
+        raise _prefixed("noise_devices.txt", error)
+    return [(f"share_{group}_pct", share) for group, share in shares.items()]
+
+
 BENCHES = {
     "tune_ac": tune_ac,
     "im3": im3,
     "settle": settle,
     "startup": settle,
     "integrator": integrator,
+    "noise": noise,
 }
 
 

@@ -125,3 +125,48 @@ def read_tran(path, name=None, min_points=2):
     if np.iscomplexobj(v):
         raise MeasurementError(f"{data.path.name}: vector is complex, a real signal is needed")
     return data.scale, v, data.values
+
+
+def read_noise_sources(path):
+    """Integrated output noise per device from ngspice's `print all` of the noise2 plot.
+
+    Returns (total, sources): the onoise_total value and a dict from each MOS
+    or resistor path to its rms output noise. Lines of input-referred noise and
+    the flicker and thermal parts of each source are skipped.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"{path.name}: missing")
+    total, sources = None, {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        line = line.strip()
+        if not line.startswith("onoise_total"):
+            continue
+        name, separator, text = line.partition(" = ")
+        value = _number(text)
+        if not separator or value is None or not np.isfinite(value):
+            raise MeasurementError(f"{path.name}:{number}: cannot read '{line}'")
+
+        # MOS totals end in the kit's inner device; resistors carry "_r" or "_"
+        if name == "onoise_total":
+            total = value
+            continue
+        if name.startswith("onoise_total."):
+            source = name[len("onoise_total."):]
+            if not source.split(".")[-1].startswith("msky130_"):
+                continue
+        elif name.startswith("onoise_total_"):
+            source = name[len("onoise_total_"):]
+            if source.endswith(("_1overf", "_thermal")):
+                continue
+        else:
+            raise MeasurementError(f"{path.name}:{number}: cannot read '{line}'")
+        if source in sources:
+            raise MeasurementError(f"{path.name}:{number}: {source} appears twice")
+        sources[source] = value
+    if total is None:
+        raise MeasurementError(f"{path.name}: no onoise_total line")
+    if not sources:
+        raise MeasurementError(f"{path.name}: no noise source lines")
+    return total, sources
+

@@ -1,0 +1,153 @@
+Design review
+=============
+
+The architecture note (wiltune-lowpass architecture) was reviewed before
+design work by reviewers who had only the specification and that note. They
+worked concrete cases through it and reported the faults below (R1 to R14). A
+second reading of the architecture and the specification later added S1 to
+S3. The last column says what covers each case
+and what it showed on the first transistor cut. Unless stated otherwise the
+figures come from the whole ``signoff run signoff/wiltune.toml`` recorded in
+the README, on the schematic netlists with estimated wire loads (no layout
+exists yet).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, and what it showed
+   * - R1
+     - A floating capacitor across the outputs sees half of one device's
+       g_d, so the master capacitor needed twice the g_d and the power table
+       was out by two.
+     - breaks power, IM3
+     - G_u = g_d/2 used throughout; g_d = 250 uS, C_m about 40 pF.
+     - tune_ac prints g_d, Vds and the triode margin at the settled vctrl
+       (260 uS, 0.158 V and 0.344 V at tt; 230 to 291 uS and 0.24 to 0.42 V over the corners); power row met at 5.74 mW.
+   * - R2
+     - A1's noise enters through the triode devices' output conductance, a
+       noise gain of a/Vds or more, so a weak A1 puts the filter at 250 to
+       490 uVrms.
+     - breaks noise
+     - A1 designed for low noise. After the first noise runs (236 to 294
+       uVrms) A1 got more current and a larger pair, and the triode W/L was
+       cut so that the loop tunes a larger Vds.
+     - noise row and the device-group shares printed by the noise bench
+       Met: 168, 148 and 194 uVrms at tt, slow_cold and fast_hot. Shares at tt: A1 47%, triode devices 34%, loads 20%.
+   * - R3
+     - gm falls 2.3% per 10 mV of gate common mode, so a reference common
+       mode that differs from the slave's costs the whole edge budget.
+     - breaks edge
+     - Reference AC-coupled to the master gates, which are biased from the
+       slave's own vcm net.
+     - Row edge_reference_cm (reference common mode at vcm +-50 mV, tt):
+       3.9992 MHz at both offsets, equal to the nominal run to every printed digit.
+   * - R4
+     - The master's input offset times its DC gain rails its output in most
+       mismatch samples.
+     - breaks edge_mismatch
+     - Damping resistor and a slow differential servo on the master's trim
+       gates.
+     - tune_ac prints the master's output DC difference and its peak during
+       power-up in every mismatch sample Over 20 samples the DC difference is 6 to 527 mV and the filtered peak up to 591 mV, because the servo is not in yet; edge_mismatch is missed (3 sigma 3.57 to 4.39 MHz) and listed.
+   * - R5
+     - A V-to-I output far from its mirrors' balance point gives a static
+       error current, and the antiphase 2 MHz ripple of the two rectifiers
+       appears on vctrl.
+     - breaks edge, settle
+     - C_loop on vtune near 0.9 V with a follower to vctrl, cascoded mirrors,
+       matched RC low-pass on each rectifier output.
+     - Row vtoi_static_error (2.5 to 4.4 nA, met); settle prints the vctrl ripple
+       (0.47 to 0.56 mVpp); tune_ac prints the master's gain error at 1 MHz
+       (-0.14 to -0.47% over the corners and temperatures, the loop static error).
+   * - R6
+     - The triode margin is set by current, not by vcm; at slow_cold the
+       stack did not fit and the devices left the triode region on peaks.
+     - breaks IM3 at slow_cold
+     - Tail sized for the slow corner (48 units after the IM3 runs),
+       isolated p-well (bulk on the tail), vcm = 0.649 vdd.
+     - im3 prints the least gate-to-drain margin of every slave triode device
+       and the least tail headroom over the IM3 window Least margins 59, 121 and 182 mV and tail headroom 42, 114 and 192 mV at slow_cold, tt and fast_hot.
+   * - R7
+     - Internal nodes peak to 1.43 and 1.54 times the input, so two 300 mVpp
+       tones put up to 228 mV per side on the gates.
+     - breaks IM3
+     - Margin rule uses the 228 mV peak.
+     - im3 row at every corner: -40.7 (slow_cold), -42.1 (tt) and -41.9 dBc (fast_hot), met after the tail and vcm changes in the design notes.
+   * - R8
+     - Uncorrected slave excess phase moves the edge about 3.3% per degree.
+     - breaks edge_mismatch
+     - Target 0.3 degree; the part common to every corner is taken out by
+       scaling the ladder capacitors at tt.
+     - integrator bench, in place: the master (gates to output) and the L2
+       integrator (node 2 over node 1 less node 3) at their own unity-gain
+       frequencies: L2 integrator 0.31 to 0.46 degree of lag at 2.87 MHz, master 0.21 to 0.42 degree of lead at 1 MHz (its finite DC gain), both met. The remaining systematic edge shift was taken out by scaling the ladder capacitors at tt.
+   * - R9
+     - NMOS follower rectifiers with body effect give a small mean per volt,
+       so 1 mV of offset is 6 to 8% of edge at 3 sigma.
+     - breaks edge_mismatch
+     - PMOS followers with their n-wells on their sources.
+     - rectifier_pair bench at every corner (rows rectifier_slope and
+       rectifier_pair_offset): slope 0.39 to 0.48 mV per mV, pair offset 0.35 mV sigma over 20 samples, both met.
+   * - R10
+     - Two CMFB loops on one node integrate their offset difference until one
+       trim pair rails.
+     - breaks edge, ripple
+     - One CMFB amplifier per node drives every trim pair on it.
+     - tune_ac prints every trim gate's distance from vdp in every mismatch
+       sample Every trim gate stays within 13.3 mV of vdp over the 20 samples.
+   * - R11
+     - The replica loop has two high-impedance poles and little phase
+       margin; its wake-up can step the master output common mode into
+       rectifier B.
+     - breaks replica_stability, startup
+     - Pole splitting checked with the whole vdp fan-out; the rectifier's
+       level follower is driven from the midpoint of its coupled inputs.
+     - replica_loop row at every corner (79 to 82 degrees); startup prints the
+       reversals of the period-averaged vctrl (two to three reversals of more than 5 mV before settling).
+   * - R12
+     - The upper IM3 product at 4.0 MHz shares its bin with the reference's
+       fourth harmonic.
+     - misreads IM3
+     - The im3 bench reads that bin with the tones off as well.
+     - im3 prints bin4_off_dbc: -233 to -256 dBc, which is the numerical floor: the symmetric schematic has no path for the harmonic. The figure becomes meaningful with mismatch or layout.
+   * - R13
+     - The loop slope is dgm/dvctrl = gm/(Vov + eta Vds), about three times
+       below 1/Vds, so a loop sized on 1/Vds settles slowly.
+     - breaks settle
+     - G_vi sized on the simulated slope (vtoi about 96 uS at tt).
+     - settle and startup rows (24.7 to 53.5 us and 45.5 to 56.5 us, met); settle prints tau from a small
+       step at lock (2.4, 4.2 and 5.9 us at slow_cold, tt and fast_hot).
+   * - R14
+     - The CPU table left out the tuning-core configuration and the planted
+       faults' reruns.
+     - CI over 30 minutes
+     - Both counted; no planted fault sits on edge_mismatch.
+     - CI run time recorded in the README.
+   * - S1
+     - Layout capacitance on rectifier B's coupled gates loses part of the
+       output signal; the loop locks with the master output that much too
+       large, and only a settle row runs on the extracted core.
+     - breaks edge with the extracted core
+     - The edge and edge_mismatch rows must run on the whole filter with the
+       extracted tuning core in place of its schematic, at the same corners
+       and limits.
+     - Not built yet: there is no layout. Listed in signoff/pending with the
+       tuning-core layout.
+   * - S2
+     - The filter input's common mode was undefined, and a source at vdd/2
+       leaves ota_in without headroom at 1.62 V.
+     - breaks gain, IM3
+     - vcm is a pin; the input common mode must be vcm within 25 mV; every
+       bench biases its source from the pin.
+     - Rows ripple_input_cm and im3_input_cm at every corner: ripple met (0.36 to 0.38 dB); IM3 met at +25 mV but -38.1 dBc at slow_cold with -25 mV, missed and listed. The passband gain moves by about 0.024 dB per mV of input common-mode error.
+   * - S3
+     - The settle row has no offset, so it cannot see a master that clips at
+       power-up while a slow servo removes its offset.
+     - breaks settle with mismatch
+     - The benches now inject a 20 mV input-referred master offset of either sign (as its equivalent output current). A trial servo removes it at DC but winds up at power-up (119 to 124 us at tt), so it is not in the design; the servo is listed.
+     - Rows settle_master_offset (22 to 64 us) and startup_master_offset (44 to 68 us) are met, because the loop still settles, but master_offset_removed is missed: the master output stays 0.70 to 0.85 V off and the edge moves 2.6% at tt (4.10 against 4.00 MHz). Still open and listed.
