@@ -106,7 +106,9 @@ Both plots are written by `make plots` (tune_ac at tt, schematic).
 | `make sim BENCH=settle CORNER=tt` | one bench at one corner while designing |
 
 CI (`.ci/run`) installs what it uses, runs `make test` and prints
-signoff/pending.
+signoff/pending. One whole run on a clean clone took 519 s (8.7 minutes) on
+8 cores, 510 s of it in signoff's spec check, with other simulations sharing
+the machine.
 
 ## Layout of the repository
 
