@@ -4,8 +4,14 @@ RUN_DIR := build/signoff/wiltune.sim.tune_ac/spec/tune_ac/tt
 
 .PHONY: run plots test pytest signoff sim clean
 
+# Python packages, installed once per build folder
+DEPS := build/.deps
+$(DEPS): requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p build && touch $@
+
 # Power-up tuning and the AC response at tt
-run:
+run: $(DEPS)
 	signoff sim signoff/wiltune.toml tune_ac --corner tt --samples 0
 	$(PYTHON) -m wiltune.plot $(RUN_DIR) build/plots
 
@@ -15,7 +21,7 @@ plots: run
 
 test: pytest signoff
 
-pytest:
+pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
 # signoff prints its own verdict last; OPEN exits 0, FAIL and ERROR do not

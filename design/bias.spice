@@ -20,13 +20,13 @@ XP_c vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58
 
 * COMMON MODE
 XR_top1 vdd t1 vss sky130_fd_pr__res_high_po_0p35 l=9 $ 27 um of poly above vcm and 50 um below give 0.65 vdd for tail headroom at slow_cold
-XR_top2 t1 t2 vss sky130_fd_pr__res_high_po_0p35 l=9
-XR_top3 t2 vcm vss sky130_fd_pr__res_high_po_0p35 l=9
-XR_bot1 vcm b1 vss sky130_fd_pr__res_high_po_0p35 l=10
-XR_bot2 b1 b2 vss sky130_fd_pr__res_high_po_0p35 l=10
-XR_bot3 b2 b3 vss sky130_fd_pr__res_high_po_0p35 l=10
-XR_bot4 b3 b4 vss sky130_fd_pr__res_high_po_0p35 l=10
-XR_bot5 b4 vss vss sky130_fd_pr__res_high_po_0p35 l=10
+XR_top2 t1 t2 vss sky130_fd_pr__res_high_po_0p35 l=9 $ same as XR_top1
+XR_top3 t2 vcm vss sky130_fd_pr__res_high_po_0p35 l=9 $ same as XR_top1
+XR_bot1 vcm b1 vss sky130_fd_pr__res_high_po_0p35 l=10 $ 10 um units below vcm, five in series
+XR_bot2 b1 b2 vss sky130_fd_pr__res_high_po_0p35 l=10 $ same as XR_bot1
+XR_bot3 b2 b3 vss sky130_fd_pr__res_high_po_0p35 l=10 $ same as XR_bot1
+XR_bot4 b3 b4 vss sky130_fd_pr__res_high_po_0p35 l=10 $ same as XR_bot1
+XR_bot5 b4 vss vss sky130_fd_pr__res_high_po_0p35 l=10 $ same as XR_bot1
 XC_vcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF against the 20 kohm divider
 
 * WIRE LOAD

@@ -30,11 +30,11 @@ xc2n n1n outn sky130_fd_pr__cap_mim_m3_1 w=20.84 l=20.84 $ same as xc2p
 
 * CMFB COMPENSATION
 xcg1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF per side compensates the CMFB loop
-xcg1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcg2p n2p vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcg2n n2n vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcg3p outp vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcg3n outn vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcg1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ same as xcg1p
+xcg2p n2p vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ same as xcg1p
+xcg2n n2n vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ same as xcg1p
+xcg3p outp vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ same as xcg1p, with the next stage adding its own
+xcg3n outn vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ same as xcg3p
 
 * WIRE LOAD
 cw_n1p n1p vss 30f

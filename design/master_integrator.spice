@@ -5,9 +5,9 @@
 * REFERENCE COUPLING
 * gates sit on the slave's own vcm net, so master and slave gm see one common mode
 xcacp refp gatep sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, corner 64 kHz with 500 kohm
-xcacn refn gaten sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcacn refn gaten sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ same as xcacp
 xrbp gatep vcm vss sky130_fd_pr__res_high_po_0p35 l=500 $ 500 kohm
-xrbn gaten vcm vss sky130_fd_pr__res_high_po_0p35 l=500
+xrbn gaten vcm vss sky130_fd_pr__res_high_po_0p35 l=500 $ same as xrbp
 
 * INTEGRATOR
 xgm gatep gaten gatep gaten outp outn vctrl vdp vcmfb vcmfb vbn vbp vbc vbt vdd vss gm_cell
@@ -15,19 +15,19 @@ xcmfb outp outn vcm vcmfb vbn vdd vss cmfb_amp
 
 * C_m, four units in antiparallel pairs
 xcm1 outp outn sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pF each, 39.4 pF for unity gain at 1 MHz with g_d near 250 uS
-xcm2 outn outp sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xcm3 outp outn sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xcm4 outn outp sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcm2 outn outp sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ same as xcm1, turned for the bottom plate
+xcm3 outp outn sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ same as xcm1
+xcm4 outn outp sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ same as xcm2
 
 * CMFB COMPENSATION
 xcgp outp vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF per side, as on every slave node
-xcgn outn vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcgn outn vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ same as xcgp
 
 * DAMPING
 * The cell's own output resistance already sets most of the DC loss. 2 Mohm
 * across C_m bounds the DC gain should a later cell have more output resistance.
-xrd1 outp dmid vss sky130_fd_pr__res_high_po_0p35 l=1000
-xrd2 dmid outn vss sky130_fd_pr__res_high_po_0p35 l=1000
+xrd1 outp dmid vss sky130_fd_pr__res_high_po_0p35 l=1000 $ 1 Mohm, half of the damping resistor
+xrd2 dmid outn vss sky130_fd_pr__res_high_po_0p35 l=1000 $ other half
 
 * WIRE LOAD
 cw_gatep gatep vss 30f

@@ -95,7 +95,9 @@ Both plots are written by `make plots` (tune_ac at tt, schematic).
   last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF
   OPEN` means that everything that failed is listed in signoff/pending.
 - ngspice 45 and the SKY130 PDK under `$PDK_ROOT`.
-- Python 3 with numpy, pytest and matplotlib (requirements.txt), and make.
+- Python 3 and make. `make run` and `make test` install the Python packages
+  of requirements.txt (numpy, pytest, matplotlib) themselves, so these two
+  commands are all the set-up a fresh machine needs.
 
 ## Use
 
