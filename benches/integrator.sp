@@ -7,6 +7,7 @@
 .include design/bias.spice
 .include design/rectifier.spice
 .include design/vtoi.spice
+.include design/servo.spice
 .include design/wiltune.spice
 
 .param vdd=1.8
@@ -20,15 +21,24 @@ vsign sign vcm dc 0 ac 0.5 180
 rsigp sigp inp 1k
 rsign sign inn 1k
 
+* SERVO HOLD
+* open while the loop tunes, then altered to 1 ohm at the settled servo level,
+* so the master's DC gain is read without its offset servo
+vservo servo_hold 0 dc 0
+rservo servo_hold xdut.xcore.xmaster.xservo.integ 1e12
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vtune)
+save v(vtune) v(xdut.xcore.xmaster.xservo.integ)
 tran 5n 80u 0 10n
 meas tran vtune_settled avg v(vtune) from=75u to=80u
+meas tran servo_settled avg v(xdut.xcore.xmaster.xservo.integ) from=75u to=80u
 alter vhold dc = $&vtune_settled
 alter rhold 1
+alter vservo dc = $&servo_settled
+alter rservo 1
 
 * The reference drives the master and the signal drives the ladder in the
 * same run. Each ratio below is one integrator's output over its own input.

@@ -7,6 +7,7 @@
 .include design/bias.spice
 .include design/rectifier.spice
 .include design/vtoi.spice
+.include design/servo.spice
 .include design/wiltune.spice
 
 .param vdd=1.8

@@ -7,6 +7,7 @@
 .include design/bias.spice
 .include design/rectifier.spice
 .include design/vtoi.spice
+.include design/servo.spice
 .include design/wiltune.spice
 
 .param vdd=1.8
@@ -29,19 +30,20 @@ set wr_singlescale
 set wr_vecnames
 
 * POWER-UP TUNING
+* 150 us leaves margin over the slowest settling seen with a master offset (85 us)
 save v(vtune) v(vctrl) v(outp) v(outn) v(vdd) i(vsupply) v(mdc) v(xdut.xcore.outp) v(xdut.xcore.outn)
 save v(xdut.xcore.gatep) v(xdut.xcore.gaten) v(xdut.vdp) v(xdut.xcore.xmaster.vcmfb)
 save v(xdut.xladder.vcmfb1) v(xdut.xladder.vcmfb2) v(xdut.xladder.vcmfb3)
-tran 5n 80u 0 10n
-meas tran vtune_settled avg v(vtune) from=75u to=80u
-meas tran vctrl_settled avg v(vctrl) from=75u to=80u
-meas tran isupply avg i(vsupply) from=75u to=80u
-meas tran vsupply_avg avg v(vdd) from=75u to=80u
+tran 5n 150u 0 10n
+meas tran vtune_settled avg v(vtune) from=145u to=150u
+meas tran vctrl_settled avg v(vctrl) from=145u to=150u
+meas tran isupply avg i(vsupply) from=145u to=150u
+meas tran vsupply_avg avg v(vdd) from=145u to=150u
 let power_mw = -isupply*vsupply_avg*1e3
 let master_diff = v(xdut.xcore.outp)-v(xdut.xcore.outn)
-meas tran master_dc avg master_diff from=75u to=80u
+meas tran master_dc avg master_diff from=145u to=150u
 let master_dc_size = abs(v(mdc))
-meas tran master_peak max master_dc_size from=0 to=80u
+meas tran master_peak max master_dc_size from=0 to=150u
 let master_dc_mv = abs(master_dc)*1e3
 let master_peak_mv = master_peak*1e3
 wrdata vctrl.txt v(vctrl)

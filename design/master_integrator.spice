@@ -10,14 +10,29 @@ xrbp gatep vcm vss sky130_fd_pr__res_high_po_0p35 l=500 $ 500 kohm
 xrbn gaten vcm vss sky130_fd_pr__res_high_po_0p35 l=500 $ same as xrbp
 
 * INTEGRATOR
-xgm gatep gaten gatep gaten outp outn vctrl vdp vcmfb vcmfb vbn vbp vbc vbt vdd vss gm_cell
+xgm gatep gaten gatep gaten outp outn vctrl vdp trimp trimn vbn vbp vbc vbt vdd vss gm_cell
 xcmfb outp outn vcm vcmfb vbn vdd vss cmfb_amp
 
+* TRIM SPLIT
+* Each trim gate carries a 1.4 pF Miller capacitor from its own output. The
+* crossed copies cancel its differential part, so the trim resistors add neither
+* capacitance nor conductance to the master at 1 MHz.
+xrtp vcmfb trimp vss sky130_fd_pr__res_high_po_0p35 l=40 $ 40 kohm, the servo's output load
+xrtn vcmfb trimn vss sky130_fd_pr__res_high_po_0p35 l=40 $ same as xrtp
+xcxp outp trimn sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ matches the cell's Miller capacitor
+xcxn outn trimp sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ same as xcxp
+
+* SERVO
+xservo outp outn trimp trimn vbn vbp vdd vss servo
+
 * C_m, four units in antiparallel pairs
-xcm1 outp outn sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pF each, 39.4 pF for unity gain at 1 MHz with g_d near 250 uS
-xcm2 outn outp sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ same as xcm1, turned for the bottom plate
-xcm3 outp outn sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ same as xcm1
-xcm4 outn outp sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ same as xcm2
+* Each unit is 2.1% smaller in area than a 70 um square. That takes back the crossed
+* trim capacitors, which add 1.4 pF to each output, and keeps the tuned edge where it
+* was before the servo.
+xcm1 outp outn sky130_fd_pr__cap_mim_m3_1 w=69.25 l=69.25 $ 9.6 pF each, unity gain at 1 MHz with g_d near 250 uS and the crossed trim capacitors
+xcm2 outn outp sky130_fd_pr__cap_mim_m3_1 w=69.25 l=69.25 $ same as xcm1, turned for the bottom plate
+xcm3 outp outn sky130_fd_pr__cap_mim_m3_1 w=69.25 l=69.25 $ same as xcm1
+xcm4 outn outp sky130_fd_pr__cap_mim_m3_1 w=69.25 l=69.25 $ same as xcm2
 
 * CMFB COMPENSATION
 xcgp outp vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF per side, as on every slave node
@@ -35,5 +50,7 @@ cw_gaten gaten vss 30f
 cw_outp outp vss 30f
 cw_outn outn vss 30f
 cw_vcmfb vcmfb vss 15f
+cw_trimp trimp vss 12f
+cw_trimn trimn vss 12f
 cw_dmid dmid vss 10f
 .ends

@@ -97,30 +97,54 @@ Tuning loop
 Master servo
 ------------
 
-A first servo was built and simulated, but it is not in the design. It stays
-on the pending list until power-up with an offset meets the settle limit.
+With the servo in, the spread of the 20 mismatch samples at tt grew from
+sigma 0.136 to 0.227 MHz (mean 3.98 to 4.08 MHz), and the master's gain at
+1 MHz after tuning spans -9.5 to +13.6% across the samples against a few
+tenths of a percent without mismatch. The cause is not analysed yet; the
+edge_mismatch row stays open.
+
+The servo senses the master's output difference with a resistor-input
+integrator on a small amplifier and steers the two trim gates apart through a
+degenerated pair and 40 kohm trim resistors.
 
 - **Splitting the master's trim gates.** Resistors from the CMFB output to
   each trim gate turn the 1.4 pF Miller capacitor of each half cell into extra
   output capacitance of gm_trim C R (0.8% of gain at 1 MHz with 1 kohm), and a
   tie capacitor between the trims leaves a conductance that shows as phase
-  lead. Fix in the trial: crossed neutralization capacitors (outp to the n
-  trim, outn to the p trim) of the Miller capacitor's size, 40 kohm trim
-  resistors and C_m trimmed by 1.4 pF per side.
+  lead. Fix: crossed neutralization capacitors (outp to the n trim, outn to the
+  p trim) of the Miller capacitor's size. They add 1.4 pF to each output, so
+  the C_m units went from 70 to 69.25 um (the edge had moved +0.37% at tt).
 - **Servo gain far below any gm-C stage.** The trim gives 425 uS per gate
   against the master's 255 uS, so a gm-C integrator would need a
   transconductance in the nS range, whose own offset current would be tens of
-  mV at the master input. Fix in the trial: a resistor-input integrator on an
+  mV at the master input. Fix: a resistor-input integrator (18 Mohm) on an
   amplifier, then a degenerated pair into the trim resistors.
 - **Direct path to the trims.** Referring the amplifier to outn or to its own
   mirror node passed the output straight through (+3.2% and 4 degrees at
-  1 MHz). Fix in the trial: sense outp against the damping resistor's
-  midpoint.
-- **Integrator wind-up, not solved.** While the master has no gain at
-  power-up the amplifier rails and its input node drifts, and it recovers only
-  through 9 Mohm and 10 pF. With a 20 mV offset at tt the loop settled in 119
-  to 124 us from vtune = 0, and the supply-ramp start-up without offset took
-  113 us at slow_cold. Clamps of lvt or PMOS devices leaked at fast_hot.
+  1 MHz). Fix: a separate balance level for the output pair.
+- **Integrator wind-up.** While the master has no gain at power-up the
+  amplifier rails and its input node drifts. The first servo then took 119 to
+  124 us to settle from vtune = 0 with a 20 mV offset at tt, and the
+  supply-ramp start-up without offset took 113 us at slow_cold. Clamps of lvt
+  or PMOS devices leaked at fast_hot. Fix, together with the next entry:
+  standard-Vt NMOS clamps that act beyond about 0.9 V.
+- **Common mode read as a trim command.** The first servo's integrator sensed
+  outp against the damping midpoint and compared the result with a fixed
+  level, so the slow recovery of the output common mode after power-up (the
+  CMFB pairs saturate while the master difference is large) reached the trims.
+  At slow_cold with -20 mV the master difference then decayed with the damping
+  time constant and vctrl collapsed near 50 us. Fix: a difference integrator,
+  with outn brought through a matched network into the amplifier's reference
+  input, so that the integrator follows only outp - outn.
+- **Input resistors of 9 Mohm lock up at slow_cold.** They shortened the
+  -20 mV start-up to 52 us, but with +20 mV vctrl stayed near 0 and the
+  master difference at 241 mV. Fix: back to 18 Mohm. The worst start-up is
+  84.7 us (slow_cold, +20 mV), set by the time during which the CMFB holds the
+  trim devices off and the servo cannot act.
+- **Shared level node.** Returning the reference network to the output pair's
+  balance level fed outn into trim_n and gave a gain peak near 1 kHz with the
+  servo held, which the integrator bench read as a +90 degree integrator at
+  slow_cold. Fix: the reference network returns to its own copy of the level.
 
 Slave ladder
 ------------
@@ -136,6 +160,11 @@ Slave ladder
 Testbenches
 -----------
 
+- **Mismatch draws differ outside the sign-off tool.** Plain ngspice runs of
+  the same deck and seed without the PDK's HSPICE compatibility mode drew
+  other mismatch values (one tune_ac sample settled at vctrl 0.417 V against
+  0.453 V under the sign-off tool). Nominal runs agree. Fix: every mismatch
+  figure in these documents comes from the sign-off tool.
 - **AC response at -112 dB after the tuning transient.** The supply is a PWL
   ramp from 0 V, and the operating point of the AC run took the PWL's value at
   t = 0. Fix: the supply source also carries a dc value for the operating

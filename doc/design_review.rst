@@ -37,7 +37,7 @@ exists yet).
        uVrms) A1 got more current and a larger pair, and the triode W/L was
        cut so that the loop tunes a larger Vds.
      - noise row and the device-group shares printed by the noise bench
-       Met: 168, 148 and 194 uVrms at tt, slow_cold and fast_hot. Shares at tt: A1 47%, triode devices 34%, loads 20%.
+       Met: 168, 148 and 195 uVrms at tt, slow_cold and fast_hot. Shares at tt: A1 47%, triode devices 34%, loads 20%.
    * - R3
      - gm falls 2.3% per 10 mV of gate common mode, so a reference common
        mode that differs from the slave's costs the whole edge budget.
@@ -53,7 +53,7 @@ exists yet).
      - Damping resistor and a slow differential servo on the master's trim
        gates.
      - tune_ac prints the master's output DC difference and its peak during
-       power-up in every mismatch sample Over 20 samples the DC difference is 6 to 527 mV and the filtered peak up to 591 mV, because the servo is not in yet; edge_mismatch is missed (3 sigma 3.57 to 4.39 MHz) and listed.
+       power-up in every mismatch sample With the servo in, the DC difference after tuning is 0.04 to 3.6 mV over 20 samples and its filtered peak during power-up 47 to 487 mV. edge_mismatch is missed (3 sigma 3.40 to 4.76 MHz) and listed.
    * - R5
      - A V-to-I output far from its mirrors' balance point gives a static
        error current, and the antiphase 2 MHz ripple of the two rectifiers
@@ -63,7 +63,7 @@ exists yet).
        matched RC low-pass on each rectifier output.
      - Row vtoi_static_error (2.5 to 4.4 nA, met); settle prints the vctrl ripple
        (0.47 to 0.56 mVpp); tune_ac prints the master's gain error at 1 MHz
-       (-0.14 to -0.47% over the corners and temperatures, the loop static error).
+       (-0.11 to -0.47% over the corners and temperatures, the loop static error).
    * - R6
      - The triode margin is set by current, not by vcm; at slow_cold the
        stack did not fit and the devices left the triode region on peaks.
@@ -71,7 +71,7 @@ exists yet).
      - Tail sized for the slow corner (48 units after the IM3 runs),
        isolated p-well (bulk on the tail), vcm = 0.649 vdd.
      - im3 prints the least gate-to-drain margin of every slave triode device
-       and the least tail headroom over the IM3 window Least margins 59, 121 and 182 mV and tail headroom 42, 114 and 192 mV at slow_cold, tt and fast_hot.
+       and the least tail headroom over the IM3 window Least margins 59, 122 and 183 mV and tail headroom 42, 114 and 192 mV at slow_cold, tt and fast_hot.
    * - R7
      - Internal nodes peak to 1.43 and 1.54 times the input, so two 300 mVpp
        tones put up to 228 mV per side on the gates.
@@ -85,7 +85,7 @@ exists yet).
        scaling the ladder capacitors at tt.
      - integrator bench, in place: the master (gates to output) and the L2
        integrator (node 2 over node 1 less node 3) at their own unity-gain
-       frequencies: L2 integrator 0.31 to 0.46 degree of lag at 2.87 MHz, master 0.21 to 0.42 degree of lead at 1 MHz (its finite DC gain), both met. The remaining systematic edge shift was taken out by scaling the ladder capacitors at tt.
+       frequencies: L2 integrator 0.31 to 0.46 degree of lag at 2.86 to 2.88 MHz, master 0.21 to 0.43 degree of lead at 1 MHz (its finite DC gain, read with the servo held), both met. The remaining systematic edge shift was taken out by scaling the ladder capacitors at tt.
    * - R9
      - NMOS follower rectifiers with body effect give a small mean per volt,
        so 1 mV of offset is 6 to 8% of edge at 3 sigma.
@@ -99,7 +99,7 @@ exists yet).
      - breaks edge, ripple
      - One CMFB amplifier per node drives every trim pair on it.
      - tune_ac prints every trim gate's distance from vdp in every mismatch
-       sample Every trim gate stays within 13.3 mV of vdp over the 20 samples.
+       sample Every slave trim gate stays within 12.7 mV of vdp over the 20 samples, and the master's CMFB output within 29.3 mV while its servo moves the two trims apart.
    * - R11
      - The replica loop has two high-impedance poles and little phase
        margin; its wake-up can step the master output common mode into
@@ -108,7 +108,7 @@ exists yet).
      - Pole splitting checked with the whole vdp fan-out; the rectifier's
        level follower is driven from the midpoint of its coupled inputs.
      - replica_loop row at every corner (79 to 82 degrees); startup prints the
-       reversals of the period-averaged vctrl (two to three reversals of more than 5 mV before settling).
+       reversals of the period-averaged vctrl (two to three reversals of more than 5 mV before settling, up to 11 with a 20 mV master offset at slow_cold).
    * - R12
      - The upper IM3 product at 4.0 MHz shares its bin with the reference's
        fourth harmonic.
@@ -120,7 +120,7 @@ exists yet).
        below 1/Vds, so a loop sized on 1/Vds settles slowly.
      - breaks settle
      - G_vi sized on the simulated slope (vtoi about 96 uS at tt).
-     - settle and startup rows (24.7 to 53.5 us and 45.5 to 56.5 us, met); settle prints tau from a small
+     - settle and startup rows (20.4 to 53.5 us and 45.2 to 56.5 us, met; 23.2 to 66.1 us and 64.1 to 84.7 us with a 20 mV master offset); settle prints tau from a small
        step at lock (2.4, 4.2 and 5.9 us at slow_cold, tt and fast_hot).
    * - R14
      - The CPU table left out the tuning-core configuration and the planted
@@ -149,5 +149,5 @@ exists yet).
      - The settle row has no offset, so it cannot see a master that clips at
        power-up while a slow servo removes its offset.
      - breaks settle with mismatch
-     - The benches now inject a 20 mV input-referred master offset of either sign (as its equivalent output current). A trial servo removes it at DC but winds up at power-up (119 to 124 us at tt), so it is not in the design; the servo is listed.
-     - Rows settle_master_offset (22 to 64 us) and startup_master_offset (44 to 68 us) are met, because the loop still settles, but master_offset_removed is missed: the master output stays 0.70 to 0.85 V off and the edge moves 2.6% at tt (4.10 against 4.00 MHz). Still open and listed.
+     - The benches inject a 20 mV input-referred master offset of either sign as its equivalent output current. The servo integrates the output difference (not one side against a midpoint, which passed the slow common-mode recovery after power-up to the trims) and has wind-up clamps. Its loop crosses over at 14 to 35 kHz with 49 to 62 degrees, and it changes the master's gain at 1 MHz by under 0.11%.
+     - Rows settle_master_offset (23.2 to 66.1 us), startup_master_offset (64.1 to 84.7 us) and master_offset_removed (at most 1.4 mV left) are met at every corner. Before the servo the master output stayed 0.70 to 0.85 V off and the edge moved 2.6% at tt.

@@ -15,7 +15,7 @@ January 1998, Section IV-A, with a fully differential cell in place of their
 pseudo-differential one and no phase-tuning loop.
 
 ```
- refp/refn --[C]--+--> master gates --[master integrator: gm_cell, C_m, R_d]--+--> master out
+ refp/refn --[C]--+--> master gates --[master integrator: gm_cell, C_m, R_d, servo]--+--> master out
                   |                                                          |
             [rectifier A]                                              [rectifier B]
                   +------------------> [V-to-I, C_loop] <-----------------+
@@ -50,8 +50,8 @@ netlists with estimated wire loads (no layout exists yet, so no figure comes
 from an extracted layout). The edge, IM3, noise, power and DC-gain rows are met
 with small margins (IM3 0.7 dB, noise 6 uV, power 0.26 mW, DC gain 2.3 dB).
 Every row that is not met is listed with its reason in signoff/pending, and
-`SIGNOFF OPEN` is the expected verdict until the servo, the model and the
-tuning-core layout are built.
+`SIGNOFF OPEN` is the expected verdict until the model and the tuning-core
+layout are built and the mismatch rows are met.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
