@@ -48,40 +48,40 @@ The table below is signoff's spec/table.md from a whole `signoff run
 signoff/wiltune.toml` of the commit that carries this README, on the schematic
 netlists with estimated wire loads (no layout exists yet, so no figure comes
 from an extracted layout). The edge, IM3, noise, power and DC-gain rows are met
-with small margins (IM3 0.7 dB, noise 6 uV, power 0.26 mW, DC gain 2.3 dB).
+with small margins (IM3 0.7 dB, noise 5 uV, power 0.24 mW, DC gain 2.3 dB).
 Every row that is not met is listed with its reason in signoff/pending, and
 `SIGNOFF OPEN` is the expected verdict until the model and the tuning-core
 layout are built and the mismatch rows are met.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB edge after power-up tuning, typical corner | at least 3.68, at most 4.32 | 3.9992 | MHz | tt | 3.9992 | 3.9992 | met on the schematic |
-| -3 dB edge after power-up tuning, every corner at both ends of the temperature range | at least 3.68, at most 4.32 | 3.9726 | MHz | slow_cold temp=85 | 3.9726 | 4.0103 | met on the schematic |
-| -3 dB edge after power-up tuning, mean and 3 sigma of fixed-seed mismatch samples | at least 3.68, at most 4.32 | 3.5732 | MHz | tt, 3sigma of 20 samples | 3.5732 | 4.3891 | missed on the schematic |
-| passband ripple | at most 1 | 0.38088 | dB | slow_cold | 0.35857 | 0.38088 | met on the schematic |
+| -3 dB edge after power-up tuning, typical corner | at least 3.68, at most 4.32 | 3.9981 | MHz | tt | 3.9981 | 3.9981 | met on the schematic |
+| -3 dB edge after power-up tuning, every corner at both ends of the temperature range | at least 3.68, at most 4.32 | 3.9766 | MHz | slow_cold temp=85 | 3.9766 | 4.0091 | met on the schematic |
+| -3 dB edge after power-up tuning, mean and 3 sigma of fixed-seed mismatch samples | at least 3.68, at most 4.32 | 4.7622 | MHz | tt, 3sigma of 20 samples | 3.3976 | 4.7622 | missed on the schematic |
+| passband ripple | at most 1 | 0.38094 | dB | slow_cold | 0.35855 | 0.38094 | met on the schematic |
 | attenuation from 12 to 100 MHz below the passband gain | at least 30 | 40.285 | dB | slow_cold | 40.285 | 40.58 | met on the schematic |
-| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each, loop running | at most -40 | -40.691 | dBc | slow_cold | -42.086 | -40.691 | met on the schematic |
-| input-referred noise of the filter, 10 kHz to 4 MHz, rms | at most 200 | 194.16 | uV | fast_hot | 147.59 | 194.16 | met on the schematic |
-| total power, filter and tuning | at most 6 | 5.7414 | mW | tt | 5.7414 | 5.7414 | met on the schematic |
-| vctrl within 2 mV of its final mean, averaged over one reference period, from either rail | at most 100 | 53.455 | us | fast_hot start_level=0 | 24.716 | 53.455 | met on the schematic |
-| vctrl within 2 mV of its final mean, averaged over one reference period, from a supply ramp | at most 100 | 56.478 | us | fast_hot | 45.527 | 56.478 | met on the schematic |
+| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each, loop running | at most -40 | -40.707 | dBc | slow_cold | -42.084 | -40.707 | met on the schematic |
+| input-referred noise of the filter, 10 kHz to 4 MHz, rms | at most 200 | 194.61 | uV | fast_hot | 147.75 | 194.61 | met on the schematic |
+| total power, filter and tuning | at most 6 | 5.7559 | mW | tt | 5.7559 | 5.7559 | met on the schematic |
+| vctrl within 2 mV of its final mean, averaged over one reference period, from either rail | at most 100 | 53.447 | us | fast_hot start_level=0 | 20.416 | 53.447 | met on the schematic |
+| vctrl within 2 mV of its final mean, averaged over one reference period, from a supply ramp | at most 100 | 56.495 | us | fast_hot | 45.178 | 56.495 | met on the schematic |
 | phase margin of the common-mode feedback loop | at least 45 | 61.527 | deg | fast_hot | 61.527 | 65.967 | met on the schematic |
 | phase margin of the regulated-gate cascode loops | at least 45 | 60.846 | deg | slow_cold | 60.846 | 62.226 | met on the schematic |
 | phase margin of the replica bias loop | at least 45 | 79.311 | deg | fast_hot | 79.311 | 81.69 | met on the schematic |
-| DC gain of every integrator, the lowest | at least 40 | 42.341 | dB | fast_hot | 42.341 | 44.908 | met on the schematic |
-| magnitude of the excess phase of every integrator at its unity-gain frequency, the largest | at most 1 | 0.4633 | deg | slow_cold | 0.37974 | 0.4633 | met on the schematic |
+| DC gain of every integrator, the lowest | at least 40 | 42.332 | dB | fast_hot | 42.332 | 44.906 | met on the schematic |
+| magnitude of the excess phase of every integrator at its unity-gain frequency, the largest | at most 1 | 0.46324 | deg | slow_cold | 0.37967 | 0.46324 | met on the schematic |
 | magnitude of the model edge error against the transistor edge at the same corner | at most 2 |  | % |  |  |  | not measured |
 | one tone's rms at -40 dBc IM3 against integrated noise, from the model | at least 60 |  | dB |  |  |  | not measured (stretch) |
-| common-mode rejection at the edge | at least 40 | 239.4 | dB | slow_cold | 239.4 | 247.77 | met on the schematic (stretch) |
-| passband ripple with the input common mode 25 mV either side of the vcm pin | at most 1 | 0.38107 | dB | slow_cold input_cm_offset=0.025 | 0.35836 | 0.38107 | met on the schematic |
-| IM3 with the input common mode 25 mV either side of the vcm pin | at most -40 | -38.117 | dBc | slow_cold input_cm_offset=-0.025 | -43.858 | -38.117 | missed on the schematic |
-| -3 dB edge with the reference common mode 50 mV either side of vcm | at least 3.68, at most 4.32 | 3.9992 | MHz | tt ref_cm_offset=-0.05 | 3.9992 | 3.9992 | met on the schematic |
+| common-mode rejection at the edge | at least 40 | 233.88 | dB | tt | 233.88 | 245.59 | met on the schematic (stretch) |
+| passband ripple with the input common mode 25 mV either side of the vcm pin | at most 1 | 0.38112 | dB | slow_cold input_cm_offset=0.025 | 0.35835 | 0.38112 | met on the schematic |
+| IM3 with the input common mode 25 mV either side of the vcm pin | at most -40 | -38.135 | dBc | slow_cold input_cm_offset=-0.025 | -43.854 | -38.135 | missed on the schematic |
+| -3 dB edge with the reference common mode 50 mV either side of vcm | at least 3.68, at most 4.32 | 3.9981 | MHz | tt ref_cm_offset=-0.05 | 3.9981 | 3.9981 | met on the schematic |
 | V-to-I output current at zero input, vtune 0.7 to 1.1 V, largest magnitude | at most 10 | 4.4204 | nA | slow_cold | 2.493 | 4.4204 | met on the schematic |
 | rectified mean per peak amplitude around 100 mV, the slope the loop gain is sized on | at least 0.3 | 0.38916 | mV/mV | fast_hot | 0.38916 | 0.48354 | met on the schematic |
 | difference of the two rectifiers' means at equal amplitude, sigma of fixed-seed mismatch samples | at most 0.6 | 0.35034 | mV | tt, sigma of 20 samples | 0.35034 | 0.35034 | met on the schematic |
-| vctrl settling from either rail with a 20 mV master input offset of either sign | at most 100 | 64.326 | us | fast_hot master_offset=-0.02 start_level=0 | 22.059 | 64.326 | met on the schematic |
-| vctrl settling from a supply ramp with a 20 mV master input offset of either sign | at most 100 | 67.747 | us | fast_hot master_offset=-0.02 | 44.371 | 67.747 | met on the schematic |
-| master output DC difference after settling, with a 20 mV master input offset of either sign | at most 20 | 850.93 | mV | slow_cold master_offset=0.02 start_level=0 | 697.08 | 850.93 | missed on the schematic |
+| vctrl settling from either rail with a 20 mV master input offset of either sign | at most 100 | 66.075 | us | fast_hot master_offset=-0.02 start_level=0 | 23.16 | 66.075 | met on the schematic |
+| vctrl settling from a supply ramp with a 20 mV master input offset of either sign | at most 100 | 84.741 | us | slow_cold master_offset=0.02 | 64.064 | 84.741 | met on the schematic |
+| master output DC difference after settling, with a 20 mV master input offset of either sign | at most 20 | 1.3982 | mV | tt master_offset=0.02 start_level=0 | 0.011971 | 1.3982 | met on the schematic |
 
 ![Response after power-up tuning at tt](doc/response.png)
 
@@ -108,9 +108,8 @@ Both plots are written by `make plots` (tune_ac at tt, schematic).
 | `make sim BENCH=settle CORNER=tt` | one bench at one corner while designing |
 
 CI (`.ci/run`) installs what it uses, runs `make test` and prints
-signoff/pending. One whole run on a clean clone took 519 s (8.7 minutes) on
-8 cores, 510 s of it in signoff's spec check, with other simulations sharing
-the machine.
+signoff/pending. One whole run on a clean clone took 388 s (6.5 minutes) on
+8 cores, almost all of it in signoff's spec check.
 
 ## Layout of the repository
 
