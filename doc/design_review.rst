@@ -144,7 +144,7 @@ exists yet).
      - breaks gain, IM3
      - vcm is a pin; the input common mode must be vcm within 25 mV; every
        bench biases its source from the pin.
-     - Rows ripple_input_cm and im3_input_cm at every corner: ripple met (0.36 to 0.38 dB); IM3 met at +25 mV but -38.1 dBc at slow_cold with -25 mV, missed and listed. The passband gain moves by about 0.024 dB per mV of input common-mode error.
+     - Rows ripple_input_cm and im3_input_cm at every corner: ripple met (0.36 to 0.38 dB); IM3 met at +25 mV but -38.1 dBc at slow_cold with -25 mV, missed and listed. The passband gain moves by about 0.02 dB per mV of input common-mode error.
    * - S3
      - The settle row has no offset, so it cannot see a master that clips at
        power-up while a slow servo removes its offset.

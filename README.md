@@ -39,13 +39,15 @@ pseudo-differential one and no phase-tuning loop.
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 With the input common mode off vcm, the passband gain moves by about
-0.024 dB per mV (1.2 dB at 50 mV, tune_ac at tt on the schematic), because the
-triode gm of ota_in follows its gate common mode.
+0.02 dB per mV (+0.49 and -0.48 dB at -25 and +25 mV, tune_ac at tt in the run
+below, schematic), because the triode gm of ota_in follows its gate common
+mode.
 
 ## Results
 
-The table below is signoff's spec/table.md from a whole `signoff run
-signoff/wiltune.toml` of the commit that carries this README, on the schematic
+The table below is signoff's spec/table.md from the whole `signoff run
+signoff/wiltune.toml` of the clean-clone CI run of commit 4305a98 (later
+commits change only documents), on the schematic
 netlists with estimated wire loads (no layout exists yet, so no figure comes
 from an extracted layout). The edge, IM3, noise, power and DC-gain rows are met
 with small margins (IM3 0.7 dB, noise 5 uV, power 0.24 mW, DC gain 2.3 dB).
