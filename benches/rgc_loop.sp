@@ -17,7 +17,7 @@ Xreplica vcm vctrl vdp vdp vbn vbp vbc vbt vdd 0 replica_bias
 * CELL FROM TWO HALVES, LOOP BROKEN ON THE OUT_N SIDE
 Xhalf_n vcm vcm outn vctrl a1n gaten vdp trim tail vbp vbc vdd 0 gm_half
 Xhalf_p vcm vcm outp vctrl gatep gatep vdp trim tail vbp vbc vdd 0 gm_half
-XM_tail tail vbt 0 0 sky130_fd_pr__nfet_01v8 w=736 l=1 nf=46 ad=106.72 as=111.36 pd=749.34 ps=781.92
+XM_tail tail vbt 0 0 sky130_fd_pr__nfet_01v8 w=768 l=1 nf=48 ad=111.36 as=116.0 pd=781.92 ps=814.5
 Vprobe1 a1n gaten dc 0 ac 0
 Iprobe1 0 gaten dc 0 ac 0
 Cw_tail tail 0 20f

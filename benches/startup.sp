@@ -19,7 +19,6 @@
 rsigp vcm inp 1k
 rsign vcm inn 1k
 
-
 .control
 set num_threads=1
 set wr_singlescale
