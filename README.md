@@ -46,7 +46,7 @@ mode.
 ## Results
 
 The table below is signoff's spec/table.md from the whole `signoff run
-signoff/wiltune.toml` of the clean-clone CI run of commit 4305a98 (later
+signoff/wiltune.toml` of the clean-clone CI run of commit 6934e11 (later
 commits change only documents), on the schematic
 netlists with estimated wire loads (no layout exists yet, so no figure comes
 from an extracted layout). The edge, IM3, noise, power and DC-gain rows are met
@@ -68,7 +68,7 @@ layout are built and the mismatch rows are met.
 | vctrl within 2 mV of its final mean, averaged over one reference period, from either rail | at most 100 | 53.447 | us | fast_hot start_level=0 | 20.416 | 53.447 | met on the schematic |
 | vctrl within 2 mV of its final mean, averaged over one reference period, from a supply ramp | at most 100 | 56.495 | us | fast_hot | 45.178 | 56.495 | met on the schematic |
 | phase margin of the common-mode feedback loop | at least 45 | 61.527 | deg | fast_hot | 61.527 | 65.967 | met on the schematic |
-| phase margin of the regulated-gate cascode loops | at least 45 | 60.846 | deg | slow_cold | 60.846 | 62.226 | met on the schematic |
+| phase margin of the regulated-gate cascode loops | at least 45 | 60.827 | deg | slow_cold | 60.827 | 62.235 | met on the schematic |
 | phase margin of the replica bias loop | at least 45 | 79.311 | deg | fast_hot | 79.311 | 81.69 | met on the schematic |
 | DC gain of every integrator, the lowest | at least 40 | 42.332 | dB | fast_hot | 42.332 | 44.906 | met on the schematic |
 | magnitude of the excess phase of every integrator at its unity-gain frequency, the largest | at most 1 | 0.46324 | deg | slow_cold | 0.37967 | 0.46324 | met on the schematic |
@@ -110,7 +110,7 @@ Both plots are written by `make plots` (tune_ac at tt, schematic).
 | `make sim BENCH=settle CORNER=tt` | one bench at one corner while designing |
 
 CI (`.ci/run`) installs what it uses, runs `make test` and prints
-signoff/pending. One whole run on a clean clone took 388 s (6.5 minutes) on
+signoff/pending. One whole run on a clean clone took 390 s (6.5 minutes) on
 8 cores, almost all of it in signoff's spec check.
 
 ## Layout of the repository
