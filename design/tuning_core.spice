@@ -1,5 +1,10 @@
 * Tuning core: master integrator, rectifier pair and V-to-I converter
 
+.include design/gm_cell.spice
+.include design/cmfb_amp.spice
+.include design/servo.spice
+.include design/rectifier.spice
+.include design/vtoi.spice
 .include design/master_integrator.spice
 
 .subckt tuning_core refp refn vtune vctrl vcm vdp vbn vbp vbc vbt vdd vss

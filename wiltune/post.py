@@ -129,6 +129,7 @@ BENCHES = {
     "im3": im3,
     "settle": settle,
     "startup": settle,
+    "core_settle": settle,
     "integrator": integrator,
     "noise": noise,
 }
