@@ -30,7 +30,9 @@ rrefn refsn refn 50
 * NEIGHBOURS
 xbias ibias vcm vbn vbp vbc vbt vdd 0 bias
 xreplica vcm vctrl vdp vdp vbn vbp vbc vbt vdd 0 replica_bias
-xcore refp refn vtune vctrl vcm vdp vbn vbp vbc vbt vdd 0 tuning_core
+xcore refp refn vtune vctrl vcm vdp vbn vbp vbc vbt vdd 0
++ master_gatep master_gaten master_outp master_outn master_vcmfb master_trimp master_trimn servo_integ
++ rect_a_out rect_a_ref rect_b_out rect_b_ref tuning_core
 
 * NEXT STAGE
 * the slave ladder loads vctrl, vdp and the biases, quiet at the common mode

@@ -31,12 +31,12 @@ rhold hold vtune 1e12
 * gives 255 uS per side for each volt of input difference at tt with vctrl at
 * its settled 0.374 V. The current rises with the supply.
 .param master_offset=0
-iofsp 0 xdut.xcore.outp dc 0 pwl(0 0 2u {255u*master_offset})
-iofsn xdut.xcore.outn 0 dc 0 pwl(0 0 2u {255u*master_offset})
+iofsp 0 xdut.master_outp dc 0 pwl(0 0 2u {255u*master_offset})
+iofsn xdut.master_outn 0 dc 0 pwl(0 0 2u {255u*master_offset})
 
 * MASTER OUTPUT DC
 * two 100 kHz poles take the reference out of the master's output difference
-emdc mdc_in 0 xdut.xcore.outp xdut.xcore.outn 1
+emdc mdc_in 0 xdut.master_outp xdut.master_outn 1
 rmdc1 mdc_in mdc1 1k
 cmdc1 mdc1 0 1.59n
 emdc2 mdc2_in 0 mdc1 0 1

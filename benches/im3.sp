@@ -36,40 +36,40 @@ set wr_vecnames
 save v(outp) v(outn) v(vtune)
 save v(inn) v(inp) v(outn) v(outp)
 save v(xdut.xladder.n1n) v(xdut.xladder.n1p) v(xdut.xladder.n2n) v(xdut.xladder.n2p)
-save v(xdut.xladder.xota_1.tail) v(xdut.xladder.xota_1.xhalf_n.drain) v(xdut.xladder.xota_1.xhalf_p.drain) v(xdut.xladder.xota_2.tail)
-save v(xdut.xladder.xota_2.xhalf_n.drain) v(xdut.xladder.xota_2.xhalf_p.drain) v(xdut.xladder.xota_3.tail) v(xdut.xladder.xota_3.xhalf_n.drain)
-save v(xdut.xladder.xota_3.xhalf_p.drain) v(xdut.xladder.xota_in.tail) v(xdut.xladder.xota_in.xhalf_n.drain) v(xdut.xladder.xota_in.xhalf_p.drain)
+save v(xdut.xladder.xota_1.tail) v(xdut.xladder.xota_1.drain_n) v(xdut.xladder.xota_1.drain_p) v(xdut.xladder.xota_2.tail)
+save v(xdut.xladder.xota_2.drain_n) v(xdut.xladder.xota_2.drain_p) v(xdut.xladder.xota_3.tail) v(xdut.xladder.xota_3.drain_n)
+save v(xdut.xladder.xota_3.drain_p) v(xdut.xladder.xota_in.tail) v(xdut.xladder.xota_in.drain_n) v(xdut.xladder.xota_in.drain_p)
 tran 2n 90u 45u 2n
 * TRIODE AND TAIL MARGINS
 * least gate-to-drain voltage of every slave triode device over the window,
 * less its threshold from an operating point at the settled vtune, taken last
-let gd_0 = v(inp)-v(xdut.xladder.xota_in.xhalf_n.drain)
+let gd_0 = v(inp)-v(xdut.xladder.xota_in.drain_n)
 meas tran gd_min_0 min gd_0 from=70u to=90u
-let gd_1 = v(inn)-v(xdut.xladder.xota_in.xhalf_p.drain)
+let gd_1 = v(inn)-v(xdut.xladder.xota_in.drain_p)
 meas tran gd_min_1 min gd_1 from=70u to=90u
-let gd_2 = v(xdut.xladder.n1n)-v(xdut.xladder.xota_1.xhalf_n.drain)
+let gd_2 = v(xdut.xladder.n1n)-v(xdut.xladder.xota_1.drain_n)
 meas tran gd_min_2 min gd_2 from=70u to=90u
-let gd_3 = v(xdut.xladder.n2n)-v(xdut.xladder.xota_1.xhalf_n.drain)
+let gd_3 = v(xdut.xladder.n2n)-v(xdut.xladder.xota_1.drain_n)
 meas tran gd_min_3 min gd_3 from=70u to=90u
-let gd_4 = v(xdut.xladder.n1p)-v(xdut.xladder.xota_1.xhalf_p.drain)
+let gd_4 = v(xdut.xladder.n1p)-v(xdut.xladder.xota_1.drain_p)
 meas tran gd_min_4 min gd_4 from=70u to=90u
-let gd_5 = v(xdut.xladder.n2p)-v(xdut.xladder.xota_1.xhalf_p.drain)
+let gd_5 = v(xdut.xladder.n2p)-v(xdut.xladder.xota_1.drain_p)
 meas tran gd_min_5 min gd_5 from=70u to=90u
-let gd_6 = v(xdut.xladder.n1p)-v(xdut.xladder.xota_2.xhalf_n.drain)
+let gd_6 = v(xdut.xladder.n1p)-v(xdut.xladder.xota_2.drain_n)
 meas tran gd_min_6 min gd_6 from=70u to=90u
-let gd_7 = v(outn)-v(xdut.xladder.xota_2.xhalf_n.drain)
+let gd_7 = v(outn)-v(xdut.xladder.xota_2.drain_n)
 meas tran gd_min_7 min gd_7 from=70u to=90u
-let gd_8 = v(xdut.xladder.n1n)-v(xdut.xladder.xota_2.xhalf_p.drain)
+let gd_8 = v(xdut.xladder.n1n)-v(xdut.xladder.xota_2.drain_p)
 meas tran gd_min_8 min gd_8 from=70u to=90u
-let gd_9 = v(outp)-v(xdut.xladder.xota_2.xhalf_p.drain)
+let gd_9 = v(outp)-v(xdut.xladder.xota_2.drain_p)
 meas tran gd_min_9 min gd_9 from=70u to=90u
-let gd_10 = v(xdut.xladder.n2p)-v(xdut.xladder.xota_3.xhalf_n.drain)
+let gd_10 = v(xdut.xladder.n2p)-v(xdut.xladder.xota_3.drain_n)
 meas tran gd_min_10 min gd_10 from=70u to=90u
-let gd_11 = v(outn)-v(xdut.xladder.xota_3.xhalf_n.drain)
+let gd_11 = v(outn)-v(xdut.xladder.xota_3.drain_n)
 meas tran gd_min_11 min gd_11 from=70u to=90u
-let gd_12 = v(xdut.xladder.n2n)-v(xdut.xladder.xota_3.xhalf_p.drain)
+let gd_12 = v(xdut.xladder.n2n)-v(xdut.xladder.xota_3.drain_p)
 meas tran gd_min_12 min gd_12 from=70u to=90u
-let gd_13 = v(outp)-v(xdut.xladder.xota_3.xhalf_p.drain)
+let gd_13 = v(outp)-v(xdut.xladder.xota_3.drain_p)
 meas tran gd_min_13 min gd_13 from=70u to=90u
 meas tran tail_min_0 min v(xdut.xladder.xota_in.tail) from=70u to=90u
 meas tran tail_min_1 min v(xdut.xladder.xota_1.tail) from=70u to=90u
@@ -100,8 +100,8 @@ setplot $tran_plot
 alter vhold dc = $&vtune_settled
 alter rhold 1
 op
-let vth = @m.xdut.xladder.xota_2.xhalf_n.xt_a.msky130_fd_pr__nfet_01v8_lvt[vth]
-let vdsat_tail = @m.xdut.xladder.xota_2.xm_tail.msky130_fd_pr__nfet_01v8[vdsat]
+let vth = @m.xdut.xladder.xota_2.xdevices.xt_an.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vdsat_tail = @m.xdut.xladder.xota_2.xdevices.xm_tail.msky130_fd_pr__nfet_01v8[vdsat]
 let triode_margin_min_v = vecmin({$tran_plot}.gd_all)-vth
 let tail_headroom_min_v = vecmin({$tran_plot}.tail_all)-vdsat_tail
 echo "triode_margin_min_v = $&triode_margin_min_v"

@@ -25,16 +25,16 @@ rsign sign inn 1k
 * open while the loop tunes, then altered to 1 ohm at the settled servo level,
 * so the master's DC gain is read without its offset servo
 vservo servo_hold 0 dc 0
-rservo servo_hold xdut.xcore.xmaster.xservo.integ 1e12
+rservo servo_hold xdut.servo_integ 1e12
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vtune) v(xdut.xcore.xmaster.xservo.integ)
+save v(vtune) v(xdut.servo_integ)
 tran 5n 80u 0 10n
 meas tran vtune_settled avg v(vtune) from=75u to=80u
-meas tran servo_settled avg v(xdut.xcore.xmaster.xservo.integ) from=75u to=80u
+meas tran servo_settled avg v(xdut.servo_integ) from=75u to=80u
 alter vhold dc = $&vtune_settled
 alter rhold 1
 alter vservo dc = $&servo_settled
@@ -47,7 +47,7 @@ alter @vrefn[acmag] = 0.5
 alter @vrefn[acphase] = 180
 save all
 ac dec 40 100 100meg
-let h = (v(xdut.xcore.outp)-v(xdut.xcore.outn))/(v(xdut.xcore.gatep)-v(xdut.xcore.gaten))
+let h = (v(xdut.master_outp)-v(xdut.master_outn))/(v(xdut.master_gatep)-v(xdut.master_gaten))
 wrdata integrator_master.txt h
 let h2 = (v(xdut.xladder.n2p)-v(xdut.xladder.n2n))/(v(xdut.xladder.n1p)-v(xdut.xladder.n1n)-v(outp)+v(outn))
 wrdata integrator_ota_2.txt h2

@@ -15,13 +15,25 @@ Vctrl vctrl 0 0.36
 Xreplica vcm vctrl vdp vdp vbn vbp vbc vbt vdd 0 replica_bias
 
 * CELL FROM TWO HALVES, LOOP BROKEN ON THE OUT_N SIDE
-Xhalf_n vcm vcm outn vctrl a1n gaten vdp trim tail vbp vbc vdd 0 gm_half
-Xhalf_p vcm vcm outp vctrl gatep gatep vdp trim tail vbp vbc vdd 0 gm_half
+Xhalf_n outn vctrl a1n gaten vdp trim drain_n pnode_n a1s_n a1m_n vbp vbc vdd 0 gm_half_devices
+Xhalf_p outp vctrl gatep gatep vdp trim drain_p pnode_p a1s_p a1m_p vbp vbc vdd 0 gm_half_devices
+XT_an drain_n vcm tail tail sky130_fd_pr__nfet_01v8_lvt w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XT_bn drain_n vcm tail tail sky130_fd_pr__nfet_01v8_lvt w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XT_ap drain_p vcm tail tail sky130_fd_pr__nfet_01v8_lvt w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XT_bp drain_p vcm tail tail sky130_fd_pr__nfet_01v8_lvt w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XM_tail tail vbt 0 0 sky130_fd_pr__nfet_01v8 w=768 l=1 nf=48 ad=111.36 as=116.0 pd=781.92 ps=814.5
 Vprobe1 a1n gaten dc 0 ac 0
 Iprobe1 0 gaten dc 0 ac 0
 Cw_tail tail 0 20f
 Cw_gatep gatep 0 13f
+Cw_drain_n drain_n 0 15f
+Cw_drain_p drain_p 0 15f
+Cw_pnode_n pnode_n 0 13f
+Cw_pnode_p pnode_p 0 13f
+Cw_a1s_n a1s_n 0 13f
+Cw_a1s_p a1s_p 0 13f
+Cw_a1m_n a1m_n 0 13f
+Cw_a1m_p a1m_p 0 13f
 
 * LOADS AND CMFB
 Xcmfb outp outn vcm trim vbn vdd 0 cmfb_amp

@@ -23,11 +23,11 @@ rsign vcm inn 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vctrl) v(mdc) v(xdut.xcore.outp) v(xdut.xcore.outn)
+save v(vctrl) v(mdc) v(xdut.master_outp) v(xdut.master_outn)
 tran 5n 150u 0 10n uic
 
 * OUTPUT DC DIFFERENCE
-let dc_diff = v(xdut.xcore.outp) - v(xdut.xcore.outn)
+let dc_diff = v(xdut.master_outp) - v(xdut.master_outn)
 meas tran master_dc avg dc_diff from=145u to=150u
 let dc_size = abs(v(mdc))
 meas tran master_peak max dc_size from=0 to=150u

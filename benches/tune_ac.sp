@@ -31,8 +31,8 @@ set wr_vecnames
 
 * POWER-UP TUNING
 * 150 us leaves margin over the slowest settling seen with a master offset (85 us)
-save v(vtune) v(vctrl) v(outp) v(outn) v(vdd) i(vsupply) v(mdc) v(xdut.xcore.outp) v(xdut.xcore.outn)
-save v(xdut.xcore.gatep) v(xdut.xcore.gaten) v(xdut.vdp) v(xdut.xcore.xmaster.vcmfb)
+save v(vtune) v(vctrl) v(outp) v(outn) v(vdd) i(vsupply) v(mdc) v(xdut.master_outp) v(xdut.master_outn)
+save v(xdut.master_gatep) v(xdut.master_gaten) v(xdut.vdp) v(xdut.master_vcmfb)
 save v(xdut.xladder.vcmfb1) v(xdut.xladder.vcmfb2) v(xdut.xladder.vcmfb3)
 tran 5n 150u 0 10n
 meas tran vtune_settled avg v(vtune) from=145u to=150u
@@ -40,7 +40,7 @@ meas tran vctrl_settled avg v(vctrl) from=145u to=150u
 meas tran isupply avg i(vsupply) from=145u to=150u
 meas tran vsupply_avg avg v(vdd) from=145u to=150u
 let power_mw = -isupply*vsupply_avg*1e3
-let master_diff = v(xdut.xcore.outp)-v(xdut.xcore.outn)
+let master_diff = v(xdut.master_outp)-v(xdut.master_outn)
 meas tran master_dc avg master_diff from=145u to=150u
 let master_dc_size = abs(v(mdc))
 meas tran master_peak max master_dc_size from=0 to=150u
@@ -56,13 +56,13 @@ echo "master_peak_mv = $&master_peak_mv"
 alter vhold dc = $&vtune_settled
 alter rhold 1
 op
-let gd_us = @m.xdut.xladder.xota_2.xhalf_n.xt_a.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
-let vds_v = @m.xdut.xladder.xota_2.xhalf_n.xt_a.msky130_fd_pr__nfet_01v8_lvt[vds]
-let triode_margin_v = @m.xdut.xladder.xota_2.xhalf_n.xt_a.msky130_fd_pr__nfet_01v8_lvt[vgs]-@m.xdut.xladder.xota_2.xhalf_n.xt_a.msky130_fd_pr__nfet_01v8_lvt[vth]-vds_v
+let gd_us = @m.xdut.xladder.xota_2.xdevices.xt_an.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
+let vds_v = @m.xdut.xladder.xota_2.xdevices.xt_an.msky130_fd_pr__nfet_01v8_lvt[vds]
+let triode_margin_v = @m.xdut.xladder.xota_2.xdevices.xt_an.msky130_fd_pr__nfet_01v8_lvt[vgs]-@m.xdut.xladder.xota_2.xdevices.xt_an.msky130_fd_pr__nfet_01v8_lvt[vth]-vds_v
 let trim_1_mv = (v(xdut.xladder.vcmfb1)-v(xdut.vdp))*1e3
 let trim_2_mv = (v(xdut.xladder.vcmfb2)-v(xdut.vdp))*1e3
 let trim_3_mv = (v(xdut.xladder.vcmfb3)-v(xdut.vdp))*1e3
-let trim_master_mv = (v(xdut.xcore.xmaster.vcmfb)-v(xdut.vdp))*1e3
+let trim_master_mv = (v(xdut.master_vcmfb)-v(xdut.vdp))*1e3
 echo "gd_us = $&gd_us"
 echo "vds_v = $&vds_v"
 echo "triode_margin_v = $&triode_margin_v"
@@ -79,7 +79,7 @@ alter @vrefn[acphase] = 180
 ac dec 40 10k 200meg
 let h = v(outp)-v(outn)
 wrdata ac_dm.txt h
-let master_gain = mag((v(xdut.xcore.outp)-v(xdut.xcore.outn))/(v(xdut.xcore.gatep)-v(xdut.xcore.gaten)))
+let master_gain = mag((v(xdut.master_outp)-v(xdut.master_outn))/(v(xdut.master_gatep)-v(xdut.master_gaten)))
 meas ac master_gain_1m find master_gain at=1meg
 let master_gain_error_pct = (master_gain_1m-1)*100
 echo "master_gain_error_pct = $&master_gain_error_pct"

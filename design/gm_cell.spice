@@ -1,9 +1,7 @@
 * HALF CELL
-.subckt gm_half in_a in_b out vctrl a1_out casc_gate vdp vcmfb tail vbp vbc vdd vss
-
-* TRIODE PAIR
-XT_a drain in_a tail tail sky130_fd_pr__nfet_01v8_lvt w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ W/L 6 tunes to Vds near 0.2 V at fast_hot, which cuts the A1 noise gain 2a/Vds; l=1.5 for flicker
-XT_b drain in_b tail tail sky130_fd_pr__nfet_01v8_lvt w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same as XT_a
+* The triode pair is drawn in the cell's common-centroid quad, so it is not part of
+* the half. drain, pnode, a1s and a1m are ports only for the wire loads of gm_cell.
+.subckt gm_half_devices out vctrl a1_out casc_gate vdp vcmfb drain pnode a1s a1m vbp vbc vdd vss
 
 * REGULATED CASCODE
 XMC out casc_gate drain vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide for gm, its gate cap is the RGC dominant pole
@@ -28,22 +26,39 @@ XC_cmfb out vcmfb sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.4 pF splits the CMFB 
 
 * RGC COMPENSATION
 XC_rgc casc_gate vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF holds the RGC loop near 60 deg with the wider A1 pair
-
-* WIRE LOAD
-Cw_drain drain vss 15f
-Cw_pnode pnode vss 13f
-Cw_a1s a1s vss 13f
-Cw_a1m a1m vss 13f
-.ends gm_half
+.ends gm_half_devices
 
 * CELL
-.subckt gm_cell ina_p ina_n inb_p inb_n out_p out_n vctrl vdp vcmfb_p vcmfb_n vbn vbp vbc vbt vdd vss
-Xhalf_n ina_p inb_p out_n vctrl gate_n gate_n vdp vcmfb_n tail vbp vbc vdd vss gm_half
-Xhalf_p ina_n inb_n out_p vctrl gate_p gate_p vdp vcmfb_p tail vbp vbc vdd vss gm_half
-XM_tail tail vbt vss vss sky130_fd_pr__nfet_01v8 w=768 l=1 nf=48 ad=111.36 as=116.0 pd=781.92 ps=814.5 $ 48 vbt units, sets the triode margin at slow_cold
+* The inner nets are ports only for the wire loads of gm_cell. The drawn master
+* connects them to nets of its own.
+.subckt gm_cell_devices ina_p ina_n inb_p inb_n out_p out_n vctrl vdp vcmfb_p vcmfb_n vbn vbp vbc vbt vdd vss
++ tail gate_n gate_p drain_n drain_p pnode_n pnode_p a1s_n a1s_p a1m_n a1m_p
+Xhalf_n out_n vctrl gate_n gate_n vdp vcmfb_n drain_n pnode_n a1s_n a1m_n vbp vbc vdd vss gm_half_devices
+Xhalf_p out_p vctrl gate_p gate_p vdp vcmfb_p drain_p pnode_p a1s_p a1m_p vbp vbc vdd vss gm_half_devices
 
-* WIRE LOAD
+* TRIODE QUAD
+XT_an drain_n ina_p tail tail sky130_fd_pr__nfet_01v8_lvt w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ W/L 6 tunes to Vds near 0.2 V at fast_hot, which cuts the A1 noise gain 2a/Vds; l=1.5 for flicker
+XT_bn drain_n inb_p tail tail sky130_fd_pr__nfet_01v8_lvt w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same as XT_an
+XT_ap drain_p ina_n tail tail sky130_fd_pr__nfet_01v8_lvt w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same as XT_an
+XT_bp drain_p inb_n tail tail sky130_fd_pr__nfet_01v8_lvt w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same as XT_an
+
+* TAIL
+XM_tail tail vbt vss vss sky130_fd_pr__nfet_01v8 w=768 l=1 nf=48 ad=111.36 as=116.0 pd=781.92 ps=814.5 $ 48 vbt units, sets the triode margin at slow_cold
+.ends gm_cell_devices
+
+* CELL WITH WIRE LOADS
+.subckt gm_cell ina_p ina_n inb_p inb_n out_p out_n vctrl vdp vcmfb_p vcmfb_n vbn vbp vbc vbt vdd vss
+Xdevices ina_p ina_n inb_p inb_n out_p out_n vctrl vdp vcmfb_p vcmfb_n vbn vbp vbc vbt vdd vss
++ tail gate_n gate_p drain_n drain_p pnode_n pnode_p a1s_n a1s_p a1m_n a1m_p gm_cell_devices
 Cw_tail tail vss 20f
 Cw_gate_n gate_n vss 13f
 Cw_gate_p gate_p vss 13f
+Cw_drain_n drain_n vss 15f
+Cw_drain_p drain_p vss 15f
+Cw_pnode_n pnode_n vss 13f
+Cw_pnode_p pnode_p vss 13f
+Cw_a1s_n a1s_n vss 13f
+Cw_a1s_p a1s_p vss 13f
+Cw_a1m_n a1m_n vss 13f
+Cw_a1m_p a1m_p vss 13f
 .ends gm_cell

@@ -1,6 +1,6 @@
 * Master integrator: gm_cell with both pairs on the AC-coupled reference
 
-.subckt master_integrator refp refn gatep gaten outp outn vcm vctrl vdp vbn vbp vbc vbt vdd vss
+.subckt master_integrator refp refn gatep gaten outp outn vcmfb trimp trimn integ vcm vctrl vdp vbn vbp vbc vbt vdd vss
 
 * REFERENCE COUPLING
 * gates sit on the slave's own vcm net, so master and slave gm see one common mode
@@ -10,8 +10,9 @@ xrbp gatep vcm vss sky130_fd_pr__res_high_po_0p35 l=500 $ 500 kohm
 xrbn gaten vcm vss sky130_fd_pr__res_high_po_0p35 l=500 $ same as xrbp
 
 * INTEGRATOR
-xgm gatep gaten gatep gaten outp outn vctrl vdp trimp trimn vbn vbp vbc vbt vdd vss gm_cell
-xcmfb outp outn vcm vcmfb vbn vdd vss cmfb_amp
+xgm gatep gaten gatep gaten outp outn vctrl vdp trimp trimn vbn vbp vbc vbt vdd vss
++ tail gate_n gate_p drain_n drain_p pnode_n pnode_p a1s_n a1s_p a1m_n a1m_p gm_cell_devices
+xcmfb outp outn vcm vcmfb vbn vdd vss src_p src_n dsum cmfb_amp_devices
 
 * TRIM SPLIT
 * Each trim gate carries a 1.4 pF Miller capacitor from its own output. The
@@ -23,7 +24,7 @@ xcxp outp trimn sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ matches the cell's Miller
 xcxn outn trimp sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ same as xcxp
 
 * SERVO
-xservo outp outn trimp trimn vbn vbp vdd vss servo
+xservo outp outn trimp trimn integ vbn vbp vdd vss servo
 
 * C_m, four units in antiparallel pairs
 * Each unit is 2.1% smaller in area than a 70 um square. That takes back the crossed
@@ -44,13 +45,4 @@ xcgn outn vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ same as xcgp
 xrd1 outp dmid vss sky130_fd_pr__res_high_po_0p35 l=1000 $ 1 Mohm, half of the damping resistor
 xrd2 dmid outn vss sky130_fd_pr__res_high_po_0p35 l=1000 $ other half
 
-* WIRE LOAD
-cw_gatep gatep vss 30f
-cw_gaten gaten vss 30f
-cw_outp outp vss 30f
-cw_outn outn vss 30f
-cw_vcmfb vcmfb vss 15f
-cw_trimp trimp vss 12f
-cw_trimn trimn vss 12f
-cw_dmid dmid vss 10f
-.ends
+.ends master_integrator

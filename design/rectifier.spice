@@ -1,4 +1,5 @@
-.subckt rectifier sig_p sig_n out ref vbp vdd vss
+* The inner nets after vss are ports only for the wire loads of rectifier.
+.subckt rectifier_devices sig_p sig_n out ref vbp vdd vss in_p in_n mid nd pd rect level
 
 * INPUT COUPLING
 * The gates are biased to vss and swing below it. Standard-Vt followers need the
@@ -33,8 +34,11 @@ XRf_o rect out vss sky130_fd_pr__res_high_po_0p35 l=530 $ 530 kohm with 2 pF, 15
 XCf_o out vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
 XRf_r level ref vss sky130_fd_pr__res_high_po_0p35 l=530 $ matches XRf_o
 XCf_r ref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ matches XCf_o
+.ends rectifier_devices
 
-* WIRE LOADS
+* WITH WIRE LOADS
+.subckt rectifier sig_p sig_n out ref vbp vdd vss
+Xdevices sig_p sig_n out ref vbp vdd vss in_p in_n mid nd pd rect level rectifier_devices
 * The follower sources also carry their n-well to substrate junction.
 Cw_in_p in_p vss 14f
 Cw_in_n in_n vss 14f
@@ -45,5 +49,4 @@ Cw_rect rect vss 120f
 Cw_level level vss 200f
 Cw_out out vss 12f
 Cw_ref ref vss 12f
-
 .ends rectifier

@@ -1,4 +1,4 @@
-.subckt servo sense_p sense_n trim_p trim_n vbn vbp vdd vss
+.subckt servo sense_p sense_n trim_p trim_n integ vbn vbp vdd vss
 
 * INTEGRATOR AMPLIFIER
 XA_tail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1.4 uA, a seventh of a vbn unit
@@ -46,17 +46,4 @@ XO_n trim_n level out_sn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=
 XR_out out_sp out_sn vss sky130_fd_pr__res_high_po_0p35 l=420 $ 0.42 Mohm, gain near 0.17 into the trim resistors
 XS_p trim_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=5 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ sized to the current of XO_tp
 XS_n trim_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=5 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ same as XS_p
-
-* WIRE LOAD
-Cw_tail tail vss 13f
-Cw_mirror mirror vss 15f
-Cw_level level vss 12f
-Cw_ref_level ref_level vss 12f
-Cw_integ integ vss 16f
-Cw_sum sum vss 14f
-Cw_zero zero vss 11f
-Cw_ref ref vss 14f
-Cw_ref_zero ref_zero vss 11f
-Cw_out_sp out_sp vss 13f
-Cw_out_sn out_sn vss 13f
 .ends servo

@@ -1,4 +1,6 @@
-.subckt vtoi a_out a_ref b_out b_ref vtune vctrl vbn vbp vdd vss
+* The inner nets after vss are ports only for the wire loads of vtoi.
+.subckt vtoi_devices a_out a_ref b_out b_ref vtune vctrl vbn vbp vdd vss
++ tail1 tail2 x y px py po pm ny nm no vcp vcn
 
 * INPUT PAIRS
 * Each pair compares like with like (out with out, ref with ref), so both pairs sit
@@ -40,8 +42,12 @@ XCloop vtune vss sky130_fd_pr__cap_mim_m3_1 w=141 l=141 $ 40 pF
 * CONTROL FOLLOWER
 XMf vdd vtune vctrl vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt keeps vtune near 0.9 V at lock
 XMfs vctrl vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy, 10 uA
+.ends vtoi_devices
 
-* WIRE LOADS
+* WITH WIRE LOADS
+.subckt vtoi a_out a_ref b_out b_ref vtune vctrl vbn vbp vdd vss
+Xdevices a_out a_ref b_out b_ref vtune vctrl vbn vbp vdd vss
++ tail1 tail2 x y px py po pm ny nm no vcp vcn vtoi_devices
 Cw_tail1 tail1 vss 13f
 Cw_tail2 tail2 vss 13f
 Cw_x x vss 17f
@@ -57,5 +63,4 @@ Cw_vcp vcp vss 17f
 Cw_vcn vcn vss 14f
 Cw_vtune vtune vss 14f
 Cw_vctrl vctrl vss 12f
-
 .ends vtoi
