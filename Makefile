@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN_DIR := build/signoff/wiltune.sim.tune_ac/spec/tune_ac/tt
 
-.PHONY: run plots test pytest signoff sim clean
+.PHONY: run plots test pytest signoff sim crossings clean
 
 # Python packages, installed once per build folder
 DEPS := build/.deps
@@ -36,6 +36,18 @@ BENCH ?= tune_ac
 CORNER ?= tt
 sim:
 	signoff sim signoff/wiltune.toml $(BENCH) --corner $(CORNER)
+
+# Every bench once at the crossings that the five corners leave out, outside CI
+CROSSINGS := slow_hot_high_rc slow_hot_low_rc fast_cold_high_rc
+CROSSING_BENCHES := tune_ac im3 noise integrator settle startup cmfb_loop rgc_loop replica_loop rectifier_pair vtoi_sweep
+crossings:
+	@mkdir -p build/crossings; status=0; \
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+		echo "== $$bench $$corner"; \
+		signoff sim signoff/crossings/wiltune.toml $$bench --corner $$corner --samples 0 \
+			> build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+		grep -E "^(row|$$bench )" build/crossings/$$bench.$$corner.log; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build
