@@ -34,6 +34,7 @@ set wr_vecnames
 save v(vtune) v(vctrl) v(outp) v(outn) v(vdd) i(vsupply) v(mdc) v(xdut.xcore.outp) v(xdut.xcore.outn)
 save v(xdut.xcore.gatep) v(xdut.xcore.gaten) v(xdut.vdp) v(xdut.xcore.xmaster.vcmfb)
 save v(xdut.xladder.vcmfb1) v(xdut.xladder.vcmfb2) v(xdut.xladder.vcmfb3)
+save v(xdut.xcore.a_out) v(xdut.xcore.a_ref) v(xdut.xcore.b_out) v(xdut.xcore.b_ref)
 tran 5n 150u 0 10n
 meas tran vtune_settled avg v(vtune) from=145u to=150u
 meas tran vctrl_settled avg v(vctrl) from=145u to=150u
@@ -51,6 +52,27 @@ echo "vctrl_v = $&vctrl_settled"
 echo "power_mw = $&power_mw"
 echo "master_dc_mv = $&master_dc_mv"
 echo "master_peak_mv = $&master_peak_mv"
+
+* AMPLITUDE COMPARISON AT LOCK
+* Each mean is over the last five reference periods. The V-to-I output is zero at
+* lock, so its input difference there is its own offset with the sign reversed.
+let rect_a = v(xdut.xcore.a_ref)-v(xdut.xcore.a_out)
+let rect_b = v(xdut.xcore.b_ref)-v(xdut.xcore.b_out)
+let gate_diff = v(xdut.xcore.gatep)-v(xdut.xcore.gaten)
+let vtoi_diff = rect_a-rect_b
+meas tran rect_a_lock avg rect_a from=145u to=150u
+meas tran rect_b_lock avg rect_b from=145u to=150u
+meas tran gate_rms_lock rms gate_diff from=145u to=150u
+meas tran vtoi_diff_lock avg vtoi_diff from=145u to=150u
+let gate_amplitude_mv = gate_rms_lock*sqrt(2)/2*1e3
+let vtoi_input_mv = vtoi_diff_lock*1e3
+let rect_a_mv = rect_a_lock*1e3
+let rect_b_mv = rect_b_lock*1e3
+echo "gate_amplitude_mv = $&gate_amplitude_mv"
+echo "rect_a_mv = $&rect_a_mv"
+echo "rect_b_mv = $&rect_b_mv"
+echo "vtoi_input_mv = $&vtoi_input_mv"
+set tran_lock = "$curplot"
 
 * HOLD AND OPERATING POINT
 alter vhold dc = $&vtune_settled
@@ -83,11 +105,44 @@ let master_gain = mag((v(xdut.xcore.outp)-v(xdut.xcore.outn))/(v(xdut.xcore.gate
 meas ac master_gain_1m find master_gain at=1meg
 let master_gain_error_pct = (master_gain_1m-1)*100
 echo "master_gain_error_pct = $&master_gain_error_pct"
+set ac_plot = "$curplot"
 
 * COMMON-MODE RESPONSE
 alter @vsign[acphase] = 0
 ac dec 40 10k 200meg
 let h_cm = v(outp)-v(outn)
 wrdata ac_cm.txt h_cm
+
+* RECTIFIED SLOPE
+* A second transient with vtune still held and the reference 5% smaller gives
+* the slope of rectifier A at the amplitude of lock. It starts from the
+* operating point, and the couplings and output filters settle within 20 us.
+let ref_p = @vrefp[sin]
+let ref_n = @vrefn[sin]
+let ref_p[1] = 0.95*ref_p[1]
+let ref_n[1] = 0.95*ref_n[1]
+alter @vrefp[sin] = ref_p
+alter @vrefn[sin] = ref_n
+tran 5n 30u 0 10n
+let rect_a_small = v(xdut.xcore.a_ref)-v(xdut.xcore.a_out)
+let gate_diff_small = v(xdut.xcore.gatep)-v(xdut.xcore.gaten)
+meas tran rect_a_step avg rect_a_small from=25u to=30u
+meas tran gate_rms_step rms gate_diff_small from=25u to=30u
+let gate_step_mv = gate_rms_step*sqrt(2)/2*1e3
+let rect_step_mv = rect_a_step*1e3
+let rectifier_slope = ({$tran_lock}.rect_a_mv-rect_step_mv)/({$tran_lock}.gate_amplitude_mv-gate_step_mv)
+let rectified_mean_mv = rectifier_slope*{$tran_lock}.gate_amplitude_mv
+
+* SHARES OF THE MASTER GAIN ERROR
+* The V-to-I offset holds the rectified means apart by vtoi_input_mv at lock. What
+* is left of the gain error is the rectifier pair's, in mV at equal amplitudes.
+let vtoi_share_pct = -100*{$tran_lock}.vtoi_input_mv/rectified_mean_mv
+let rectifier_share_pct = {$ac_plot}.master_gain_error_pct-vtoi_share_pct
+let rectifier_pair_mv = rectifier_share_pct/100*rectified_mean_mv
+echo "rectifier_slope = $&rectifier_slope"
+echo "rectified_mean_mv = $&rectified_mean_mv"
+echo "vtoi_share_pct = $&vtoi_share_pct"
+echo "rectifier_share_pct = $&rectifier_share_pct"
+echo "rectifier_pair_mv = $&rectifier_pair_mv"
 .endc
 .end
