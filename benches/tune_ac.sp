@@ -24,6 +24,13 @@ vsign sign sigcm dc 0 ac 0.5 180
 rsigp sigp inp 1k
 rsign sign inn 1k
 
+* SERVO HOLD
+* open while the loop tunes, then held at its settled mean with vtune. The
+* integrator has no DC gain limit of its own, so an operating point with it free
+* can fail and fall back to ngspice's transient search.
+vservo servo_hold 0 dc 0
+rservo servo_hold xdut.xcore.xmaster.xservo.integ 1e12
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -35,6 +42,7 @@ save v(vtune) v(vctrl) v(outp) v(outn) v(vdd) i(vsupply) v(mdc) v(xdut.xcore.out
 save v(xdut.xcore.gatep) v(xdut.xcore.gaten) v(xdut.vdp) v(xdut.xcore.xmaster.vcmfb)
 save v(xdut.xladder.vcmfb1) v(xdut.xladder.vcmfb2) v(xdut.xladder.vcmfb3)
 save v(xdut.xcore.a_out) v(xdut.xcore.a_ref) v(xdut.xcore.b_out) v(xdut.xcore.b_ref)
+save v(xdut.xcore.xmaster.xservo.integ)
 tran 5n 150u 0 10n
 meas tran vtune_settled avg v(vtune) from=145u to=150u
 meas tran vctrl_settled avg v(vctrl) from=145u to=150u
@@ -75,8 +83,15 @@ echo "vtoi_input_mv = $&vtoi_input_mv"
 set tran_lock = "$curplot"
 
 * HOLD AND OPERATING POINT
+* The supply stays at its final level, so that the later transient starts powered.
+meas tran servo_settled avg v(xdut.xcore.xmaster.xservo.integ) from=145u to=150u
 alter vhold dc = $&vtune_settled
 alter rhold 1
+alter vservo dc = $&servo_settled
+alter rservo 1
+let supply_pwl = @vsupply[pwl]
+let supply_pwl[1] = vsupply_avg
+alter @vsupply[pwl] = supply_pwl
 op
 let gd_us = @m.xdut.xladder.xota_2.xhalf_n.xt_a.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
 let vds_v = @m.xdut.xladder.xota_2.xhalf_n.xt_a.msky130_fd_pr__nfet_01v8_lvt[vds]
@@ -114,7 +129,7 @@ let h_cm = v(outp)-v(outn)
 wrdata ac_cm.txt h_cm
 
 * RECTIFIED SLOPE
-* A second transient with vtune still held and the reference 5% smaller gives
+* A second transient with the holds in place and the reference 5% smaller gives
 * the slope of rectifier A at the amplitude of lock. It starts from the
 * operating point, and the couplings and output filters settle within 20 us.
 let ref_p = @vrefp[sin]
