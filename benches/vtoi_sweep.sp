@@ -65,6 +65,14 @@ dc Vdiff -0.001 0.001 0.002
 let current = i(vtune)
 let gvi = (current[1] - current[0])/0.002*1e6
 echo "gvi_us = $&gvi"
+
+* INPUT OFFSET
+* the input difference at which the output current is zero, with vtune at 0.9 V
+dc Vdiff -0.01 0.01 0.0001
+let current_offset = i(vtune)
+meas dc offset_v when current_offset=0
+let vtoi_offset_mv = offset_v*1e3
+echo "vtoi_offset_mv = $&vtoi_offset_mv"
 .endc
 
 .end
