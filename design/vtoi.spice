@@ -3,29 +3,37 @@
 * INPUT PAIRS
 * Each pair compares like with like (out with out, ref with ref), so both pairs sit
 * near balance at lock and a gm mismatch between them adds no error.
-XM1 x b_out tail1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt for the 1.11 V input at slow_cold, 160 um2 for offset
-XM2 y a_out tail1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XM1
-XM3 y b_ref tail2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XM1
-XM4 x a_ref tail2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XM1
+XM1 x b_out tail1 vss sky130_fd_pr__nfet_01v8 w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ standard Vt and 1280 um2 for offset, weak inversion for gm
+XM2 y a_out tail1 vss sky130_fd_pr__nfet_01v8 w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ matches XM1
+XM3 y b_ref tail2 vss sky130_fd_pr__nfet_01v8 w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ matches XM1
+XM4 x a_ref tail2 vss sky130_fd_pr__nfet_01v8 w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ matches XM1
 XMt1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy, 10 uA
 XMt2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy, 10 uA
 
+* FIXED LOADS
+* They carry about 70% of each load current, so the mirrors below carry the rest
+* and their mismatch reaches the output at a quarter of the current.
+XMfb vbf vbf vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ diode at 10 uA, long for matching
+XMfbs vbf vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy, 10 uA
+XMfx x vbf vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=20 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 0.7 of XMfb, standard Vt and a long channel for a low gm
+XMfy y vbf vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=20 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ matches XMfx
+
 * PMOS LOADS
-XMpx px x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ lvt keeps x above the input gates less Vt
+XMpx px x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=12 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ lvt keeps x above the input sources, W/L 4 for a low gm at 3 uA
 XMcx x vcp px vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode holds XMpx at the output's Vds
-XMpy py y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches XMpx
+XMpy py y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=12 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matches XMpx
 XMcy y vcp py vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches XMcx
 
 * SOURCE BRANCH
-XMpo po x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 1:1 copy of XMpx
+XMpo po x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=12 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 1:1 copy of XMpx
 XMco vtune vcp po vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ output cascode
 
 * SINK BRANCH
-XMpm pm y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 1:1 copy of XMpy
+XMpm pm y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=12 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 1:1 copy of XMpy
 XMcm ny vcp pm vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode
 XMcn ny vcn nm vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode holds XMnm at the output's Vds
-XMnm nm ny vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ standard Vt matches better
-XMno no ny vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1:1 copy of XMnm
+XMnm nm ny vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ W/L 1 for a low gm at 3 uA, 400 um2
+XMno no ny vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1 copy of XMnm
 XMcno vtune vcn no vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output cascode
 
 * CASCODE BIAS
@@ -44,8 +52,9 @@ XMfs vctrl vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 * WIRE LOADS
 Cw_tail1 tail1 vss 13f
 Cw_tail2 tail2 vss 13f
-Cw_x x vss 17f
-Cw_y y vss 17f
+Cw_x x vss 19f
+Cw_y y vss 19f
+Cw_vbf vbf vss 14f
 Cw_px px vss 12f
 Cw_py py vss 12f
 Cw_po po vss 12f
