@@ -13,25 +13,25 @@ XMbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 
 * DRIVE OF RECTIFIER A
 * The reference reaches A as it reaches the master gates: 50 ohm, the 5 pF kit
-* coupling capacitor and 500 kohm to vcm, with the master's gate load alongside.
+* coupling capacitor and 125 kohm to vcm, with the master's gate load alongside.
 .param cm_level={0.649*vdd}
 Vcm cm 0 {cm_level}
 Vref_p ref_src_p 0 dc {cm_level} sin({cm_level} 0.1 1meg)
 Vref_n ref_src_n 0 dc {cm_level} sin({cm_level} -0.1 1meg)
 Rref_p ref_src_p ref_p 50
 Rref_n ref_src_n ref_n 50
-XCac_p ref_p sig_a_p sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCac_n ref_n sig_a_n sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XRac_p sig_a_p cm 0 sky130_fd_pr__res_high_po_0p35 l=500
-XRac_n sig_a_n cm 0 sky130_fd_pr__res_high_po_0p35 l=500
+XCac_p ref_p sig_a_p sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCac_n ref_n sig_a_n sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XRac_p sig_a_p cm 0 sky130_fd_pr__res_high_po_0p35 l=125
+XRac_n sig_a_n cm 0 sky130_fd_pr__res_high_po_0p35 l=125
 Cgate_p sig_a_p 0 0.23p
 Cgate_n sig_a_n 0 0.23p
 
 * DRIVE OF RECTIFIER B
 * At 1 MHz the master output is a current into C_m, which each side sees as about
 * 78 pF to a virtual ground. B gets the amplitude of lock, stepped for the slope.
-Vb_p src_b_p cm sin(0 {0.0851*scale_b} 1meg)
-Vb_n src_b_n cm sin(0 {-0.0851*scale_b} 1meg)
+Vb_p src_b_p cm sin(0 {0.090*scale_b} 1meg)
+Vb_n src_b_n cm sin(0 {-0.090*scale_b} 1meg)
 Cout_p src_b_p drive_b_p 78p
 Cout_n src_b_n drive_b_n 78p
 Rout_p drive_b_p cm 500k

@@ -3,35 +3,39 @@
 * INPUT COUPLING
 * The gates are biased to vss and swing below it. Standard-Vt followers need the
 * lowest gate level to leave the tails in saturation at 1.62 V.
-XCc_p sig_p in_p sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, five times the gate load
-XCc_n sig_n in_n sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ matches XCc_p
-XRb_p in_p vss vss sky130_fd_pr__res_high_po_0p35 l=600 $ 0.6 Mohm, corner near 110 kHz with XRm_p
-XRb_n in_n vss vss sky130_fd_pr__res_high_po_0p35 l=600 $ matches XRb_p
+* The servo removes a master offset over tens of microseconds, and this high-pass
+* turns the falling output difference into a DC difference between the gates. The
+* bias resistors are kept low so that it stays near 5 mV, which moves the mean by
+* a fraction of a percent.
+XCc_p sig_p in_p sky130_fd_pr__cap_mim_m3_1 w=90 l=90 $ 16 pF, eight times the follower gate load
+XCc_n sig_n in_n sky130_fd_pr__cap_mim_m3_1 w=90 l=90 $ matches XCc_p
+XRb_p in_p vss vss sky130_fd_pr__res_high_po_0p35 l=75 $ 75 kohm, with XRm_p a 1.2 us time constant for a difference at the inputs
+XRb_n in_n vss vss sky130_fd_pr__res_high_po_0p35 l=75 $ matches XRb_p
 
 * MIDPOINT FOR THE LEVEL FOLLOWER
-XRm_p in_p mid vss sky130_fd_pr__res_high_po_0p35 l=600 $ equal pair, no current in normal operation
-XRm_n in_n mid vss sky130_fd_pr__res_high_po_0p35 l=600 $ matches XRm_p
+XRm_p in_p mid vss sky130_fd_pr__res_high_po_0p35 l=150 $ equal pair, no current in normal operation
+XRm_n in_n mid vss sky130_fd_pr__res_high_po_0p35 l=150 $ matches XRm_p
 
 * TAIL BIAS
 XMb nd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy, 10 uA
 XMnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit density
 XMnm pd nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XMnd, 5 uA
-XMpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long for tail matching
+XMpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long for tail matching
 
 * MINIMUM PAIR
-XMt rect pd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 128 um2, tail ratio sets out - ref
-XMp rect in_p vss rect sky130_fd_pr__pfet_01v8 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58 $ 200 um2 and standard Vt for offset, weak inversion for a sharp minimum
-XMn rect in_n vss rect sky130_fd_pr__pfet_01v8 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58 $ matches XMp
+XMt rect pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ L = 20 um for a low gm, tail ratio sets out - ref
+XMp rect in_p vss rect sky130_fd_pr__pfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58 $ 800 um2 and standard Vt for offset, W/L 200 for a sharp minimum
+XMn rect in_n vss rect sky130_fd_pr__pfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58 $ matches XMp
 
 * LEVEL FOLLOWER
-XMtr level pd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XMt
-XMr1 level mid vss level sky130_fd_pr__pfet_01v8 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58 $ two copies of XMp give the pair's density at rest
-XMr2 level mid vss level sky130_fd_pr__pfet_01v8 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58 $ second copy
+XMtr level pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XMt
+XMr1 level mid vss level sky130_fd_pr__pfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58 $ two copies of XMp give the pair's density at rest
+XMr2 level mid vss level sky130_fd_pr__pfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58 $ second copy
 
 * OUTPUT LOW-PASS
-XRf_o rect out vss sky130_fd_pr__res_high_po_0p35 l=530 $ 530 kohm with 2 pF, 150 kHz
+XRf_o rect out vss sky130_fd_pr__res_high_po_0p35 l=265 $ 265 kohm with 2 pF and the V-to-I gate, about 130 kHz
 XCf_o out vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
-XRf_r level ref vss sky130_fd_pr__res_high_po_0p35 l=530 $ matches XRf_o
+XRf_r level ref vss sky130_fd_pr__res_high_po_0p35 l=265 $ matches XRf_o
 XCf_r ref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ matches XCf_o
 
 * WIRE LOADS
@@ -41,8 +45,8 @@ Cw_in_n in_n vss 14f
 Cw_mid mid vss 14f
 Cw_nd nd vss 13f
 Cw_pd pd vss 15f
-Cw_rect rect vss 120f
-Cw_level level vss 200f
+Cw_rect rect vss 450f
+Cw_level level vss 750f
 Cw_out out vss 12f
 Cw_ref ref vss 12f
 
