@@ -4,10 +4,10 @@
 
 * REFERENCE COUPLING
 * gates sit on the slave's own vcm net, so master and slave gm see one common mode
-xcacp refp gatep sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, corner 64 kHz with 500 kohm
-xcacn refn gaten sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ same as xcacp
-xrbp gatep vcm vss sky130_fd_pr__res_high_po_0p35 l=500 $ 500 kohm
-xrbn gaten vcm vss sky130_fd_pr__res_high_po_0p35 l=500 $ same as xrbp
+xcacp refp gatep sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, about 10 times the gate and rectifier A load, for amplitude at the rectifiers
+xcacn refn gaten sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ same as xcacp
+xrbp gatep vcm vss sky130_fd_pr__res_high_po_0p35 l=125 $ 125 kohm, 2.8 us with xcacp for a quick start
+xrbn gaten vcm vss sky130_fd_pr__res_high_po_0p35 l=125 $ same as xrbp
 
 * INTEGRATOR
 xgm gatep gaten gatep gaten outp outn vctrl vdp trimp trimn vbn vbp vbc vbt vdd vss gm_cell
@@ -26,13 +26,13 @@ xcxn outn trimp sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ same as xcxp
 xservo outp outn trimp trimn vbn vbp vdd vss servo
 
 * C_m, four units in antiparallel pairs
-* Each unit is 2.1% smaller in area than a 70 um square. That takes back the crossed
-* trim capacitors, which add 1.4 pF to each output, and keeps the tuned edge where it
-* was before the servo.
-xcm1 outp outn sky130_fd_pr__cap_mim_m3_1 w=69.25 l=69.25 $ 9.6 pF each, unity gain at 1 MHz with g_d near 250 uS and the crossed trim capacitors
-xcm2 outn outp sky130_fd_pr__cap_mim_m3_1 w=69.25 l=69.25 $ same as xcm1, turned for the bottom plate
-xcm3 outp outn sky130_fd_pr__cap_mim_m3_1 w=69.25 l=69.25 $ same as xcm1
-xcm4 outn outp sky130_fd_pr__cap_mim_m3_1 w=69.25 l=69.25 $ same as xcm2
+* The crossed trim capacitors add 1.4 pF to each output and rectifier B about 2 pF.
+* Each unit is 4% smaller in area than a 70 um square, which takes both back and
+* puts the tuned edge at 4.0 MHz at tt.
+xcm1 outp outn sky130_fd_pr__cap_mim_m3_1 w=68.55 l=68.55 $ 9.4 pF each, unity gain at 1 MHz with g_d near 250 uS and the output loads
+xcm2 outn outp sky130_fd_pr__cap_mim_m3_1 w=68.55 l=68.55 $ same as xcm1, turned for the bottom plate
+xcm3 outp outn sky130_fd_pr__cap_mim_m3_1 w=68.55 l=68.55 $ same as xcm1
+xcm4 outn outp sky130_fd_pr__cap_mim_m3_1 w=68.55 l=68.55 $ same as xcm2
 
 * CMFB COMPENSATION
 xcgp outp vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF per side, as on every slave node
