@@ -12,7 +12,7 @@ Ibp vbp 0 10u
 XMbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DRIVE OF RECTIFIER A
-* The reference reaches A as it reaches the master gates: 50 ohm, the 5 pF kit
+* The reference reaches A as it reaches the master gates: 50 ohm, the 20 pF kit
 * coupling capacitor and 125 kohm to vcm, with the master's gate load alongside.
 .param cm_level={0.649*vdd}
 Vcm cm 0 {cm_level}

@@ -4,17 +4,18 @@
 * The gates are biased to vss and swing below it. Standard-Vt followers need the
 * lowest gate level to leave the tails in saturation at 1.62 V.
 * The servo removes a master offset over tens of microseconds, and this high-pass
-* turns the falling output difference into a DC difference between the gates. The
-* bias resistors are kept low so that it stays near 5 mV, which moves the mean by
-* a fraction of a percent.
-XCc_p sig_p in_p sky130_fd_pr__cap_mim_m3_1 w=90 l=90 $ 16 pF, eight times the follower gate load
-XCc_n sig_n in_n sky130_fd_pr__cap_mim_m3_1 w=90 l=90 $ matches XCc_p
-XRb_p in_p vss vss sky130_fd_pr__res_high_po_0p35 l=75 $ 75 kohm, with XRm_p a 1.2 us time constant for a difference at the inputs
-XRb_n in_n vss vss sky130_fd_pr__res_high_po_0p35 l=75 $ matches XRb_p
+* turns the falling output difference into a DC difference between the gates,
+* which raises the mean by its square. The time constant is kept near 1 us for
+* that, and the resistors high enough that rectifier B adds under 1 degree of
+* phase lead to the master.
+XCc_p sig_p in_p sky130_fd_pr__cap_mim_m3_1 w=78 l=78 $ 12 pF, six times the follower gate load
+XCc_n sig_n in_n sky130_fd_pr__cap_mim_m3_1 w=78 l=78 $ matches XCc_p
+XRb_p in_p vss vss sky130_fd_pr__res_high_po_0p35 l=150 $ 150 kohm, with XRm_p 1.2 us for a difference at the inputs and under 10 uS of load at 1 MHz
+XRb_n in_n vss vss sky130_fd_pr__res_high_po_0p35 l=150 $ matches XRb_p
 
 * MIDPOINT FOR THE LEVEL FOLLOWER
-XRm_p in_p mid vss sky130_fd_pr__res_high_po_0p35 l=150 $ equal pair, no current in normal operation
-XRm_n in_n mid vss sky130_fd_pr__res_high_po_0p35 l=150 $ matches XRm_p
+XRm_p in_p mid vss sky130_fd_pr__res_high_po_0p35 l=300 $ equal pair, no current in normal operation
+XRm_n in_n mid vss sky130_fd_pr__res_high_po_0p35 l=300 $ matches XRm_p
 
 * TAIL BIAS
 XMb nd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy, 10 uA
