@@ -5,12 +5,12 @@
 * lowest gate level to leave the tails in saturation at 1.62 V.
 * The servo removes a master offset over tens of microseconds, and this high-pass
 * turns the falling output difference into a DC difference between the gates,
-* which raises the mean by its square. The time constant is kept near 1 us for
+* which raises the mean by its square. The time constant is kept under 1 us for
 * that, and the resistors high enough that rectifier B adds under 1 degree of
 * phase lead to the master.
-XCc_p sig_p in_p sky130_fd_pr__cap_mim_m3_1 w=78 l=78 $ 12 pF, six times the follower gate load
-XCc_n sig_n in_n sky130_fd_pr__cap_mim_m3_1 w=78 l=78 $ matches XCc_p
-XRb_p in_p vss vss sky130_fd_pr__res_high_po_0p35 l=150 $ 150 kohm, with XRm_p 1.2 us for a difference at the inputs and under 10 uS of load at 1 MHz
+XCc_p sig_p in_p sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF, four times the follower gate load
+XCc_n sig_n in_n sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ matches XCc_p
+XRb_p in_p vss vss sky130_fd_pr__res_high_po_0p35 l=150 $ 150 kohm, with XRm_p 0.8 us for a difference at the inputs and under 10 uS of load at 1 MHz
 XRb_n in_n vss vss sky130_fd_pr__res_high_po_0p35 l=150 $ matches XRb_p
 
 * MIDPOINT FOR THE LEVEL FOLLOWER
