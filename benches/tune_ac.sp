@@ -24,6 +24,13 @@ vsign sign sigcm dc 0 ac 0.5 180
 rsigp sigp inp 1k
 rsign sign inn 1k
 
+* SERVO HOLD
+* open while the loop tunes, then held at its settled mean with vtune. The
+* integrator has no DC gain limit of its own, so an operating point with it free
+* can fail and fall back to ngspice's transient search.
+vservo servo_hold 0 dc 0
+rservo servo_hold xdut.xcore.xmaster.xservo.integ 1e12
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -34,6 +41,8 @@ set wr_vecnames
 save v(vtune) v(vctrl) v(outp) v(outn) v(vdd) i(vsupply) v(mdc) v(xdut.master_outp) v(xdut.master_outn)
 save v(xdut.master_gatep) v(xdut.master_gaten) v(xdut.vdp) v(xdut.master_vcmfb)
 save v(xdut.xladder.vcmfb1) v(xdut.xladder.vcmfb2) v(xdut.xladder.vcmfb3)
+save v(xdut.xcore.a_out) v(xdut.xcore.a_ref) v(xdut.xcore.b_out) v(xdut.xcore.b_ref)
+save v(xdut.xcore.xmaster.xservo.integ)
 tran 5n 150u 0 10n
 meas tran vtune_settled avg v(vtune) from=145u to=150u
 meas tran vctrl_settled avg v(vctrl) from=145u to=150u
@@ -52,9 +61,37 @@ echo "power_mw = $&power_mw"
 echo "master_dc_mv = $&master_dc_mv"
 echo "master_peak_mv = $&master_peak_mv"
 
+* AMPLITUDE COMPARISON AT LOCK
+* Each mean is over the last five reference periods. The V-to-I output is zero at
+* lock, so its input difference there is its own offset with the sign reversed.
+let rect_a = v(xdut.xcore.a_ref)-v(xdut.xcore.a_out)
+let rect_b = v(xdut.xcore.b_ref)-v(xdut.xcore.b_out)
+let gate_diff = v(xdut.xcore.gatep)-v(xdut.xcore.gaten)
+let vtoi_diff = rect_a-rect_b
+meas tran rect_a_lock avg rect_a from=145u to=150u
+meas tran rect_b_lock avg rect_b from=145u to=150u
+meas tran gate_rms_lock rms gate_diff from=145u to=150u
+meas tran vtoi_diff_lock avg vtoi_diff from=145u to=150u
+let gate_amplitude_mv = gate_rms_lock*sqrt(2)/2*1e3
+let vtoi_input_mv = vtoi_diff_lock*1e3
+let rect_a_mv = rect_a_lock*1e3
+let rect_b_mv = rect_b_lock*1e3
+echo "gate_amplitude_mv = $&gate_amplitude_mv"
+echo "rect_a_mv = $&rect_a_mv"
+echo "rect_b_mv = $&rect_b_mv"
+echo "vtoi_input_mv = $&vtoi_input_mv"
+set tran_lock = "$curplot"
+
 * HOLD AND OPERATING POINT
+* The supply stays at its final level, so that the later transient starts powered.
+meas tran servo_settled avg v(xdut.xcore.xmaster.xservo.integ) from=145u to=150u
 alter vhold dc = $&vtune_settled
 alter rhold 1
+alter vservo dc = $&servo_settled
+alter rservo 1
+let supply_pwl = @vsupply[pwl]
+let supply_pwl[1] = vsupply_avg
+alter @vsupply[pwl] = supply_pwl
 op
 let gd_us = @m.xdut.xladder.xota_2.xdevices.xt_an.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
 let vds_v = @m.xdut.xladder.xota_2.xdevices.xt_an.msky130_fd_pr__nfet_01v8_lvt[vds]
@@ -83,11 +120,44 @@ let master_gain = mag((v(xdut.master_outp)-v(xdut.master_outn))/(v(xdut.master_g
 meas ac master_gain_1m find master_gain at=1meg
 let master_gain_error_pct = (master_gain_1m-1)*100
 echo "master_gain_error_pct = $&master_gain_error_pct"
+set ac_plot = "$curplot"
 
 * COMMON-MODE RESPONSE
 alter @vsign[acphase] = 0
 ac dec 40 10k 200meg
 let h_cm = v(outp)-v(outn)
 wrdata ac_cm.txt h_cm
+
+* RECTIFIED SLOPE
+* A second transient with the holds in place and the reference 5% smaller gives
+* the slope of rectifier A at the amplitude of lock. It starts from the
+* operating point, and the couplings and output filters settle within 20 us.
+let ref_p = @vrefp[sin]
+let ref_n = @vrefn[sin]
+let ref_p[1] = 0.95*ref_p[1]
+let ref_n[1] = 0.95*ref_n[1]
+alter @vrefp[sin] = ref_p
+alter @vrefn[sin] = ref_n
+tran 5n 30u 0 10n
+let rect_a_small = v(xdut.xcore.a_ref)-v(xdut.xcore.a_out)
+let gate_diff_small = v(xdut.xcore.gatep)-v(xdut.xcore.gaten)
+meas tran rect_a_step avg rect_a_small from=25u to=30u
+meas tran gate_rms_step rms gate_diff_small from=25u to=30u
+let gate_step_mv = gate_rms_step*sqrt(2)/2*1e3
+let rect_step_mv = rect_a_step*1e3
+let rectifier_slope = ({$tran_lock}.rect_a_mv-rect_step_mv)/({$tran_lock}.gate_amplitude_mv-gate_step_mv)
+let rectified_mean_mv = rectifier_slope*{$tran_lock}.gate_amplitude_mv
+
+* SHARES OF THE MASTER GAIN ERROR
+* The V-to-I offset holds the rectified means apart by vtoi_input_mv at lock. What
+* is left of the gain error is the rectifier pair's, in mV at equal amplitudes.
+let vtoi_share_pct = -100*{$tran_lock}.vtoi_input_mv/rectified_mean_mv
+let rectifier_share_pct = {$ac_plot}.master_gain_error_pct-vtoi_share_pct
+let rectifier_pair_mv = rectifier_share_pct/100*rectified_mean_mv
+echo "rectifier_slope = $&rectifier_slope"
+echo "rectified_mean_mv = $&rectified_mean_mv"
+echo "vtoi_share_pct = $&vtoi_share_pct"
+echo "rectifier_share_pct = $&rectifier_share_pct"
+echo "rectifier_pair_mv = $&rectifier_pair_mv"
 .endc
 .end
