@@ -29,7 +29,7 @@ rsign sign inn 1k
 * integrator has no DC gain limit of its own, so an operating point with it free
 * can fail and fall back to ngspice's transient search.
 vservo servo_hold 0 dc 0
-rservo servo_hold xdut.xcore.xmaster.xservo.integ 1e12
+rservo servo_hold xdut.servo_integ 1e12
 
 .control
 set num_threads=1
@@ -41,8 +41,8 @@ set wr_vecnames
 save v(vtune) v(vctrl) v(outp) v(outn) v(vdd) i(vsupply) v(mdc) v(xdut.master_outp) v(xdut.master_outn)
 save v(xdut.master_gatep) v(xdut.master_gaten) v(xdut.vdp) v(xdut.master_vcmfb)
 save v(xdut.xladder.vcmfb1) v(xdut.xladder.vcmfb2) v(xdut.xladder.vcmfb3)
-save v(xdut.xcore.a_out) v(xdut.xcore.a_ref) v(xdut.xcore.b_out) v(xdut.xcore.b_ref)
-save v(xdut.xcore.xmaster.xservo.integ)
+save v(xdut.rect_a_out) v(xdut.rect_a_ref) v(xdut.rect_b_out) v(xdut.rect_b_ref)
+save v(xdut.servo_integ)
 tran 5n 150u 0 10n
 meas tran vtune_settled avg v(vtune) from=145u to=150u
 meas tran vctrl_settled avg v(vctrl) from=145u to=150u
@@ -64,9 +64,9 @@ echo "master_peak_mv = $&master_peak_mv"
 * AMPLITUDE COMPARISON AT LOCK
 * Each mean is over the last five reference periods. The V-to-I output is zero at
 * lock, so its input difference there is its own offset with the sign reversed.
-let rect_a = v(xdut.xcore.a_ref)-v(xdut.xcore.a_out)
-let rect_b = v(xdut.xcore.b_ref)-v(xdut.xcore.b_out)
-let gate_diff = v(xdut.xcore.gatep)-v(xdut.xcore.gaten)
+let rect_a = v(xdut.rect_a_ref)-v(xdut.rect_a_out)
+let rect_b = v(xdut.rect_b_ref)-v(xdut.rect_b_out)
+let gate_diff = v(xdut.master_gatep)-v(xdut.master_gaten)
 let vtoi_diff = rect_a-rect_b
 meas tran rect_a_lock avg rect_a from=145u to=150u
 meas tran rect_b_lock avg rect_b from=145u to=150u
@@ -84,7 +84,7 @@ set tran_lock = "$curplot"
 
 * HOLD AND OPERATING POINT
 * The supply stays at its final level, so that the later transient starts powered.
-meas tran servo_settled avg v(xdut.xcore.xmaster.xservo.integ) from=145u to=150u
+meas tran servo_settled avg v(xdut.servo_integ) from=145u to=150u
 alter vhold dc = $&vtune_settled
 alter rhold 1
 alter vservo dc = $&servo_settled
@@ -139,8 +139,8 @@ let ref_n[1] = 0.95*ref_n[1]
 alter @vrefp[sin] = ref_p
 alter @vrefn[sin] = ref_n
 tran 5n 30u 0 10n
-let rect_a_small = v(xdut.xcore.a_ref)-v(xdut.xcore.a_out)
-let gate_diff_small = v(xdut.xcore.gatep)-v(xdut.xcore.gaten)
+let rect_a_small = v(xdut.rect_a_ref)-v(xdut.rect_a_out)
+let gate_diff_small = v(xdut.master_gatep)-v(xdut.master_gaten)
 meas tran rect_a_step avg rect_a_small from=25u to=30u
 meas tran gate_rms_step rms gate_diff_small from=25u to=30u
 let gate_step_mv = gate_rms_step*sqrt(2)/2*1e3

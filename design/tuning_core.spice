@@ -21,5 +21,5 @@ xrect_b outp outn b_out b_ref vbp vdd vss b_in_p b_in_n b_mid b_nd b_pd b_rect b
 
 * LOOP
 xvtoi a_out a_ref b_out b_ref vtune vctrl vbn vbp vdd vss
-+ tail1 tail2 x y px py po pm ny nm no vcp vcn vtoi_devices
++ tail1 tail2 x y vbf px py po pm ny nm no vcp vcn vtoi_devices
 .ends tuning_core

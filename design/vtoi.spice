@@ -1,6 +1,6 @@
 * The inner nets after vss are ports only for the wire loads of vtoi.
 .subckt vtoi_devices a_out a_ref b_out b_ref vtune vctrl vbn vbp vdd vss
-+ tail1 tail2 x y px py po pm ny nm no vcp vcn
++ tail1 tail2 x y vbf px py po pm ny nm no vcp vcn
 
 * INPUT PAIRS
 * Each pair compares like with like (out with out, ref with ref), so both pairs sit
@@ -55,7 +55,7 @@ XMfs vctrl vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 * WITH WIRE LOADS
 .subckt vtoi a_out a_ref b_out b_ref vtune vctrl vbn vbp vdd vss
 Xdevices a_out a_ref b_out b_ref vtune vctrl vbn vbp vdd vss
-+ tail1 tail2 x y px py po pm ny nm no vcp vcn vtoi_devices
++ tail1 tail2 x y vbf px py po pm ny nm no vcp vcn vtoi_devices
 Cw_tail1 tail1 vss 13f
 Cw_tail2 tail2 vss 13f
 Cw_x x vss 19f
