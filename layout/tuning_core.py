@@ -1,0 +1,711 @@
+import math
+import sys
+
+import klayout.db as db
+
+# LAYERS
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "li": (67, 20),
+    "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "rpm": (86, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "npc": (95, 20), "lvtn": (125, 44),
+}
+PIN_LAYERS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# metal stack, and for each cut: size, space, enclosure below, enclosure above
+METALS = ["li", "met1", "met2", "met3", "met4"]
+CUTS = {
+    "mcon": (0.17, 0.19, 0.0, 0.06),
+    "via": (0.15, 0.17, 0.085, 0.085),
+    "via2": (0.2, 0.2, 0.085, 0.065),
+    "via3": (0.2, 0.2, 0.09, 0.065),
+}
+CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
+WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+PAD = {"li": 0.35, "met1": 0.32, "met2": 0.32, "met3": 0.4, "met4": 0.4}
+
+# device rules
+LICON = 0.17
+SD = 0.29             # source or drain length, licon with 0.06 either side
+ENDCAP = 0.13
+GATE_PAD = (0.22, 0.55)  # poly contact above the diffusion
+IMPLANT = 0.125
+LVTN = 0.18
+NWELL = 0.2
+TAP = 0.41
+TRACK = 0.5           # met2 track pitch next to a strip
+
+
+def nm(value):
+    return int(round(value * 200.0)) * 5
+
+
+class Canvas:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.name = name
+        self.pins = {}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        index = self.layout.layer(*LAYERS[layer])
+        box = db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1)))
+        self.cell.shapes(index).insert(box)
+        return (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+    def pin(self, net, layer, box):
+        """Port on a metal box; its label is written only where the cell is the top."""
+        self.pins.setdefault(net, []).append((layer, box))
+
+    def write_pins(self):
+        for net, places in self.pins.items():
+            for layer, box in places:
+                x, y = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+                for purpose in (PIN_LAYERS[layer], LAYERS[layer]):
+                    index = self.layout.layer(*purpose)
+                    self.cell.shapes(index).insert(db.Text(net, db.Trans(nm(x), nm(y))))
+
+    def place(self, child, x, y, mirror_x=False, mirror_y=False):
+        """Instance of child with its origin at (x, y); mirror_x flips x, mirror_y flips y."""
+        rotation = {(False, False): db.Trans.R0, (True, False): db.Trans.M90,
+                    (False, True): db.Trans.M0, (True, True): db.Trans.R180}[(mirror_x, mirror_y)]
+        trans = db.Trans(rotation, nm(x), nm(y))
+        self.cell.insert(db.CellInstArray(child.cell.cell_index(), trans))
+        return Placed(child, x, y, mirror_x, mirror_y)
+
+    def bbox(self):
+        box = self.cell.bbox()
+        return (box.left / 1000.0, box.bottom / 1000.0, box.right / 1000.0, box.top / 1000.0)
+
+    def hwire(self, layer, x0, x1, y, width=None):
+        half = (width or WIDTH[layer]) / 2
+        return self.rect(layer, min(x0, x1) - half, y - half, max(x0, x1) + half, y + half)
+
+    def vwire(self, layer, x, y0, y1, width=None):
+        half = (width or WIDTH[layer]) / 2
+        return self.rect(layer, x - half, min(y0, y1) - half, x + half, max(y0, y1) + half)
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        """Centred array of square cuts inside a box, on the grid."""
+        count = []
+        for low, high in ((x0, x1), (y0, y1)):
+            count.append(max(1, int((high - low + space) / (size + space) + 1e-6)))
+        span_x = count[0] * size + (count[0] - 1) * space
+        span_y = count[1] * size + (count[1] - 1) * space
+        start_x = nm((x0 + x1 - span_x) / 2) / 1000.0
+        start_y = nm((y0 + y1 - span_y) / 2) / 1000.0
+        for i in range(count[0]):
+            for j in range(count[1]):
+                cx = start_x + i * (size + space)
+                cy = start_y + j * (size + space)
+                self.rect(layer, cx, cy, cx + size, cy + size)
+        return (start_x, start_y, start_x + span_x, start_y + span_y)
+
+    def stack(self, x, y, lower, upper, nx=1, ny=1):
+        """Via stack centred at (x, y) with nx by ny cuts at every level."""
+        first, last = METALS.index(lower), METALS.index(upper)
+        pads = {}
+        for level in range(first, last):
+            metal = METALS[level]
+            cut = CUT_ABOVE[metal]
+            size, space, below, above = CUTS[cut]
+            wx = nx * size + (nx - 1) * space
+            wy = ny * size + (ny - 1) * space
+            x0, y0 = x - wx / 2, y - wy / 2
+            self.cuts(cut, x0, y0, x0 + wx, y0 + wy, size, space)
+            for name, margin in ((metal, below), (METALS[level + 1], above)):
+                half_x = max(wx / 2 + margin, PAD[name] / 2)
+                half_y = max(wy / 2 + margin, PAD[name] / 2)
+                box = (x - half_x, y - half_y, x + half_x, y + half_y)
+                if name in pads:
+                    old = pads[name]
+                    box = (min(old[0], box[0]), min(old[1], box[1]), max(old[2], box[2]), max(old[3], box[3]))
+                pads[name] = box
+        for name, box in pads.items():
+            self.rect(name, *box)
+        return pads
+
+
+class Placed:
+    """A placed instance: maps the child's coordinates into the parent's."""
+
+    def __init__(self, child, x, y, mirror_x, mirror_y):
+        self.child, self.x, self.y = child, x, y
+        self.sx, self.sy = (-1 if mirror_x else 1), (-1 if mirror_y else 1)
+
+    def pt(self, x, y):
+        return (self.x + self.sx * x, self.y + self.sy * y)
+
+    def box(self, box):
+        (ax, ay), (bx, by) = self.pt(box[0], box[1]), self.pt(box[2], box[3])
+        return (min(ax, bx), min(ay, by), max(ax, bx), max(ay, by))
+
+    def pin(self, net, index=0):
+        """Box of the child's port in the parent."""
+        return self.box(self.child.pins[net][index][1])
+
+
+# TAPS AND RINGS
+
+def tap(c, x0, y0, x1, y1, kind, metal=True):
+    """Substrate (kind 'p') or n-well (kind 'n') tap with licons and li, and met1 if asked."""
+    implant = "psdm" if kind == "p" else "nsdm"
+    c.rect("tap", x0, y0, x1, y1)
+    c.rect(implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+    if kind == "n":
+        c.rect("nwell", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+    c.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, LICON, 0.17)
+    c.rect("li", x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
+    if metal:
+        c.cuts("mcon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.19)
+        c.rect("met1", x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
+
+
+def ring(c, x0, y0, x1, y1, kind, width=TAP, metal_sides="lr"):
+    """Tap ring around the box (x0, y0, x1, y1); met1 only on the named sides."""
+    ox0, oy0, ox1, oy1 = x0 - width, y0 - width, x1 + width, y1 + width
+    if kind == "n":
+        c.rect("nwell", ox0 - 0.18, oy0 - 0.18, ox1 + 0.18, oy1 + 0.18)
+    tap(c, ox0, oy0, ox1, y0, kind, "b" in metal_sides)
+    tap(c, ox0, y1, ox1, oy1, kind, "t" in metal_sides)
+    tap(c, ox0, y0 + 0.17, x0, y1 - 0.17, kind, "l" in metal_sides)
+    tap(c, x1, y0 + 0.17, ox1, y1 - 0.17, kind, "r" in metal_sides)
+    c.rect("tap", ox0, oy0, x0, oy1)
+    c.rect("tap", x1, oy0, ox1, oy1)
+    c.rect("li", ox0 + 0.04, oy0 + 0.04, x0 - 0.04, oy1 - 0.04)
+    c.rect("li", x1 + 0.04, oy0 + 0.04, ox1 - 0.04, oy1 - 0.04)
+    return (ox0, oy0, ox1, oy1)
+
+
+def iso_ring(c, x0, y0, x1, y1):
+    """Deep n-well with its n-well ring around an isolated p-well (x0, y0, x1, y1).
+    Returns the outer box and the n-tap boxes of the ring (left, right)."""
+    # n-well reaches 1.03 inside and 0.4 outside the deep n-well edge
+    inner = 0.13
+    wx0, wy0, wx1, wy1 = x0 - inner, y0 - inner, x1 + inner, y1 + inner
+    dx0, dy0, dx1, dy1 = wx0 - 1.03, wy0 - 1.03, wx1 + 1.03, wy1 + 1.03
+    c.rect("dnwell", dx0, dy0, dx1, dy1)
+    nx0, ny0, nx1, ny1 = dx0 - 0.4, dy0 - 0.4, dx1 + 0.4, dy1 + 0.4
+    c.rect("nwell", nx0, ny0, nx1, wy0)
+    c.rect("nwell", nx0, wy1, nx1, ny1)
+    c.rect("nwell", nx0, wy0, wx0, wy1)
+    c.rect("nwell", wx1, wy0, nx1, wy1)
+    # n-tap in the middle of the ring
+    mid = (1.43 - TAP) / 2
+    taps = []
+    tx0, ty0, tx1, ty1 = nx0 + mid, ny0 + mid, nx1 - mid, ny1 - mid
+    tap(c, tx0, ty0, tx1, ty0 + TAP, "n", False)
+    tap(c, tx0, ty1 - TAP, tx1, ty1, "n", False)
+    tap(c, tx0, ty0 + TAP, tx0 + TAP, ty1 - TAP, "n", True)
+    tap(c, tx1 - TAP, ty0 + TAP, tx1, ty1 - TAP, "n", True)
+    c.rect("li", tx0 + 0.04, ty0 + 0.04, tx0 + TAP - 0.04, ty1 - 0.04)
+    c.rect("li", tx1 - TAP + 0.04, ty0 + 0.04, tx1 - 0.04, ty1 - 0.04)
+    taps.append((tx0, ty0 + TAP, tx0 + TAP, ty1 - TAP))
+    taps.append((tx1 - TAP, ty0 + TAP, tx1, ty1 - TAP))
+    return (nx0, ny0, nx1, ny1), taps
+
+
+# TRANSISTORS
+
+class Strip:
+    """Fingers in one diffusion: regions[i] and regions[i + 1] on either side of gates[i].
+    Region nets get met2 tracks below the diffusion, gate nets met2 tracks above it."""
+
+    def __init__(self, kind, w, l, regions, gates, lvt=False, dummy=True, below=None, above=None):
+        self.kind, self.w, self.l, self.lvt = kind, w, l, lvt
+        self.regions, self.gates = list(regions), list(gates)
+        if dummy:
+            # end fingers with gate, source and drain on the end region's net
+            self.gates = [None] + self.gates + [None]
+            self.regions = [self.regions[0]] + self.regions + [self.regions[-1]]
+        order = lambda items: sorted(set(items), key=items.index)
+        self.below = below or order(self.regions)
+        self.above = above or order([g for g in self.gates if g])
+        self.pitch = l + SD
+        self.length = len(self.gates) * self.pitch + SD
+        self.lo = 0.9 + (len(self.below) - 1) * TRACK + 0.16
+        self.hi = w + 0.95 + (len(self.above) - 1) * TRACK + 0.16
+        self.height = self.lo + self.hi
+
+    def draw(self, c, x, y):
+        """Draws with the lower left corner of the track bands at (x, y)."""
+        w, l, pitch = self.w, self.l, self.pitch
+        y = y + self.lo
+        self.c, self.x, self.y = c, x, y
+        length = self.length
+        self.diff = c.rect("diff", x, y, x + length, y + w)
+        implant = "nsdm" if self.kind == "n" else "psdm"
+        c.rect(implant, x - IMPLANT, y - IMPLANT, x + length + IMPLANT, y + w + IMPLANT)
+        if self.lvt:
+            c.rect("lvtn", x - LVTN, y - LVTN, x + length + LVTN, y + w + LVTN)
+        if self.kind == "p":
+            c.rect("nwell", x - NWELL, y - NWELL, x + length + NWELL, y + w + NWELL)
+
+        self.track = {}
+        for i, net in enumerate(self.below):
+            self.track[("s", net)] = y - 0.9 - i * TRACK
+        for i, net in enumerate(self.above):
+            self.track[("g", net)] = y + w + 0.95 + i * TRACK
+        self.region_x = [x + SD / 2 + i * pitch for i in range(len(self.regions))]
+        self.gate_x = [x + SD + i * pitch + l / 2 for i in range(len(self.gates))]
+        xs = self.region_x + self.gate_x
+        self.left, self.right = min(xs) - PAD["met2"] / 2, max(xs) + PAD["met2"] / 2
+
+        # sources and drains
+        for cx, net in zip(self.region_x, self.regions):
+            c.cuts("licon", cx - 0.085, y + 0.06, cx + 0.085, y + w - 0.06, LICON, 0.17)
+            c.rect("li", cx - 0.085, y - 0.02, cx + 0.085, y + w + 0.02)
+            box = c.cuts("mcon", cx - 0.085, y, cx + 0.085, y + w, 0.17, 0.19)
+            ty = self.track[("s", net)]
+            c.rect("met1", cx - 0.115, ty, cx + 0.115, box[3] + 0.06)
+            c.stack(cx, ty, "met1", "met2")
+
+        # gates
+        half = max(l, 0.33) / 2
+        pad_lo, pad_hi = y + w + GATE_PAD[0], y + w + GATE_PAD[1]
+        for i, (gx, net) in enumerate(zip(self.gate_x, self.gates)):
+            if net is None:
+                # dummy gate tied to its outer region below the diffusion
+                outer = self.region_x[0] if i == 0 else self.region_x[-1]
+                c.rect("poly", gx - l / 2, y - 0.55, gx + l / 2, y + w + ENDCAP)
+                c.rect("poly", gx - half, y - 0.55, gx + half, y - 0.22)
+                c.cuts("licon", gx - l / 2 + 0.08, y - 0.47, gx + l / 2 - 0.08, y - 0.30, LICON, 0.17)
+                c.rect("npc", gx - half - 0.1, y - 0.57, gx + half + 0.1, y - 0.20)
+                c.rect("li", min(gx, outer) - 0.085, y - 0.55, max(gx, outer) + 0.085, y - 0.22)
+                c.rect("li", outer - 0.085, y - 0.55, outer + 0.085, y)
+                continue
+            c.rect("poly", gx - l / 2, y - ENDCAP, gx + l / 2, pad_hi)
+            c.rect("poly", gx - half, pad_lo, gx + half, pad_hi)
+            box = c.cuts("licon", gx - half + 0.08, pad_lo + 0.08, gx + half - 0.08, pad_hi - 0.08, LICON, 0.17)
+            c.rect("li", box[0] - 0.01, pad_lo, box[2] + 0.01, pad_hi)
+            mbox = c.rect("mcon", gx - 0.085, box[1], gx + 0.085, box[3])
+            ty = self.track[("g", net)]
+            c.rect("met1", gx - 0.115, mbox[1] - 0.06, gx + 0.115, ty)
+            c.stack(gx, ty, "met1", "met2")
+        real = [gx for gx, net in zip(self.gate_x, self.gates) if net]
+        c.rect("npc", min(real) - half - 0.1, pad_lo - 0.02, max(real) + half + 0.1, pad_hi + 0.02)
+
+        for ty in self.track.values():
+            c.hwire("met2", self.left + 0.16, self.right - 0.16, ty, 0.32)
+        self.box = (x, y - self.lo, x + length, y - self.lo + self.height)
+        return self
+
+    def at(self, net, gate=False):
+        """y of the met2 track of a region (or gate) net."""
+        return self.track[("g" if gate else "s", net)]
+
+    def extend(self, net, x, gate=False):
+        """Carries the track of net to x."""
+        ty = self.at(net, gate)
+        if x < self.left + 0.16:
+            self.c.hwire("met2", x, self.left + 0.16, ty, 0.32)
+        if x > self.right - 0.16:
+            self.c.hwire("met2", self.right - 0.16, x, ty, 0.32)
+        return (x, ty)
+
+    def drop(self, net, x, gate=False):
+        """Carries the track of net to x and up to met3 there; returns the point."""
+        point = self.extend(net, x, gate)
+        self.c.stack(x, point[1], "met2", "met3")
+        return point
+
+
+def spine(c, x, points, width=0.3):
+    """Vertical met3 at x through the given points (their y)."""
+    ys = [p[1] for p in points]
+    return c.vwire("met3", x, min(ys), max(ys), width)
+
+
+def drop_ring(c, x, y):
+    """From a ring's met1 side up to met3 at (x, y)."""
+    c.stack(x, y, "met1", "met3")
+    return (x, y)
+
+
+# PASSIVES
+
+def mim(c, x, y, w, l, margin=0.14):
+    """cap_mim_m3_1 of w by l um at (x, y), bottom plate met3 reaching margin past the capm.
+    Returns the bottom and top plate boxes."""
+    c.rect("capm", x, y, x + w, y + l)
+    bottom = c.rect("met3", x - margin, y - margin, x + w + margin, y + l + margin)
+    c.cuts("via3", x + 0.3, y + 0.3, x + w - 0.3, y + l - 0.3, 0.2, 1.8)
+    top = c.rect("met4", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
+    return bottom, top
+
+
+def plate_via(c, x0, y0, x1, y1):
+    """via3 from a bottom plate's met3 margin up to a met4 pad filling the box."""
+    c.cuts("via3", x0 + 0.065, y0 + 0.065, x1 - 0.065, y1 - 0.065, 0.2, 0.2)
+    return c.rect("met4", x0, y0, x1, y1)
+
+
+RES_WIDTH = 0.35
+RES_HEAD = 2.08       # poly past the marker at each end
+RES_PITCH = 0.6
+
+
+def resistor(c, x, y, pieces, length):
+    """res_high_po_0p35 in vertical pieces of one length, joined in series by li at alternate
+    ends. Returns the li boxes of the two end heads."""
+    total = length + 2 * RES_HEAD
+    heads = []
+    for i in range(pieces):
+        px = x + i * RES_PITCH
+        c.rect("poly", px, y, px + RES_WIDTH, y + total)
+        c.rect("polyres", px, y + RES_HEAD, px + RES_WIDTH, y + RES_HEAD + length)
+        ends = []
+        for hy in (y + 0.06, y + total - 2.06):
+            c.rect("licon", px + 0.08, hy, px + 0.27, hy + 2.0)
+            ends.append(c.rect("li", px + 0.08, hy - 0.08, px + 0.27, hy + 2.08))
+        heads.append(ends)
+    x0, x1 = x - 0.2, x + (pieces - 1) * RES_PITCH + RES_WIDTH + 0.2
+    if x1 - x0 < 1.27:
+        grow = (1.27 - (x1 - x0)) / 2
+        x0, x1 = x0 - grow, x1 + grow
+    for layer in ("rpm", "psdm", "npc"):
+        c.rect(layer, x0, y - 0.2, x1, y + total + 0.2)
+    for i in range(pieces - 1):
+        end = 1 if i % 2 == 0 else 0
+        a, b = heads[i][end], heads[i + 1][end]
+        c.rect("li", a[0], a[1], b[2], b[3])
+    last = heads[-1][1] if pieces % 2 == 1 else heads[-1][0]
+    return heads[0][0], last
+
+
+def strap(c, source, target, centre, width=4.0):
+    """met4 from the top plate of capm box source to the bottom plate margin of capm box
+    target, across the channel between them, centred on centre along the channel."""
+    lo, hi = centre - width / 2, centre + width / 2
+    if target[0] >= source[2]:
+        edge = target[0]
+        c.rect("met4", source[2] - 1.0, lo, edge - 0.275, hi)
+        c.cuts("via3", edge - 0.54, lo + 0.1, edge - 0.34, hi - 0.1, 0.2, 0.2)
+    elif target[2] <= source[0]:
+        edge = target[2]
+        c.rect("met4", edge + 0.275, lo, source[0] + 1.0, hi)
+        c.cuts("via3", edge + 0.34, lo + 0.1, edge + 0.54, hi - 0.1, 0.2, 0.2)
+    elif target[1] >= source[3]:
+        edge = target[1]
+        c.rect("met4", lo, source[3] - 1.0, hi, edge - 0.275)
+        c.cuts("via3", lo + 0.1, edge - 0.54, hi - 0.1, edge - 0.34, 0.2, 0.2)
+    else:
+        edge = target[3]
+        c.rect("met4", lo, edge + 0.275, hi, source[1] + 1.0)
+        c.cuts("via3", lo + 0.1, edge + 0.34, hi - 0.1, edge + 0.54, 0.2, 0.2)
+
+
+# C_m ARRAY
+# squares in um: C_m units, crossed trim capacitors, CMFB compensation
+CM_SIZES = {"unit": 69.25, "trim": 26.0, "comp": 15.7}
+CM_GAP = 3.0
+CM_MARGIN = 1.0
+
+
+def cm_array(layout):
+    c = Canvas(layout, "cm_array")
+    u, g, m = CM_SIZES["unit"], CM_GAP, CM_MARGIN
+    span = 2 * u + g
+    # 1 and 3 have outp on top, 2 and 4 outn
+    units = {1: (0, 0), 2: (u + g, 0), 3: (u + g, u + g), 4: (0, u + g)}
+    capm = {}
+    for k, (x, y) in units.items():
+        mim(c, x, y, u, u, m)
+        capm[k] = (x, y, x + u, y + u)
+
+    # each top plate to the bottom plates of its two neighbours, placed with 180 degree symmetry
+    near, far = 0.3 * u, 0.7 * u
+    strap(c, capm[1], capm[2], far)
+    strap(c, capm[2], capm[1], near)
+    strap(c, capm[3], capm[4], span - far)
+    strap(c, capm[4], capm[3], span - near)
+    strap(c, capm[1], capm[4], near)
+    strap(c, capm[4], capm[1], far)
+    strap(c, capm[3], capm[2], span - near)
+    strap(c, capm[2], capm[3], span - far)
+
+    # crossed trim and compensation capacitors in a row below, mirrored about the centre
+    trim, comp = CM_SIZES["trim"], CM_SIZES["comp"]
+    top = -5.0
+    small = {"cxp": (10.0, trim), "cgp": (45.0, comp),
+             "cgn": (span - 45.0 - comp, comp), "cxn": (span - 10.0 - trim, trim)}
+    plates = {}
+    for name, (x, size) in small.items():
+        mim(c, x, top - size, size, size, m)
+        plates[name] = (x, top - size, x + size, top)
+
+    # outp from unit 1 to cxp and cgp, outn from unit 2 to cgn and cxn
+    leads = {}
+    for net, unit, cross, comp_cap, sign in (("outp", 1, "cxp", "cgp", 1), ("outn", 2, "cxn", "cgn", -1)):
+        cx = 23.0 if sign > 0 else span - 23.0
+        leads[net] = c.rect("met4", cx - 5.0, top - 0.6, cx + 5.0, 1.0)
+        a, b = plates[cross], plates[comp_cap]
+        x0, x1 = (a[2] - 0.5, b[0] + 0.5) if sign > 0 else (b[2] - 0.5, a[0] + 0.5)
+        c.rect("met4", x0, top - 12.0, x1, top - 8.0)
+        c.pin(net, "met4", leads[net])
+
+    # bottom plates of the small capacitors, reached from below
+    pads = {}
+    for name, box in plates.items():
+        mid = (box[0] + box[2]) / 2
+        pads[name] = plate_via(c, mid - 4.0, box[1] - 0.9, mid + 4.0, box[1] - 0.3)
+    c.pin("trimn", "met4", pads["cxp"])
+    c.pin("trimp", "met4", pads["cxn"])
+    c.rect("met4", pads["cgp"][0], pads["cgp"][1], pads["cgn"][2], pads["cgp"][3])
+    c.pin("vss", "met4", pads["cgp"])
+    return c
+
+
+# C_loop
+CLOOP_SIZE = 141.0
+
+
+def cloop(layout):
+    c = Canvas(layout, "cloop")
+    s = CLOOP_SIZE
+    bottom, top = mim(c, 0, 0, s, s, CM_MARGIN)
+    c.pin("vtune", "met4", top)
+    pad = plate_via(c, s / 2 - 10.0, -0.9, s / 2 + 10.0, -0.3)
+    c.pin("vss", "met4", pad)
+    return c
+
+
+# FINGER PATTERNS
+
+def abba(drain_a, drain_b, source, gate_a, gate_b, fingers):
+    """Two devices interdigitated A B B A about shared sources, fingers each (even)."""
+    regions = [drain_a, source, drain_b, source] * (fingers // 2) + [drain_a]
+    gates = [gate_a, gate_b, gate_b, gate_a] * (fingers // 2)
+    return regions, gates
+
+
+def single(drain, source, gate, fingers):
+    """One device, sources outside."""
+    regions = [source if i % 2 == 0 else drain for i in range(fingers + 1)]
+    return regions, [gate] * fingers
+
+
+def split(size):
+    """(w, l, fingers) to the finger width, l and fingers."""
+    w, l, fingers = size
+    return w / fingers, l, fingers
+
+
+class TapRow:
+    """Tap strip across a group of rows, reaching the ring on both sides."""
+
+    def __init__(self, kind, length):
+        self.kind, self.length, self.height = kind, length, 1.01
+
+    def draw(self, c, x, y):
+        x0, x1 = x - 0.6, x + self.length + 0.6
+        tap(c, x0, y + 0.3, x1, y + 0.71, self.kind)
+        for layer in ("li", "met1"):
+            c.rect(layer, x0 - TAP + 0.04, y + 0.34, x1 + TAP - 0.04, y + 0.67)
+        self.box = (x, y, x + self.length, y + self.height)
+        return self
+
+
+def stack_rows(c, x, y, rows, gap=0.5):
+    """Draws rows of (strip, x offset) from y upwards; returns the top."""
+    for row in rows:
+        height = max(strip.height for strip, _ in row)
+        for strip, dx in row:
+            strip.draw(c, x + dx, y)
+        y += height + gap
+    return y - gap
+
+
+# V-TO-I CONVERTER
+# w, l and fingers of each device of design/vtoi.spice
+VTOI = {
+    "input": (40, 4, 4),        # XM1 to XM4
+    "unit": (2, 1, 1),          # XMt1, XMt2, XMbps, XMfs
+    "load": (64, 8, 4),         # XMpx, XMpy, XMpo, XMpm
+    "pcascode": (24, 2, 2),     # XMcx, XMcy, XMco, XMcm
+    "sink": (16, 8, 2),         # XMnm, XMno
+    "ncascode": (8, 2, 2),      # XMcn, XMcno
+    "pbias": (2, 2, 1),         # XMbp
+    "nbias": (1, 4, 1),         # XMbn
+    "pbias_source": (4, 1, 1),  # XMbns
+    "follower": (20, 1, 2),     # XMf
+}
+
+# met3 spine of each net, from the left edge of the device column
+VTOI_SPINES = {
+    "px": 2.0, "x": 5.0, "tail1": 8.0, "tail2": 10.0, "py": 12.5, "y": 15.5,
+    "a_out": 18.0, "b_out": 20.0, "po": 23.0, "vtune": 26.0, "no": 29.0, "pm": 33.5,
+    "ny": 36.5, "nm": 39.5, "a_ref": 40.5, "b_ref": 41.5, "vcn": 43.0, "vbp": 45.0,
+    "vbn": 46.5, "vctrl": 47.5, "vcp": 49.0, "vdd": 52.0, "vss": 55.5,
+}
+
+
+def vtoi(layout):
+    c = Canvas(layout, "vtoi")
+    loop = build(layout, "cloop")
+    size = CLOOP_SIZE
+    column = size + 5.0
+    spine_x = {net: column + dx for net, dx in VTOI_SPINES.items()}
+
+    def mos(kind, key, pattern, lvt=False):
+        w, l, fingers = split(VTOI[key])
+        regions, gates = pattern
+        return Strip(kind, w, l, regions, gates, lvt)
+
+    w, l, f = split(VTOI["input"])
+    inputs_a = Strip("n", w, l, *abba("x", "y", "tail1", "b_out", "a_out", f), lvt=True)
+    inputs_b = Strip("n", w, l, *abba("y", "x", "tail2", "b_ref", "a_ref", f), lvt=True)
+    w, l, f = split(VTOI["sink"])
+    sink = Strip("n", w, l, *abba("nm", "no", "vss", "ny", "ny", f))
+    w, l, f = split(VTOI["ncascode"])
+    cascode_o = Strip("n", w, l, *single("vtune", "no", "vcn", f))
+    cascode_m = Strip("n", w, l, *single("ny", "nm", "vcn", f))
+    w, l, f = split(VTOI["unit"])
+    tails = Strip("n", w, l, ["tail1", "vss", "tail2"], ["vbn", "vbn"])
+    units = Strip("n", w, l, ["vcp", "vss", "vctrl"], ["vbn", "vbn"])
+    nbias = mos("n", "nbias", (["vcn", "vss"], ["vcn"]))
+    follower = mos("n", "follower", single("vdd", "vctrl", "vtune", VTOI["follower"][2]), lvt=True)
+
+    w, l, f = split(VTOI["load"])
+    loads_x = Strip("p", w, l, *abba("px", "po", "vdd", "x", "x", f), lvt=True)
+    loads_y = Strip("p", w, l, *abba("py", "pm", "vdd", "y", "y", f), lvt=True)
+    w, l, f = split(VTOI["pcascode"])
+    cascodes = [Strip("p", w, l, *single(d, s, "vcp", f), lvt=True)
+                for d, s in (("x", "px"), ("y", "py"), ("vtune", "po"), ("ny", "pm"))]
+    pbias_source = mos("p", "pbias_source", (["vcn", "vdd"], ["vbp"]))
+    pbias = mos("p", "pbias", (["vcp", "vdd"], ["vcp"]), lvt=True)
+
+    # NMOS rows inside a substrate ring, PMOS rows above inside an n-well ring
+    base = 2.0
+    width = VTOI_SPINES["vss"]
+    nmos_rows = [[(tails, 6.5)], [(units, 44.0)], [(nbias, 38.0)], [(TapRow("p", width), 0.0)],
+                 [(follower, 24.0)], [(cascode_o, 22.0), (cascode_m, 34.0)], [(TapRow("p", width), 0.0)],
+                 [(sink, 0.0)], [(inputs_b, 0.0)], [(TapRow("p", width), 0.0)], [(inputs_a, 0.0)]]
+    top = stack_rows(c, column, base, nmos_rows)
+    right = max(strip.box[2] for row in nmos_rows for strip, _ in row)
+    nring = ring(c, column - 0.6, base - 0.4, max(right, spine_x["vss"]) + 0.6, top + 0.4, "p", metal_sides="lrtb")
+    pbase = nring[3] + 1.2
+    width = loads_x.length
+    pmos_rows = [[(cascodes[0], 0.0), (cascodes[1], 10.5), (cascodes[2], 21.0), (cascodes[3], 31.5),
+                  (pbias_source, 42.0), (pbias, 47.5)], [(TapRow("n", width), 0.0)],
+                 [(loads_y, 0.0)], [(TapRow("n", width), 0.0)], [(loads_x, 0.0)]]
+    ptop = stack_rows(c, column, pbase, pmos_rows)
+    right = max(strip.box[2] for row in pmos_rows for strip, _ in row)
+    pring = ring(c, column - 0.6, pbase - 0.4, right + 0.6, ptop + 0.4, "n", metal_sides="lrtb")
+
+    # spines
+    taps = {net: [] for net in spine_x}
+
+    def hook(strip, net, gate=False):
+        taps[net].append(strip.drop(net, spine_x[net], gate))
+
+    for strip in (inputs_a, inputs_b):
+        for net in ("x", "y"):
+            hook(strip, net)
+    hook(inputs_a, "tail1")
+    hook(inputs_b, "tail2")
+    for net in ("a_out", "b_out"):
+        hook(inputs_a, net, True)
+    for net in ("a_ref", "b_ref"):
+        hook(inputs_b, net, True)
+    for net in ("nm", "no", "vss"):
+        hook(sink, net)
+    hook(sink, "ny", True)
+    hook(cascode_o, "no")
+    hook(cascode_o, "vtune")
+    hook(cascode_m, "nm")
+    hook(cascode_m, "ny")
+    hook(cascode_m, "vcn", True)
+    cascode_o.extend("vcn", cascode_m.left + 0.2, True)
+    for net in ("tail1", "tail2", "vss"):
+        hook(tails, net)
+    hook(tails, "vbn", True)
+    for net in ("vcp", "vss", "vctrl"):
+        hook(units, net)
+    hook(units, "vbn", True)
+    hook(nbias, "vcn")
+    hook(nbias, "vcn", True)
+    hook(nbias, "vss")
+    hook(follower, "vctrl")
+    hook(follower, "vdd")
+    hook(follower, "vtune", True)
+
+    for net, strip in (("px", cascodes[0]), ("x", cascodes[0]), ("py", cascodes[1]), ("y", cascodes[1]),
+                       ("po", cascodes[2]), ("vtune", cascodes[2]), ("pm", cascodes[3]), ("ny", cascodes[3])):
+        hook(strip, net)
+    hook(cascodes[0], "vcp", True)
+    for strip in cascodes[1:]:
+        strip.extend("vcp", strip.left - 1.0, True)
+    for net in ("vcn", "vdd"):
+        hook(pbias_source, net)
+    hook(pbias_source, "vbp", True)
+    for net in ("vcp", "vdd"):
+        hook(pbias, net)
+    hook(pbias, "vcp", True)
+    for strip, nets in ((loads_x, ("px", "po", "vdd")), (loads_y, ("py", "pm", "vdd"))):
+        for net in nets:
+            hook(strip, net)
+    hook(loads_x, "x", True)
+    hook(loads_y, "y", True)
+
+    # rings to their rails
+    taps["vss"].append(drop_ring(c, spine_x["vss"], (nring[1] + nring[1] + TAP) / 2))
+    taps["vdd"].append(drop_ring(c, spine_x["vdd"], (pring[3] + pring[3] - TAP) / 2))
+
+    # ports at the bottom edge, vtune and vss on met4 to C_loop
+    bottom = nring[1] - 1.0
+    for net in ("a_out", "b_out", "a_ref", "b_ref", "vbn", "vbp", "vctrl"):
+        taps[net].append((spine_x[net], bottom))
+    loop_at = c.place(loop, 0, (ptop - size) / 2)
+    vss_pad = loop_at.pin("vss")
+    taps["vss"].append((spine_x["vss"], (vss_pad[1] + vss_pad[3]) / 2))
+    c.rect("met4", vss_pad[0], vss_pad[1], spine_x["vss"] + 0.3, vss_pad[3])
+    c.stack(spine_x["vss"], (vss_pad[1] + vss_pad[3]) / 2, "met3", "met4")
+    plate = loop_at.pin("vtune")
+    y_tune = taps["vtune"][0][1]
+    c.rect("met4", plate[2] - 1.0, y_tune - 1.0, spine_x["vtune"] + 0.3, y_tune + 1.0)
+    c.stack(spine_x["vtune"], y_tune, "met3", "met4")
+
+    spans = {}
+    for net, points in taps.items():
+        spans[net] = spine(c, spine_x[net], points)
+    for net in ("a_out", "b_out", "a_ref", "b_ref", "vbn", "vbp", "vctrl"):
+        x = spine_x[net]
+        c.pin(net, "met3", (x - 0.15, bottom, x + 0.15, bottom + 0.3))
+    c.pin("vtune", "met4", plate)
+    c.pin("vdd", "met3", spans["vdd"])
+    c.pin("vss", "met3", spans["vss"])
+    return c
+
+
+# BUILD
+CELLS = {"cm_array": cm_array, "cloop": cloop, "vtoi": vtoi}
+_built = {}
+
+
+def build(layout, name):
+    key = (id(layout), name)
+    if key not in _built:
+        _built[key] = CELLS[name](layout)
+    return _built[key]
+
+
+def write(name, path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = build(layout, name)
+    cell.write_pins()
+    layout.write(path)
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else "build/layout"
+    names = argv[2:] or ["tuning_core"]
+    for name in names:
+        write(name, f"{folder}/{name}.gds")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
