@@ -24,7 +24,7 @@ CUTS = {
 }
 CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
 WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
-PAD = {"li": 0.35, "met1": 0.32, "met2": 0.32, "met3": 0.4, "met4": 0.4}
+PAD = {"li": 0.35, "met1": 0.32, "met2": 0.32, "met3": 0.5, "met4": 0.5}
 
 # device rules
 LICON = 0.17
@@ -498,6 +498,7 @@ class TapRow:
 
     def __init__(self, kind, length):
         self.kind, self.length, self.height = kind, length, 1.01
+        self.lo, self.hi = 0.0, 1.01
 
     def draw(self, c, x, y):
         x0, x1 = x - 0.6, x + self.length + 0.6
@@ -508,13 +509,19 @@ class TapRow:
         return self
 
 
+def draw_row(c, y, row):
+    """Draws (strip, x) pairs above y with their diffusions bottom-aligned, so that the
+    tracks of equal rank line up; returns the top."""
+    lo = max(strip.lo for strip, _ in row)
+    for strip, x in row:
+        strip.draw(c, x, y + lo - strip.lo)
+    return max(strip.box[3] for strip, _ in row)
+
+
 def stack_rows(c, x, y, rows, gap=0.5):
     """Draws rows of (strip, x offset) from y upwards; returns the top."""
     for row in rows:
-        height = max(strip.height for strip, _ in row)
-        for strip, dx in row:
-            strip.draw(c, x + dx, y)
-        y += height + gap
+        y = draw_row(c, y, [(strip, x + dx) for strip, dx in row]) + gap
     return y - gap
 
 
@@ -680,8 +687,193 @@ def vtoi(layout):
     return c
 
 
+def around(strips, dx=0.4, dy=0.3):
+    """Inner box of a ring around drawn strips."""
+    boxes = [strip.box for strip in strips]
+    return (min(b[0] for b in boxes) - dx, min(b[1] for b in boxes) - dy,
+            max(b[2] for b in boxes) + dx, max(b[3] for b in boxes) + dy)
+
+
+def riser(c, x, y_bus, y_end, top="li"):
+    """met1 from a met2 bus at y_bus up to a contact at y_end on li (a resistor head)
+    or on met3 (a bottom plate margin)."""
+    c.stack(x, y_bus, "met1", "met2")
+    c.vwire("met1", x, y_bus, y_end, 0.3)
+    if top == "li":
+        c.stack(x, y_end, "li", "met1")
+    else:
+        c.stack(x, y_end, "met1", "met3")
+
+
+# RECTIFIER
+# sizes of design/rectifier.spice; resistors as l and an even number of pieces, MOS as w, l, fingers
+RECT = {
+    "coupling": 45.0,           # XCc_p, XCc_n squares
+    "filter_cap": 32.0,         # XCf_o, XCf_r
+    "bias_res": (600, 16),      # XRb_p, XRb_n
+    "mid_res": (600, 16),       # XRm_p, XRm_n
+    "filter_res": (530, 20),    # XRf_o, XRf_r
+    "follower": (100, 2, 4),    # XMp, XMn, XMr1, XMr2
+    "tail": (16, 8, 2),         # XMt, XMtr, XMpd
+    "pbias": (4, 1, 1),         # XMb
+    "ndiode": (2, 1, 1),        # XMnd
+    "nmirror": (1, 1, 1),       # XMnm
+}
+RECT_WIDTH = 93.5
+# device spines, and the channel buses between the devices and the capacitors
+RECT_SPINES = {
+    "in_p_l": 3.0, "in_n_l": 5.0, "rect_l": 7.0, "vss_l": 9.0, "vdd": 30.0, "mid": 40.0,
+    "level": 43.0, "vss_m": 46.0, "pd": 60.0, "vss_r": 84.5, "rect_r": 86.5, "in_n_r": 88.5,
+    "nd": 89.0, "in_p_r": 90.5, "vbp": 91.0,
+}
+RECT_BUSES = ["out", "ref", "vss", "in_p", "in_n", "mid", "rect", "level"]
+
+
+def rectifier(layout):
+    c = Canvas(layout, "rectifier")
+    width = RECT_WIDTH
+    sx = RECT_SPINES
+    net_of = lambda name: name.rsplit("_", 1)[0] if name[-2:] in ("_l", "_m", "_r") else name
+
+    # CAPACITORS, resistors beneath them
+    cc, cf = RECT["coupling"], RECT["filter_cap"]
+    gap = width - 2 * cc
+    low = 40.0
+    caps = {"cc_p": (0.0, low, cc), "cc_n": (cc + gap, low, cc),
+            "cf_o": (6.5, 0.0, cf), "cf_r": (width - 6.5 - cf, 0.0, cf)}
+    plate = {}
+    for name, (x, y, size) in caps.items():
+        mim(c, x, y, size, size, 1.0)
+        plate[name] = (x, y, x + size, y + size)
+
+    def res(x, y, key):
+        length, pieces = RECT[key]
+        return resistor(c, x, y, pieces, length / pieces)
+
+    heads = {
+        "rb_p": res(2.0, low + 0.6, "bias_res"), "rm_p": res(14.0, low + 0.6, "mid_res"),
+        "rm_n": res(width - 14.0 - 9.35, low + 0.6, "mid_res"), "rb_n": res(width - 2.0 - 9.35, low + 0.6, "bias_res"),
+        "rf_o": res(16.0, 0.6, "filter_res"), "rf_r": res(width - 16.0 - 11.75, 0.6, "filter_res"),
+    }
+
+    # DEVICES
+    w, l, f = split(RECT["follower"])
+    per_well = f // 2
+    follow_l = Strip("p", w, l, *abba("rect", "rect", "vss", "in_p", "in_n", per_well))
+    follow_r = Strip("p", w, l, *abba("rect", "rect", "vss", "in_n", "in_p", per_well))
+    follow_m = Strip("p", w, l, *single("vss", "level", "mid", 2 * f))
+    w, l, f = split(RECT["tail"])
+    tails = Strip("p", w, l, *abba("rect", "level", "vdd", "pd", "pd", f))
+    tail_ref = Strip("p", w, l, *single("pd", "vdd", "pd", f), below=["pd", "vdd"])
+    w, l, f = split(RECT["pbias"])
+    pbias = Strip("p", w, l, ["nd", "vdd"], ["vbp"])
+    w, l, f = split(RECT["ndiode"])
+    ndiode = Strip("n", w, l, ["nd", "vss"], ["nd"])
+    w, l, f = split(RECT["nmirror"])
+    nmirror = Strip("n", w, l, ["pd", "vss"], ["nd"])
+
+    # followers under the channel, each well in its own ring
+    top = -7.2
+    wells = {}
+    for strip, x, net in ((follow_l, 2.0, "rect"), (follow_m, (width - follow_m.length) / 2, "level"),
+                          (follow_r, width - 2.0 - follow_r.length, "rect")):
+        strip.draw(c, x, top - strip.height)
+        wells[strip] = ring(c, *around([strip]), "n", metal_sides="lrtb")
+    # rows below, each in a ring that clears the one above
+    clear = 0.3 + TAP
+    row = [(tails, 2.0), (tail_ref, 53.5), (pbias, 88.0)]
+    y = min(box[1] for box in wells.values()) - 2.0 - clear
+    draw_row(c, y - max(s.lo for s, _ in row) - max(s.hi for s, _ in row), row)
+    pring = ring(c, *around([tails, tail_ref, pbias]), "n", metal_sides="lrtb")
+    row = [(nmirror, 80.0), (ndiode, 86.0)]
+    y = pring[1] - 1.0 - clear
+    draw_row(c, y - max(s.lo for s, _ in row) - max(s.hi for s, _ in row), row)
+    nring = ring(c, *around([nmirror, ndiode]), "p", metal_sides="lrtb")
+
+    # spines
+    taps = {name: [] for name in sx}
+
+    def hook(strip, name, gate=False):
+        taps[name].append(strip.drop(net_of(name), sx[name], gate))
+
+    for strip, side in ((follow_l, "l"), (follow_r, "r")):
+        for net in ("rect", "vss"):
+            hook(strip, f"{net}_{side}")
+        for net in ("in_p", "in_n"):
+            hook(strip, f"{net}_{side}", True)
+        box = wells[strip]
+        taps[f"rect_{side}"].append(drop_ring(c, sx[f"rect_{side}"], box[3] - TAP / 2))
+    hook(follow_m, "level")
+    hook(follow_m, "vss_m")
+    hook(follow_m, "mid", True)
+    taps["level"].append(drop_ring(c, sx["level"], wells[follow_m][3] - TAP / 2))
+    hook(tails, "rect_l")
+    hook(tails, "level")
+    hook(tails, "vdd")
+    tails.extend("pd", sx["pd"], True)
+    hook(tail_ref, "pd")
+    hook(tail_ref, "pd", True)
+    tail_ref.extend("vdd", sx["vdd"])
+    pbias.extend("vdd", tail_ref.right)
+    hook(pbias, "nd")
+    hook(pbias, "vbp", True)
+    taps["vdd"].append(drop_ring(c, sx["vdd"], pring[1] + TAP / 2))
+    hook(nmirror, "pd")
+    hook(nmirror, "nd", True)
+    hook(nmirror, "vss_r")
+    hook(ndiode, "nd")
+    hook(ndiode, "nd", True)
+    ndiode.extend("vss", sx["vss_r"])
+    taps["vss_r"].append(drop_ring(c, sx["vss_r"], nring[3] - TAP / 2))
+
+    # CHANNEL
+    bus_y = {net: -2.0 - 0.5 * i for i, net in enumerate(RECT_BUSES)}
+    for name in ("in_p_l", "in_n_l", "rect_l", "vss_l", "mid", "level", "vss_m", "vss_r",
+                 "rect_r", "in_n_r", "in_p_r"):
+        taps[name].append((sx[name], bus_y[net_of(name)]))
+        c.stack(sx[name], bus_y[net_of(name)], "met2", "met3")
+    bottom = nring[1] - 1.0
+    for name in ("vss_r", "vdd", "vbp"):
+        taps[name].append((sx[name], bottom))
+    for name, points in taps.items():
+        spine(c, sx[name], points)
+
+    # risers to the resistor heads and the bottom plates
+    head_y = lambda box: (box[1] + box[3]) / 2
+    centre = lambda box: (box[0] + box[2]) / 2
+    ends = []
+    for key, nets in (("rb_p", ("vss", "in_p")), ("rm_p", ("in_p", "mid")),
+                      ("rm_n", ("mid", "in_n")), ("rb_n", ("in_n", "vss")),
+                      ("rf_o", ("rect", "out")), ("rf_r", ("ref", "level"))):
+        for box, net in zip(heads[key], nets):
+            riser(c, centre(box), bus_y[net], head_y(box))
+            ends.append((centre(box), net))
+    for name, net, x in (("cc_p", "in_p", 40.0), ("cc_n", "in_n", width - 40.0),
+                         ("cf_o", "vss", 10.0), ("cf_r", "vss", width - 10.0)):
+        riser(c, x, bus_y[net], plate[name][1] - 0.6, top="met3")
+        ends.append((x, net))
+    for net in RECT_BUSES:
+        xs = [x for x, n in ends if n == net] + [sx[k] for k in sx if net_of(k) == net and bus_y.get(net) is not None
+                                                   and k not in ("vdd", "pd", "nd", "vbp")]
+        c.hwire("met2", min(xs), max(xs), bus_y[net], 0.32)
+
+    # out and ref up to the top plates of their filter capacitors
+    for name, net, x in (("cf_o", "out", 30.0), ("cf_r", "ref", width - 30.0)):
+        c.hwire("met2", x, [e for e, n in ends if n == net][0], bus_y[net], 0.32)
+        c.stack(x, bus_y[net], "met2", "met4")
+        c.rect("met4", x - 1.0, bus_y[net] - 0.2, x + 1.0, plate[name][1] + 1.0)
+        c.pin(net, "met4", (x - 1.0, plate[name][1] + 0.2, x + 1.0, plate[name][1] + 1.0))
+
+    c.pin("sig_p", "met4", (plate["cc_p"][0] + 1, plate["cc_p"][1] + 1, plate["cc_p"][2] - 1, plate["cc_p"][3] - 1))
+    c.pin("sig_n", "met4", (plate["cc_n"][0] + 1, plate["cc_n"][1] + 1, plate["cc_n"][2] - 1, plate["cc_n"][3] - 1))
+    for name in ("vss_r", "vdd", "vbp"):
+        x = sx[name]
+        c.pin(net_of(name), "met3", (x - 0.15, bottom, x + 0.15, bottom + 0.3))
+    return c
+
+
 # BUILD
-CELLS = {"cm_array": cm_array, "cloop": cloop, "vtoi": vtoi}
+CELLS = {"cm_array": cm_array, "cloop": cloop, "vtoi": vtoi, "rectifier": rectifier}
 _built = {}
 
 
