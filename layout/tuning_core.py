@@ -872,8 +872,99 @@ def rectifier(layout):
     return c
 
 
+# CMFB AMPLIFIER
+# w, l and fingers of each device of design/cmfb_amp.spice
+CMFB = {
+    "sense": (6, 12, 1),        # XS_p, XR_p, XS_n, XR_n, each pair in its own p-well on its source
+    "tail": (2, 1, 1),          # XT_p, XT_n
+    "mirror": (40, 4, 2),       # XM_d, XM_o
+}
+CMFB_SPINES = {
+    "dsum": 10.0, "sense_p": 14.0, "src_p": 18.0, "vcm": 22.0, "vcmfb": 26.0, "sense_n": 30.0,
+    "src_n": 34.0, "vss": 38.0, "vbn": 42.0,
+}
+
+
+def iso_well(c, strip, x, y):
+    """Strip in a p-well of its own: substrate-type ring, then deep n-well and n-well ring.
+    Draws from (x, y); returns the p-ring and the deep n-well ring outer boxes."""
+    margin = 0.4 + TAP + 0.13 + 1.43
+    strip.draw(c, x, y + margin)
+    inner = ring(c, *around([strip]), "p", metal_sides="lrtb")
+    outer, taps = iso_ring(c, *inner)
+    return inner, outer, taps
+
+
+def cmfb_amp(layout):
+    c = Canvas(layout, "cmfb_amp")
+    sx = CMFB_SPINES
+    w, l, f = split(CMFB["sense"])
+    sense = {side: Strip("n", w, l, ["dsum", f"src_{side}", "vcmfb"], [f"sense_{side}", "vcm"], lvt=True)
+             for side in ("p", "n")}
+    w, l, f = split(CMFB["tail"])
+    tails = Strip("n", w, l, ["src_p", "vss", "src_n"], ["vbn", "vbn"])
+    w, l, f = split(CMFB["mirror"])
+    mirror = Strip("p", w, l, *abba("dsum", "vcmfb", "vdd", "dsum", "dsum", f), lvt=True)
+
+    x0 = 6.0
+    tails.draw(c, 16.5, 1.0)
+    tring = ring(c, *around([tails]), "p", metal_sides="lrtb")
+    y = tring[3] + 0.5
+    inner = {}
+    outer = {}
+    wells = {}
+    for side in ("p", "n"):
+        inner[side], outer[side], wells[side] = iso_well(c, sense[side], x0, y)
+        y = outer[side][3] + 6.3 - 0.8
+    y = outer["n"][3] + 4.5
+    mirror.draw(c, 8.0, y + 0.3 + TAP)
+    mring = ring(c, *around([mirror]), "n", metal_sides="lrtb")
+
+    taps = {net: [] for net in sx}
+
+    def hook(strip, net, gate=False):
+        taps[net].append(strip.drop(net, sx[net], gate))
+
+    for side in ("p", "n"):
+        strip = sense[side]
+        for net in ("dsum", f"src_{side}", "vcmfb"):
+            hook(strip, net)
+        hook(strip, f"sense_{side}", True)
+        hook(strip, "vcm", True)
+        taps[f"src_{side}"].append(drop_ring(c, sx[f"src_{side}"], inner[side][3] - TAP / 2))
+    for net in ("src_p", "vss", "src_n"):
+        hook(tails, net)
+    hook(tails, "vbn", True)
+    c.stack(tring[2] - TAP / 2, tails.at("vss"), "met1", "met2")
+    for net in ("dsum", "vcmfb"):
+        hook(mirror, net)
+    hook(mirror, "dsum", True)
+
+    # vdd along the left side of the deep n-well rings, into the mirror's source track
+    vdd_x = (wells["p"][0][0] + wells["p"][0][2]) / 2
+    vdd = [drop_ring(c, vdd_x, (box[1] + box[3]) / 2) for box in (wells["p"][0], wells["n"][0])]
+    vdd.append(mirror.drop("vdd", vdd_x))
+    left_side = mring[0] + TAP / 2
+    c.stack(left_side, mirror.at("vdd"), "met1", "met2")
+
+    bottom = tring[1] - 1.0
+    for net in ("sense_p", "sense_n", "vcm", "vbn", "vss"):
+        taps[net].append((sx[net], bottom))
+    top = mring[3] + 1.0
+    taps["vcmfb"].append((sx["vcmfb"], top))
+    vdd.append((vdd_x, top))
+    for net, points in taps.items():
+        spine(c, sx[net], points)
+    spine(c, vdd_x, vdd)
+    for net in ("sense_p", "sense_n", "vcm", "vbn", "vss"):
+        c.pin(net, "met3", (sx[net] - 0.15, bottom, sx[net] + 0.15, bottom + 0.3))
+    c.pin("vcmfb", "met3", (sx["vcmfb"] - 0.15, top - 0.3, sx["vcmfb"] + 0.15, top))
+    c.pin("vdd", "met3", (vdd_x - 0.15, top - 0.3, vdd_x + 0.15, top))
+    return c
+
+
 # BUILD
-CELLS = {"cm_array": cm_array, "cloop": cloop, "vtoi": vtoi, "rectifier": rectifier}
+CELLS = {"cm_array": cm_array, "cloop": cloop, "vtoi": vtoi, "rectifier": rectifier, "cmfb_amp": cmfb_amp}
 _built = {}
 
 
