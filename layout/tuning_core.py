@@ -963,8 +963,113 @@ def cmfb_amp(layout):
     return c
 
 
+# TRANSCONDUCTOR
+# w, l and fingers of each device of design/gm_cell.spice; the triode quad is drawn in gm_cell
+GM = {
+    "triode": (9, 1.5, 1),      # XT_a, XT_b of both halves
+    "cascode": (80, 0.5, 8),    # XMC
+    "a1_tail": (32, 1, 2),      # XA_tail
+    "a1_pair": (200, 0.5, 10),  # XA_ref, XA_in
+    "a1_mirror": (12, 8, 2),    # XA_md, XA_mo
+    "load_cascode": (450, 1.5, 18),  # XP_cas
+    "load": (240, 1, 12),       # XP_load
+    "trim": (72, 1, 4),         # XP_trim
+    "tail": (768, 1, 48),       # XM_tail
+    "c_cmfb": 26.0,             # XC_cmfb square
+    "c_rgc": 16.0,              # XC_rgc square
+}
+HALF_SPINES = {
+    "vcmfb": 4.0, "vdp": 19.0, "vdd": 25.0, "vss": 38.0, "vbc": 40.0, "a1m": 50.0, "a1_out": 51.0,
+    "out": 55.0, "casc_gate": 57.0, "vctrl": 58.0, "drain": 61.0, "vbp": 68.5, "a1s": 70.0,
+}
+
+
+def gm_half(layout):
+    c = Canvas(layout, "gm_half")
+    sx = HALF_SPINES
+    w, l, f = split(GM["a1_mirror"])
+    a1_mirror = Strip("n", w, l, *abba("a1m", "a1_out", "vss", "a1m", "a1m", f), lvt=True)
+    w, l, f = split(GM["cascode"])
+    cascode = Strip("n", w, l, *single("out", "drain", "casc_gate", f), lvt=True)
+    w, l, f = split(GM["a1_pair"])
+    a1_pair = Strip("p", w, l, *abba("a1m", "a1_out", "a1s", "vctrl", "drain", f))
+    w, l, f = split(GM["trim"])
+    trim = Strip("p", w, l, *single("pnode", "vdd", "vcmfb", f), lvt=True)
+    w, l, f = split(GM["load"])
+    load = Strip("p", w, l, *single("pnode", "vdd", "vdp", f), lvt=True)
+    w, l, f = split(GM["load_cascode"])
+    load_cascode = Strip("p", w, l, *single("out", "pnode", "vbc", f), lvt=True, below=["out", "pnode"])
+    w, l, f = split(GM["a1_tail"])
+    a1_tail = Strip("p", w, l, *single("a1s", "vdd", "vbp", f))
+
+    # NMOS row, A1 pair and capacitors, PMOS load row
+    draw_row(c, 1.0, [(a1_mirror, 2.0), (cascode, 54.5)])
+    nring = ring(c, *around([a1_mirror, cascode]), "p", metal_sides="lrtb")
+    y = nring[3] + 1.0
+    a1_pair.draw(c, 53.0, y + 0.3 + TAP)
+    well = ring(c, *around([a1_pair]), "n", metal_sides="lrtb")
+    big, small = GM["c_cmfb"], GM["c_rgc"]
+    mim(c, 1.0, y + 1.5, big, big, 1.0)
+    mim(c, 30.0, y + 1.5, small, small, 1.0)
+    y = max(well[3], y + 1.5 + big + 1.0) + 2.0 + 0.3 + TAP
+    draw_row(c, y, [(trim, 0.5), (load, 10.0), (load_cascode, 29.8), (a1_tail, 67.3)])
+    pring = ring(c, *around([trim, load, load_cascode, a1_tail]), "n", metal_sides="lrtb")
+
+    taps = {net: [] for net in sx}
+
+    def hook(strip, net, gate=False):
+        taps[net].append(strip.drop(net, sx[net], gate))
+
+    for net in ("a1m", "vss", "a1_out"):
+        hook(a1_mirror, net)
+    hook(a1_mirror, "a1m", True)
+    for net in ("drain", "out"):
+        hook(cascode, net)
+    hook(cascode, "casc_gate", True)
+    for net in ("a1m", "a1s", "a1_out"):
+        hook(a1_pair, net)
+    for net in ("vctrl", "drain"):
+        hook(a1_pair, net, True)
+    taps["a1s"].append(drop_ring(c, sx["a1s"], well[3] - TAP / 2))
+    hook(trim, "vcmfb", True)
+    hook(load, "vdp", True)
+    hook(load_cascode, "vbc", True)
+    hook(load_cascode, "out")
+    hook(a1_tail, "vbp", True)
+    hook(a1_tail, "a1s")
+    trim.extend("pnode", load.left + 0.2)
+    load.extend("pnode", load_cascode.left + 0.2)
+    trim.extend("vdd", load.left + 0.2)
+    for strip, side in ((trim, pring[0] + TAP / 2), (a1_tail, pring[2] - TAP / 2)):
+        strip.extend("vdd", side)
+        c.stack(side, strip.at("vdd"), "met1", "met2")
+    taps["vss"].append(drop_ring(c, sx["vss"], nring[1] + TAP / 2))
+    taps["vdd"].append(drop_ring(c, sx["vdd"], pring[3] - TAP / 2))
+
+    # capacitor plates: bottoms met3 to the spines, tops met4 to them
+    cmfb_plate = (1.0, nring[3] + 2.5, 1.0 + big, nring[3] + 2.5 + big)
+    rgc_plate = (30.0, nring[3] + 2.5, 30.0 + small, nring[3] + 2.5 + small)
+    taps["vcmfb"].append((sx["vcmfb"], cmfb_plate[3] + 0.5))
+    taps["vss"].append((sx["vss"], rgc_plate[1] - 0.5))
+    for net, plate, y in (("out", cmfb_plate, cmfb_plate[3] - 4.0), ("casc_gate", rgc_plate, rgc_plate[1] + small / 2)):
+        c.rect("met4", plate[2] - 1.0, y - 1.0, sx[net] + 0.25, y + 1.0)
+        c.stack(sx[net], y, "met3", "met4")
+        taps[net].append((sx[net], y))
+
+    bottom, top = nring[1] - 1.0, pring[3] + 1.0
+    for net in ("out", "drain", "a1_out", "casc_gate", "vss"):
+        taps[net].append((sx[net], bottom))
+        c.pin(net, "met3", (sx[net] - 0.15, bottom, sx[net] + 0.15, bottom + 0.3))
+    for net in ("vbc", "vdp", "vcmfb", "vbp", "vctrl", "vdd"):
+        taps[net].append((sx[net], top))
+        c.pin(net, "met3", (sx[net] - 0.15, top - 0.3, sx[net] + 0.15, top))
+    for net, points in taps.items():
+        spine(c, sx[net], points)
+    return c
+
+
 # BUILD
-CELLS = {"cm_array": cm_array, "cloop": cloop, "vtoi": vtoi, "rectifier": rectifier, "cmfb_amp": cmfb_amp}
+CELLS = {"cm_array": cm_array, "cloop": cloop, "vtoi": vtoi, "rectifier": rectifier, "cmfb_amp": cmfb_amp, "gm_half": gm_half}
 _built = {}
 
 
