@@ -1068,8 +1068,122 @@ def gm_half(layout):
     return c
 
 
+def met4_link(c, x0, x1, y, width=1.0):
+    """met4 at y between met3 spines at x0 and x1, with via3 at both."""
+    c.hwire("met4", x0, x1, y, width)
+    for x in (x0, x1):
+        c.stack(x, y, "met3", "met4")
+
+
+def gm_cell(layout):
+    c = Canvas(layout, "gm_cell")
+    half = build(layout, "gm_half")
+    hx0, hy0, hx1, hy1 = half.bbox()
+    gap = 4.0
+    mirror_at = 2 * hx1 + gap
+    centre = mirror_at / 2
+    base = 0.0
+    w, l, f = split(GM["tail"])
+    tail = Strip("n", w, l, *single("tail", "vss", "vbt", f))
+    w, l, f = split(GM["triode"])
+    # A B B A of the two halves: half n on drain_n, half p on drain_p, one source and p-well
+    quad = Strip("n", w, l, ["drain_n", "tail", "drain_p", "tail", "drain_n"],
+                 ["ina_p", "ina_n", "inb_n", "inb_p"], lvt=True)
+
+    tail.draw(c, centre - tail.length / 2, base + 0.3 + TAP)
+    tring = ring(c, *around([tail]), "p", metal_sides="lrtb")
+    p_ring, iso, iso_taps = iso_well(c, quad, centre - quad.length / 2, tring[3] + 0.5)
+    channel = iso[3] + 1.0
+    levels = [channel + 1.0 + 1.5 * i for i in range(6)]
+    half_y = levels[-1] + 1.5 - hy0
+    left = c.place(half, 0.0, half_y)
+    right = c.place(half, mirror_at, half_y, mirror_x=True)
+
+    qx = {"drain_n": centre - 4.5, "ina_p": centre - 3.0, "ina_n": centre - 1.5, "tail": centre,
+          "inb_n": centre + 1.5, "inb_p": centre + 3.0, "drain_p": centre + 4.5}
+    taps = {net: [] for net in qx}
+    for net in ("drain_n", "tail", "drain_p"):
+        taps[net].append(quad.drop(net, qx[net]))
+    for net in ("ina_p", "ina_n", "inb_n", "inb_p"):
+        taps[net].append(quad.drop(net, qx[net], True))
+    taps["tail"].append(drop_ring(c, qx["tail"], p_ring[1] + TAP / 2))
+    taps["tail"].append(tail.drop("tail", qx["tail"]))
+    vbt_x, vss_x = centre - 9.0, centre + 9.0
+    vbt = [tail.drop("vbt", vbt_x, True)]
+    vss = [tail.drop("vss", vss_x), drop_ring(c, vss_x, tring[1] + TAP / 2)]
+
+    # halves: spines carried down into the channel, joined on met4
+    def pin_x(placed, net):
+        box = placed.pin(net)
+        return (box[0] + box[2]) / 2, box[1]
+
+    def down(placed, net, y):
+        x, top = pin_x(placed, net)
+        c.vwire("met3", x, y, top + 0.3, 0.3)
+        return x
+
+    for placed, side, edge in ((left, "n", hx0 - 1.0), (right, "p", mirror_at - hx0 + 1.0)):
+        a = down(placed, "a1_out", levels[5])
+        g = down(placed, "casc_gate", levels[5])
+        met4_link(c, a, g, levels[5])
+        x = down(placed, "out", levels[4])
+        c.stack(x, levels[4], "met3", "met4")
+        c.hwire("met4", x, edge, levels[4], 1.0)
+        c.pin(f"out_{side}", "met4", (min(x, edge), levels[4] - 0.5, max(x, edge), levels[4] + 0.5))
+        x = down(placed, "drain", levels[3])
+        met4_link(c, x, qx[f"drain_{side}"], levels[3])
+        taps[f"drain_{side}"].append((qx[f"drain_{side}"], levels[3]))
+        x = down(placed, "vss", levels[2])
+        met4_link(c, x, vss_x, levels[2])
+    vss.append((vss_x, levels[2]))
+
+    # top: one met4 bus per shared input above the halves
+    top = hy1 + half_y
+    for i, net in enumerate(("vdp", "vdd", "vbc", "vctrl", "vbp")):
+        y = top + 1.5 + 1.5 * i
+        xs = []
+        for placed in (left, right):
+            x, y_pin = pin_x(placed, net)
+            c.vwire("met3", x, y_pin, y, 0.3)
+            xs.append(x)
+        met4_link(c, xs[0], xs[1], y)
+        c.pin(net, "met4", (xs[0], y - 0.5, xs[1], y + 0.5))
+        if net == "vdd":
+            vdd_y = y
+    for placed, side in ((left, "n"), (right, "p")):
+        box = placed.pin("vcmfb")
+        c.pin(f"vcmfb_{side}", "met3", box)
+
+    # deep n-well ring to vdd, down the gap between the halves
+    tap_x = (iso_taps[0][0] + iso_taps[0][2]) / 2
+    tap_y = (iso_taps[0][1] + iso_taps[0][3]) / 2
+    c.stack(centre, vdd_y, "met3", "met4")
+    c.vwire("met3", centre, levels[0], vdd_y, 0.3)
+    c.stack(centre, levels[0], "met3", "met4")
+    c.hwire("met4", tap_x, centre, levels[0], 1.0)
+    c.vwire("met4", tap_x, tap_y, levels[0], 1.0)
+    c.stack(tap_x, tap_y, "met1", "met4")
+
+    bottom = tring[1] - 1.0
+    for net in ("ina_p", "ina_n", "inb_n", "inb_p"):
+        taps[net].append((qx[net], bottom))
+        c.pin(net, "met3", (qx[net] - 0.15, bottom, qx[net] + 0.15, bottom + 0.3))
+    vbt.append((vbt_x, bottom))
+    vss.append((vss_x, bottom))
+    for net, points in taps.items():
+        spine(c, qx[net], points)
+    spine(c, vbt_x, vbt)
+    spine(c, vss_x, vss)
+    c.pin("vbt", "met3", (vbt_x - 0.15, bottom, vbt_x + 0.15, bottom + 0.3))
+    c.pin("vss", "met3", (vss_x - 0.15, bottom, vss_x + 0.15, bottom + 0.3))
+    # vbn is a port of the cell with nothing on it
+    c.rect("met3", centre + 12.0, bottom, centre + 12.3, bottom + 1.0)
+    c.pin("vbn", "met3", (centre + 12.0, bottom, centre + 12.3, bottom + 1.0))
+    return c
+
+
 # BUILD
-CELLS = {"cm_array": cm_array, "cloop": cloop, "vtoi": vtoi, "rectifier": rectifier, "cmfb_amp": cmfb_amp, "gm_half": gm_half}
+CELLS = {"cm_array": cm_array, "cloop": cloop, "vtoi": vtoi, "rectifier": rectifier, "cmfb_amp": cmfb_amp, "gm_half": gm_half, "gm_cell": gm_cell}
 _built = {}
 
 
