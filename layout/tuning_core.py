@@ -398,17 +398,20 @@ def strap(c, source, target, centre, width=4.0):
 
 
 # C_m ARRAY
-# squares in um: C_m units, crossed trim capacitors, CMFB compensation
-CM_SIZES = {"unit": 69.25, "trim": 26.0, "comp": 15.7}
+# squares in um: C_m units, crossed trim capacitors, CMFB compensation; resistors as l and
+# an even number of pieces: each half of the damping resistor, each trim resistor
+CM_SIZES = {"unit": 69.25, "trim": 26.0, "comp": 15.7, "damping": (1000, 16), "trim_res": (40, 2)}
 CM_GAP = 3.0
 CM_MARGIN = 1.0
 
 
 def cm_array(layout):
+    """C_m in four units, the crossed trim and compensation capacitors in a row below them,
+    the damping resistor under the units and the trim resistors under the crossed capacitors."""
     c = Canvas(layout, "cm_array")
     u, g, m = CM_SIZES["unit"], CM_GAP, CM_MARGIN
     span = 2 * u + g
-    # 1 and 3 have outp on top, 2 and 4 outn
+    # outn on top of 1 and 3, outp on top of 2 and 4
     units = {1: (0, 0), 2: (u + g, 0), 3: (u + g, u + g), 4: (0, u + g)}
     capm = {}
     for k, (x, y) in units.items():
@@ -429,16 +432,16 @@ def cm_array(layout):
     # crossed trim and compensation capacitors in a row below, mirrored about the centre
     trim, comp = CM_SIZES["trim"], CM_SIZES["comp"]
     top = -5.0
-    small = {"cxp": (10.0, trim), "cgp": (45.0, comp),
-             "cgn": (span - 45.0 - comp, comp), "cxn": (span - 10.0 - trim, trim)}
+    small = {"cxn": (10.0, trim), "cgn": (45.0, comp),
+             "cgp": (span - 45.0 - comp, comp), "cxp": (span - 10.0 - trim, trim)}
     plates = {}
     for name, (x, size) in small.items():
         mim(c, x, top - size, size, size, m)
         plates[name] = (x, top - size, x + size, top)
 
-    # outp from unit 1 to cxp and cgp, outn from unit 2 to cgn and cxn
+    # outn from unit 1 to cxn and cgn, outp from unit 2 to cgp and cxp
     leads = {}
-    for net, unit, cross, comp_cap, sign in (("outp", 1, "cxp", "cgp", 1), ("outn", 2, "cxn", "cgn", -1)):
+    for net, cross, comp_cap, sign in (("outn", "cxn", "cgn", 1), ("outp", "cxp", "cgp", -1)):
         cx = 23.0 if sign > 0 else span - 23.0
         leads[net] = c.rect("met4", cx - 5.0, top - 0.6, cx + 5.0, 1.0)
         a, b = plates[cross], plates[comp_cap]
@@ -446,15 +449,46 @@ def cm_array(layout):
         c.rect("met4", x0, top - 12.0, x1, top - 8.0)
         c.pin(net, "met4", leads[net])
 
-    # bottom plates of the small capacitors, reached from below
-    pads = {}
-    for name, box in plates.items():
+    # damping resistor, a half under each bottom unit, ends on the leads
+    length, pieces = CM_SIZES["damping"]
+    gap_y = top / 2
+    width = (pieces - 1) * RES_PITCH + RES_WIDTH
+    halves = {"outn": resistor(c, 20.0, 2.0, pieces, length / pieces),
+              "outp": resistor(c, span - 20.0 - width, 2.0, pieces, length / pieces)}
+    mids = []
+    for net, (first, last) in halves.items():
+        end, mid = (first, last) if net == "outn" else (last, first)
+        for box in (end, mid):
+            x = (box[0] + box[2]) / 2
+            riser(c, x, gap_y, (box[1] + box[3]) / 2)
+        c.stack((end[0] + end[2]) / 2, gap_y, "met2", "met4")
+        mids.append((mid[0] + mid[2]) / 2)
+    c.hwire("met2", mids[0], mids[1], gap_y, 0.32)
+
+    # trim resistors under the crossed capacitors, one end into its plate's margin
+    length, pieces = CM_SIZES["trim_res"]
+    width = (pieces - 1) * RES_PITCH + RES_WIDTH
+    line = plates["cxn"][1] - 3.5
+    ends = []
+    for name, x in (("cxn", 12.0), ("cxp", span - 12.0 - width)):
+        first, last = resistor(c, x, plates[name][1] + 1.5, pieces, length / pieces)
+        plate_end, vcmfb_end = (first, last) if name == "cxn" else (last, first)
+        x = (plate_end[0] + plate_end[2]) / 2
+        c.vwire("met1", x, plates[name][1] - 0.6, (plate_end[1] + plate_end[3]) / 2, 0.3)
+        c.stack(x, (plate_end[1] + plate_end[3]) / 2, "li", "met1")
+        c.stack(x, plates[name][1] - 0.6, "met1", "met3")
+        x = (vcmfb_end[0] + vcmfb_end[2]) / 2
+        riser(c, x, line, (vcmfb_end[1] + vcmfb_end[3]) / 2)
+        ends.append(x)
+    c.hwire("met2", -3.0, ends[1], line, 0.32)
+    c.pin("vcmfb", "met2", (-3.0, line - 0.16, -2.0, line + 0.16))
+
+    # bottom plates of the small capacitors, reached on met3 from below
+    c.rect("met3", plates["cgn"][2], plates["cgn"][1] - 1.0, plates["cgp"][0], plates["cgn"][1] - 0.5)
+    for name, net in (("cxn", "trimp"), ("cxp", "trimn"), ("cgn", "vss"), ("cgp", "vss")):
+        box = plates[name]
         mid = (box[0] + box[2]) / 2
-        pads[name] = plate_via(c, mid - 4.0, box[1] - 0.9, mid + 4.0, box[1] - 0.3)
-    c.pin("trimn", "met4", pads["cxp"])
-    c.pin("trimp", "met4", pads["cxn"])
-    c.rect("met4", pads["cgp"][0], pads["cgp"][1], pads["cgn"][2], pads["cgp"][3])
-    c.pin("vss", "met4", pads["cgp"])
+        c.pin(net, "met3", (mid - 2.0, box[1] - 1.0, mid + 2.0, box[1] - 0.5))
     return c
 
 
