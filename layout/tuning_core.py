@@ -1091,6 +1091,8 @@ def gm_half(layout):
         taps[net].append((sx[net], y))
 
     bottom, top = nring[1] - 1.0, pring[3] + 1.0
+    taps["out"].append((sx["out"], top))
+    c.pin("out", "met3", (sx["out"] - 0.15, top - 0.3, sx["out"] + 0.15, top))
     for net in ("out", "drain", "a1_out", "casc_gate", "vss"):
         taps[net].append((sx[net], bottom))
         c.pin(net, "met3", (sx[net] - 0.15, bottom, sx[net] + 0.15, bottom + 0.3))
@@ -1160,10 +1162,6 @@ def gm_cell(layout):
         a = down(placed, "a1_out", levels[5])
         g = down(placed, "casc_gate", levels[5])
         met4_link(c, a, g, levels[5])
-        x = down(placed, "out", levels[4])
-        c.stack(x, levels[4], "met3", "met4")
-        c.hwire("met4", x, edge, levels[4], 1.0)
-        c.pin(f"out_{side}", "met4", (min(x, edge), levels[4] - 0.5, max(x, edge), levels[4] + 0.5))
         x = down(placed, "drain", levels[3])
         met4_link(c, x, qx[f"drain_{side}"], levels[3])
         taps[f"drain_{side}"].append((qx[f"drain_{side}"], levels[3]))
@@ -1185,8 +1183,11 @@ def gm_cell(layout):
         if net == "vdd":
             vdd_y = y
     for placed, side in ((left, "n"), (right, "p")):
-        box = placed.pin("vcmfb")
-        c.pin(f"vcmfb_{side}", "met3", box)
+        c.pin(f"vcmfb_{side}", "met3", placed.pin("vcmfb"))
+        box = placed.pin("out", 1)
+        x = (box[0] + box[2]) / 2
+        c.vwire("met3", x, box[1], top + 9.0, 0.3)
+        c.pin(f"out_{side}", "met3", (x - 0.15, top + 8.7, x + 0.15, top + 9.0))
 
     # deep n-well ring to vdd, down the gap between the halves
     tap_x = (iso_taps[0][0] + iso_taps[0][2]) / 2
@@ -1211,13 +1212,158 @@ def gm_cell(layout):
     c.pin("vbt", "met3", (vbt_x - 0.15, bottom, vbt_x + 0.15, bottom + 0.3))
     c.pin("vss", "met3", (vss_x - 0.15, bottom, vss_x + 0.15, bottom + 0.3))
     # vbn is a port of the cell with nothing on it
-    c.rect("met3", centre + 12.0, bottom, centre + 12.3, bottom + 1.0)
-    c.pin("vbn", "met3", (centre + 12.0, bottom, centre + 12.3, bottom + 1.0))
+    c.rect("met3", centre + 6.85, bottom, centre + 7.15, bottom + 1.0)
+    c.pin("vbn", "met3", (centre + 6.85, bottom, centre + 7.15, bottom + 1.0))
+    return c
+
+
+# MASTER INTEGRATOR
+# reference coupling: capacitor square, bias resistor as l and an even number of pieces
+COUPLING = {"cap": 50.0, "bias_res": (500, 16)}
+
+
+def coupling(layout):
+    """Reference coupling capacitors with the gate bias resistors beneath them."""
+    c = Canvas(layout, "coupling")
+    size = COUPLING["cap"]
+    length, pieces = COUPLING["bias_res"]
+    gap = 23.5
+    vcm_y = -3.0
+    ends = []
+    for net, ref, x in (("gatep", "refp", 0.0), ("gaten", "refn", size + gap)):
+        bottom, top = mim(c, x, 0.0, size, size, 1.0)
+        c.pin(ref, "met4", top)
+        c.pin(net, "met3", (x + size / 2 - 2.0, size + 0.5, x + size / 2 + 2.0, size + 1.0))
+        first, last = resistor(c, x + 3.0, 2.0, pieces, length / pieces)
+        plate_end, vcm_end = (first, last) if net == "gatep" else (last, first)
+        px = (plate_end[0] + plate_end[2]) / 2
+        c.vwire("met1", px, -0.6, (plate_end[1] + plate_end[3]) / 2, 0.3)
+        c.stack(px, (plate_end[1] + plate_end[3]) / 2, "li", "met1")
+        c.stack(px, -0.6, "met1", "met3")
+        vx = (vcm_end[0] + vcm_end[2]) / 2
+        riser(c, vx, vcm_y, (vcm_end[1] + vcm_end[3]) / 2)
+        ends.append(vx)
+    c.hwire("met2", ends[0], ends[1], vcm_y, 0.32)
+    c.pin("vcm", "met2", (ends[0] - 0.16, vcm_y - 0.16, ends[0] + 0.16, vcm_y + 0.16))
+    return c
+
+
+def master_integrator(layout, with_servo=True):
+    c = Canvas(layout, "master_integrator")
+    gm = c.place(build(layout, "gm_cell"), 0.0, 0.0)
+    gm_box = gm.box(gm.child.bbox())
+    cm_y = gm_box[3] + 20.0 + 34.66
+    cm = c.place(build(layout, "cm_array"), 5.0, cm_y)
+    ref = c.place(build(layout, "coupling"), 14.0, -64.0)
+    amp = build(layout, "cmfb_amp")
+    amp_top = cm_y + 38.0
+    cmfb = c.place(amp, -70.0, amp_top + 0.86, mirror_y=True)
+
+    def mid(box):
+        return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+    def via_down(x, y_from, y_to, layer_to="met4"):
+        """met3 from y_from to y_to at x, then up to met4 there."""
+        c.vwire("met3", x, y_from, y_to, 0.3)
+        c.stack(x, y_to, "met3", layer_to)
+
+    # GATES AND REFERENCE
+    xs = {net: mid(gm.pin(net))[0] for net in ("ina_p", "inb_p", "ina_n", "inb_n", "vbt", "vss", "vbn")}
+    gate_y = {"gatep": -3.0, "gaten": -4.5}
+    plate = {net: ref.pin(net) for net in ("gatep", "gaten")}
+    for net, pins, side in (("gatep", ("ina_p", "inb_p"), plate["gatep"][2] - 2.0),
+                            ("gaten", ("ina_n", "inb_n"), plate["gaten"][0] + 2.0)):
+        y = gate_y[net]
+        for pin in pins:
+            via_down(xs[pin], gm.pin(pin)[1], y)
+        c.hwire("met4", min(side, *[xs[p] for p in pins]), max(side, *[xs[p] for p in pins]), y, 1.0)
+        c.stack(side, y, "met3", "met4")
+        c.vwire("met3", side, plate[net][1], y, 0.3)
+    bottom = ref.box(ref.child.bbox())[1] - 2.0
+    for net in ("vbt", "vss", "vbn"):
+        c.vwire("met3", xs[net], bottom, gm.pin(net)[1], 0.3)
+
+    # OUTPUTS, TRIMS AND C_m
+    trim_y = {"trimn": gm_box[3] + 5.0, "trimp": gm_box[3] + 7.0}
+    for net, pin in (("trimn", "vcmfb_n"), ("trimp", "vcmfb_p")):
+        x, y = mid(gm.pin(pin))
+        via_down(x, y, trim_y[net])
+        px, py = mid(cm.pin(net))
+        c.hwire("met4", x, px, trim_y[net], 1.0)
+        c.stack(px, trim_y[net], "met3", "met4")
+        c.vwire("met3", px, trim_y[net], cm.pin(net)[3], 0.3)
+    for net, pin in (("outn", "out_n"), ("outp", "out_p")):
+        x, y = mid(gm.pin(pin))
+        y_to = trim_y["trimp"] + 2.0
+        via_down(x, y, y_to)
+        c.vwire("met4", x, y_to, cm_y - 15.0, 1.0)
+    vss_y = trim_y["trimn"] - 2.0
+    vss_x = mid(cm.pin("vss"))[0] + 12.0
+    via_down(vss_x, cm.pin("vss")[1], vss_y)
+    c.vwire("met3", vss_x, cm.pin("vss")[1], cm.pin("vss")[3], 0.3)
+
+    # CMFB AMPLIFIER on the left, its inputs into the left column of C_m
+    sense = {net: mid(cmfb.pin(net)) for net in ("sense_p", "sense_n", "vcm", "vbn", "vss", "vcmfb", "vdd")}
+    x, y = sense["sense_n"]
+    c.stack(x, y, "met3", "met4")
+    c.hwire("met4", x, 6.0, cm_y + 38.0 if y < cm_y + 38.0 else y, 1.0)
+    c.vwire("met4", x, y, cm_y + 38.0, 1.0)
+    x, y = sense["sense_p"]
+    via_down(x, y, cm_y + 100.0)
+    c.hwire("met4", x, 6.0, cm_y + 100.0, 1.0)
+    x, y = sense["vcmfb"]
+    sx, sy = mid(cm.pin("vcmfb"))
+    c.stack(sx, sy, "met2", "met3")
+    c.hwire("met3", x, sx, sy, 0.3)
+    c.vwire("met3", x, sy, y, 0.3)
+
+    # RAILS on the far left: vcm, vbn, vss; the gm_cell's top buses carried out to the left edge
+    rail = {"vcm": -75.0, "vbn": -77.0, "vss": -79.0}
+    top_rail = amp_top + 6.0
+    edge = -81.0
+    for i, net in enumerate(("vcm", "vbn", "vss")):
+        x, y = sense[net]
+        y_link = amp_top + 2.0 + 1.5 * i
+        via_down(x, y, y_link)
+        c.hwire("met4", x, rail[net], y_link, 1.0)
+        c.stack(rail[net], y_link, "met3", "met4")
+        c.vwire("met3", rail[net], bottom, y_link, 0.3)
+    for net in ("vdp", "vdd", "vbc", "vctrl", "vbp"):
+        box = gm.pin(net)
+        c.rect("met4", edge, box[1], box[0] + 1.0, box[3])
+        c.pin(net, "met4", (edge, box[1], edge + 1.0, box[3]))
+    x, y = sense["vdd"]
+    via_down(x, y, mid(gm.pin("vdd"))[1])
+    # cm vss line to the rail
+    c.hwire("met4", rail["vss"], vss_x, vss_y, 1.0)
+    c.stack(rail["vss"], vss_y, "met3", "met4")
+    # vcm rail into the coupling's bias line, vbn and vss rails to the gm_cell's spines
+    vx, vy = mid(ref.pin("vcm"))
+    c.hwire("met2", rail["vcm"], vx, vy, 0.32)
+    c.stack(rail["vcm"], vy, "met2", "met3")
+    for i, net in enumerate(("vbn", "vss")):
+        y = bottom + 1.0 + 1.5 * i
+        c.hwire("met4", rail[net], xs[net], y, 1.0)
+        for x in (rail[net], xs[net]):
+            c.stack(x, y, "met3", "met4")
+
+    # PORTS
+    for net in ("refp", "refn"):
+        c.pin(net, "met4", ref.pin(net))
+    for net in ("gatep", "gaten"):
+        y = gate_y[net]
+        c.pin(net, "met4", (xs["ina_p"] - 0.5, y - 0.5, xs["ina_p"] + 0.5, y + 0.5) if net == "gatep"
+              else (xs["ina_n"] - 0.5, y - 0.5, xs["ina_n"] + 0.5, y + 0.5))
+    for net in ("vbt", "vss", "vbn"):
+        c.pin(net, "met3", (xs[net] - 0.15, bottom, xs[net] + 0.15, bottom + 0.3))
+    c.pin("vcm", "met3", (rail["vcm"] - 0.15, bottom, rail["vcm"] + 0.15, bottom + 0.3))
+    c.pin("outp", "met4", cm.pin("outp"))
+    c.pin("outn", "met4", cm.pin("outn"))
     return c
 
 
 # BUILD
-CELLS = {"cm_array": cm_array, "cloop": cloop, "vtoi": vtoi, "rectifier": rectifier, "cmfb_amp": cmfb_amp, "gm_half": gm_half, "gm_cell": gm_cell}
+CELLS = {"cm_array": cm_array, "cloop": cloop, "vtoi": vtoi, "rectifier": rectifier, "cmfb_amp": cmfb_amp, "gm_half": gm_half, "gm_cell": gm_cell, "coupling": coupling, "master_integrator": master_integrator}
 _built = {}
 
 
