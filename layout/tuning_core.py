@@ -1217,6 +1217,201 @@ def gm_cell(layout):
     return c
 
 
+# SERVO
+# w, l and fingers of each device of design/servo.spice; resistors as l and an even number
+# of pieces; capacitor squares
+SERVO = {
+    "amp_tail": (2, 10, 1),     # XA_tail
+    "amp_pair": (8, 4, 1),      # XA_p, XA_n, in a p-well on their tail
+    "amp_load": (16, 20, 1),    # XL_d, XL_o, XB_p, XB_rp
+    "balance": (1, 10, 1),      # XB_n, XB_rn
+    "clamp": (0.42, 8, 1),      # XK_h, XK_l
+    "out_tail": (2, 5, 1),      # XO_tp, XO_tn
+    "out_pair": (4, 1, 1),      # XO_p, XO_n
+    "out_source": (7.2, 5, 1),  # XS_p, XS_n
+    "r_in": (18000, 288),       # XR_in, XR_ref_in
+    "r_zero": (1750, 28),       # XR_zero, XR_ref_zero
+    "r_out": (420, 42),         # XR_out
+    "c_int": 67.0,              # XC_int, XC_ref_int
+    "c_roll": 28.0,             # XC_roll, XC_ref_roll
+}
+SERVO_SPINES = {
+    "vss": 5.0, "mirror": 12.0, "ref": 14.0, "tail": 17.0, "sum": 21.0, "integ": 25.0, "vbn": 30.0,
+    "vdd": 60.0, "trim_p": 88.0, "out_sp": 89.5, "vbp": 94.0, "trim_n": 100.0, "out_sn": 101.0,
+    "level": 115.0, "ref_level": 180.0,
+}
+
+
+def servo(layout):
+    c = Canvas(layout, "servo")
+    sx = SERVO_SPINES
+
+    def mos(kind, key, regions, gates, lvt=False, **extra):
+        w, l, f = split(SERVO[key])
+        return Strip(kind, w, l, regions, gates, lvt, **extra)
+
+    amp_tail = mos("n", "amp_tail", ["tail", "vss"], ["vbn"])
+    out_tail = mos("n", "out_tail", ["out_sp", "vss", "out_sn"], ["vbn", "vbn"])
+    balance = mos("n", "balance", ["level", "vss", "ref_level"], ["vbn", "vbn"])
+    clamp = mos("n", "clamp", ["integ", "sum", "integ"], ["integ", "sum"])
+    out_p = mos("n", "out_pair", ["trim_p", "out_sp"], ["integ"])
+    out_n = mos("n", "out_pair", ["trim_n", "out_sn"], ["level"])
+    pair = mos("n", "amp_pair", ["mirror", "tail", "integ"], ["ref", "sum"], lvt=True)
+    loads = mos("p", "amp_load", ["mirror", "vdd", "integ"], ["mirror", "mirror"], lvt=True)
+    sources = mos("p", "out_source", ["trim_p", "vdd", "trim_n"], ["vbp", "vbp"])
+    balance_p = mos("p", "amp_load", ["level", "vdd", "ref_level"], ["level", "ref_level"], lvt=True)
+
+    # DEVICES: two NMOS rows in a substrate ring, the amplifier pair in its p-well, PMOS row
+    low = 0.3 + TAP
+    top = draw_row(c, low, [(amp_tail, 0.0), (out_tail, 85.0), (balance, 110.0)])
+    length, pieces = SERVO["r_out"]
+    r_out = resistor(c, 120.0, top + 3.5, pieces, length / pieces)
+    draw_row(c, top + 0.5, [(clamp, 15.0), (out_p, 86.0), (out_n, 98.0)])
+    r_out_top = top + 3.5 + length / pieces + 2 * RES_HEAD
+    nbox = around([amp_tail, out_tail, balance, clamp, out_p, out_n])
+    nring = ring(c, nbox[0], nbox[1], max(nbox[2], 146.0), max(nbox[3], r_out_top + 0.8), "p", metal_sides="lrtb")
+    well, iso, iso_taps = iso_well(c, pair, 10.0, nring[3] + 0.5)
+    y = iso[3] + 4.7 + low
+    draw_row(c, y, [(loads, 0.0), (sources, 84.0), (balance_p, 108.0)])
+    pring = ring(c, *around([loads, sources, balance_p]), "n", metal_sides="lrtb")
+
+    taps = {net: [] for net in sx}
+
+    def hook(strip, net, gate=False):
+        taps[net].append(strip.drop(net, sx[net], gate))
+
+    hook(amp_tail, "tail")
+    hook(amp_tail, "vss")
+    hook(amp_tail, "vbn", True)
+    for strip in (out_tail, balance):
+        strip.extend("vss", amp_tail.right - 0.2)
+    out_tail.extend("vbn", amp_tail.right - 0.2, True)
+    hook(balance, "vbn", True)
+    hook(out_tail, "out_sp")
+    hook(out_tail, "out_sn")
+    hook(balance, "level")
+    hook(balance, "ref_level")
+    hook(clamp, "integ")
+    hook(clamp, "sum")
+    hook(clamp, "integ", True)
+    hook(clamp, "sum", True)
+    for strip, pins, gate in ((out_p, ("trim_p", "out_sp"), "integ"), (out_n, ("trim_n", "out_sn"), "level")):
+        for net in pins:
+            hook(strip, net)
+        hook(strip, gate, True)
+    for net in ("mirror", "tail", "integ"):
+        hook(pair, net)
+    for net in ("ref", "sum"):
+        hook(pair, net, True)
+    taps["tail"].append(drop_ring(c, sx["tail"], well[3] - TAP / 2))
+    for net in ("mirror", "integ", "vdd"):
+        hook(loads, net)
+    hook(loads, "mirror", True)
+    for net in ("trim_p", "trim_n"):
+        hook(sources, net)
+    hook(sources, "vbp", True)
+    for net in ("level", "ref_level"):
+        hook(balance_p, net)
+        hook(balance_p, net, True)
+    sources.extend("vdd", loads.right - 0.2)
+    balance_p.extend("vdd", sources.right - 0.2)
+    taps["vss"].append(drop_ring(c, sx["vss"], nring[1] + TAP / 2))
+    taps["vdd"].append(drop_ring(c, sx["vdd"], pring[1] + TAP / 2))
+
+    # deep n-well ring to the PMOS ring above it
+    tx = (iso_taps[1][0] + iso_taps[1][2]) / 2
+    ty = (iso_taps[1][1] + iso_taps[1][3]) / 2
+    c.stack(tx, ty, "met1", "met3")
+    c.vwire("met3", tx, ty, pring[1] + TAP / 2, 0.3)
+    drop_ring(c, tx, pring[1] + TAP / 2)
+
+    # R_out ends on met4 to their spines
+    for box, net, dy in ((r_out[0], "out_sp", 0.0), (r_out[1], "out_sn", 1.5)):
+        x, y = (box[0] + box[2]) / 2, box[1] - 1.0 - dy
+        c.vwire("met1", x, y, (box[1] + box[3]) / 2, 0.3)
+        c.stack(x, (box[1] + box[3]) / 2, "li", "met1")
+        c.stack(x, y, "met1", "met4")
+        c.hwire("met4", x, sx[net], y, 1.0)
+        c.stack(sx[net], y, "met3", "met4")
+        taps[net].append((sx[net], y))
+
+    # RESISTOR ROWS, each under its integrating and roll-off capacitors
+    big, small = SERVO["c_int"], SERVO["c_roll"]
+    length, pieces = SERVO["r_in"]
+    zlength, zpieces = SERVO["r_zero"]
+    piece = zlength / zpieces
+    rows = {}
+    y = pring[3] + 7.0
+    for name in ("main", "ref"):
+        zero = resistor(c, 0.0, y, zpieces, piece)
+        inp = resistor(c, 19.0, y, pieces, length / pieces)
+        mim(c, 0.0, y - 0.2, big, big, 1.0)
+        mim(c, 71.0, y - 0.2, small, small, 1.0)
+        c.rect("met3", big, y - 1.2, 71.0, y + small - 0.2)
+        rows[name] = (y, zero, inp)
+        y += big + 6.0
+
+    centre = lambda box: ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    right_edge = 196.0
+
+    def head_down(box, y_to, layer="met4"):
+        x, y = centre(box)
+        c.stack(x, y, "li", "met1")
+        c.vwire("met1", x, y_to, y, 0.3)
+        c.stack(x, y_to, "met1", layer)
+        return x
+
+    # main row: R_in into the sum plate, R_zero between integ and the C_int top plate
+    y0, zero, inp = rows["main"]
+    plate_y = y0 - 0.7
+    head_down(inp[0], plate_y, "met3")
+    taps["sum"].append((sx["sum"], plate_y))
+    y_ref, y_integ, y_zero = y0 - 4.5, y0 - 3.0, y0 - 3.0
+    x = head_down(zero[0], y_zero)
+    c.vwire("met4", x, y_zero, y0 + 2.0, 1.0)
+    x = head_down(zero[1], y_integ)
+    c.hwire("met4", x, 85.0, y_integ, 1.0)
+    c.vwire("met4", 85.0, y_integ, y0 + 2.0, 1.0)
+    c.stack(sx["integ"], y_integ, "met3", "met4")
+    taps["integ"].append((sx["integ"], y_integ))
+    x = head_down(inp[1], y_integ)
+    c.hwire("met4", x, right_edge, y_integ, 1.0)
+    c.pin("sense_p", "met4", (right_edge - 1.0, y_integ - 0.5, right_edge, y_integ + 0.5))
+
+    # ref row: R_ref_in into the ref plate, R_ref_zero between ref_level and the C_ref_int top plate
+    y1, zero, inp = rows["ref"]
+    head_down(inp[0], y1 - 0.7, "met3")
+    ref_line = y1 - 1.35
+    ref_x = 105.0
+    c.hwire("met3", 10.0, ref_x, ref_line, 0.3)
+    c.vwire("met3", ref_x, y_ref, ref_line, 0.3)
+    c.stack(ref_x, y_ref, "met3", "met4")
+    c.hwire("met4", sx["ref"], ref_x, y_ref, 1.0)
+    c.stack(sx["ref"], y_ref, "met3", "met4")
+    taps["ref"].append((sx["ref"], y_ref))
+    x = head_down(zero[0], y1 - 3.0)
+    c.vwire("met4", x, y1 - 3.0, y1 + 2.0, 1.0)
+    x = head_down(zero[1], y1 - 4.5)
+    c.hwire("met4", x, sx["ref_level"], y1 - 4.5, 1.0)
+    c.vwire("met4", 85.0, y1 - 4.5, y1 + 2.0, 1.0)
+    c.stack(sx["ref_level"], y1 - 4.5, "met3", "met4")
+    taps["ref_level"].append((sx["ref_level"], y1 - 4.5))
+    x = head_down(inp[1], y1 - 3.0)
+    c.hwire("met4", x, right_edge, y1 - 3.0, 1.0)
+    c.pin("sense_n", "met4", (right_edge - 1.0, y1 - 3.5, right_edge, y1 - 2.5))
+
+    bottom = nring[1] - 1.0
+    for net in ("vss", "vbn", "trim_p", "vbp", "trim_n"):
+        taps[net].append((sx[net], bottom))
+        c.pin(net, "met3", (sx[net] - 0.15, bottom, sx[net] + 0.15, bottom + 0.3))
+    taps["vdd"].append((sx["vdd"], pring[3] + 1.0))
+    c.pin("vdd", "met3", (sx["vdd"] - 0.15, pring[3] + 0.7, sx["vdd"] + 0.15, pring[3] + 1.0))
+    for net, points in taps.items():
+        spine(c, sx[net], points)
+    c.probes = {"integ": ("met3", (sx["integ"] - 0.15, y_integ - 0.15, sx["integ"] + 0.15, y_integ + 0.15))}
+    return c
+
+
 # MASTER INTEGRATOR
 # reference coupling: capacitor square, bias resistor as l and an even number of pieces
 COUPLING = {"cap": 50.0, "bias_res": (500, 16)}
@@ -1363,7 +1558,7 @@ def master_integrator(layout, with_servo=True):
 
 
 # BUILD
-CELLS = {"cm_array": cm_array, "cloop": cloop, "vtoi": vtoi, "rectifier": rectifier, "cmfb_amp": cmfb_amp, "gm_half": gm_half, "gm_cell": gm_cell, "coupling": coupling, "master_integrator": master_integrator}
+CELLS = {"cm_array": cm_array, "cloop": cloop, "vtoi": vtoi, "rectifier": rectifier, "cmfb_amp": cmfb_amp, "gm_half": gm_half, "gm_cell": gm_cell, "coupling": coupling, "servo": servo, "master_integrator": master_integrator}
 _built = {}
 
 
