@@ -48,6 +48,7 @@ class Canvas:
         self.cell = layout.create_cell(name)
         self.name = name
         self.pins = {}
+        self.probes = {}
 
     def rect(self, layer, x0, y0, x1, y1):
         index = self.layout.layer(*LAYERS[layer])
@@ -1443,7 +1444,7 @@ def coupling(layout):
     return c
 
 
-def master_integrator(layout, with_servo=True):
+def master_integrator(layout):
     c = Canvas(layout, "master_integrator")
     gm = c.place(build(layout, "gm_cell"), 0.0, 0.0)
     gm_box = gm.box(gm.child.bbox())
@@ -1542,6 +1543,30 @@ def master_integrator(layout, with_servo=True):
         for x in (rail[net], xs[net]):
             c.stack(x, y, "met3", "met4")
 
+    # SERVO on the right, its inputs into the right column of C_m
+    unit = CM_SIZES["unit"] + CM_GAP
+    sv = build(layout, "servo")
+    right = 346.5
+    sense_y = cm_y + 30.0
+    servo = c.place(sv, right, sense_y - mid(sv.pins["sense_p"][0][1])[1], mirror_x=True)
+    for net, plate_y in (("sense_p", sense_y), ("sense_n", sense_y + unit)):
+        box = servo.pin(net)
+        c.hwire("met4", 5.0 + 2 * CM_SIZES["unit"] + CM_GAP - 1.0, box[2], mid(box)[1], 1.0)
+    servo_bottom = servo.pin("vss")[1]
+    lines = {"vbn": trim_y["trimn"] - 3.5, "vss": vss_y, "trim_n": trim_y["trimn"], "trim_p": trim_y["trimp"],
+             "vbp": mid(gm.pin("vbp"))[1]}
+    starts = {"vbn": rail["vbn"], "vss": vss_x, "trim_n": mid(cm.pin("trimn"))[0],
+              "trim_p": mid(gm.pin("vcmfb_p"))[0], "vbp": gm.pin("vbp")[2] - 0.5}
+    for net, y in lines.items():
+        x = mid(servo.pin(net))[0]
+        c.hwire("met4", starts[net], x, y, 1.0)
+        via_down(x, servo_bottom + 0.3, y)
+    c.stack(rail["vbn"], lines["vbn"], "met3", "met4")
+    vdd_y = mid(gm.pin("vdd"))[1]
+    x = mid(servo.pin("vdd"))[0]
+    c.hwire("met4", gm.pin("vdd")[2] - 0.5, x, vdd_y, 1.0)
+    via_down(x, servo.pin("vdd")[1], vdd_y)
+
     # PORTS
     for net in ("refp", "refn"):
         c.pin(net, "met4", ref.pin(net))
@@ -1554,6 +1579,9 @@ def master_integrator(layout, with_servo=True):
     c.pin("vcm", "met3", (rail["vcm"] - 0.15, bottom, rail["vcm"] + 0.15, bottom + 0.3))
     c.pin("outp", "met4", cm.pin("outp"))
     c.pin("outn", "met4", cm.pin("outn"))
+    c.probes = {"vcmfb": ("met2", cm.pin("vcmfb")), "integ": ("met3", servo.box(sv.probes["integ"][1]))}
+    for net, y in (("trimn", trim_y["trimn"]), ("trimp", trim_y["trimp"])):
+        c.probes[net] = ("met4", (150.0, y - 0.5, 151.0, y + 0.5))
     return c
 
 
