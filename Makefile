@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN_DIR := build/signoff/wiltune.sim.tune_ac/spec/tune_ac/tt
 
-.PHONY: run plots test pytest signoff sim clean
+.PHONY: run plots test pytest signoff sim layout clean
 
 # Python packages, installed once per build folder
 DEPS := build/.deps
@@ -36,6 +36,12 @@ BENCH ?= tune_ac
 CORNER ?= tt
 sim:
 	signoff sim signoff/wiltune.toml $(BENCH) --corner $(CORNER)
+
+# Tuning-core layout, drawn by a klayout.db script: build/layout/tuning_core.gds
+PYTHON_EXE ?= python3
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/tuning_core.py build/layout
 
 clean:
 	rm -rf build

@@ -9,22 +9,24 @@ LAYERS = {
     "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "li": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "via4": (71, 44), "met5": (72, 20),
     "capm": (89, 44), "rpm": (86, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "npc": (95, 20), "lvtn": (125, 44),
 }
-PIN_LAYERS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PIN_LAYERS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
 # metal stack, and for each cut: size, space, enclosure below, enclosure above
-METALS = ["li", "met1", "met2", "met3", "met4"]
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
 CUTS = {
     "mcon": (0.17, 0.19, 0.0, 0.06),
     "via": (0.15, 0.17, 0.085, 0.085),
     "via2": (0.2, 0.2, 0.085, 0.065),
     "via3": (0.2, 0.2, 0.09, 0.065),
+    "via4": (0.8, 0.8, 0.19, 0.31),
 }
-CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
-WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
-PAD = {"li": 0.35, "met1": 0.32, "met2": 0.32, "met3": 0.5, "met4": 0.5}
+CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3", "met4": "via4"}
+WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6}
+PAD = {"li": 0.35, "met1": 0.32, "met2": 0.32, "met3": 0.5, "met4": 0.5, "met5": 2.0}
 
 # device rules
 LICON = 0.17
@@ -1580,13 +1582,115 @@ def master_integrator(layout):
     c.pin("outp", "met4", cm.pin("outp"))
     c.pin("outn", "met4", cm.pin("outn"))
     c.probes = {"vcmfb": ("met2", cm.pin("vcmfb")), "integ": ("met3", servo.box(sv.probes["integ"][1]))}
+    for net, y in (("outn", cm_y + 38.0), ("outp", cm_y + 100.0)):
+        x = sense[f"sense_{net[-1]}"][0]
+        c.probes[f"{net}_wire"] = ("met4", (x - 0.5, y - 0.5, x + 0.5, y + 0.5))
     for net, y in (("trimn", trim_y["trimn"]), ("trimp", trim_y["trimp"])):
         c.probes[net] = ("met4", (150.0, y - 0.5, 151.0, y + 0.5))
     return c
 
 
+# TUNING CORE
+# ports of design/tuning_core.spice, then the inner nets that benches probe or hold
+PORTS = ["refp", "refn", "vtune", "vctrl", "vcm", "vdp", "vbn", "vbp", "vbc", "vbt", "vdd", "vss"]
+PROBES = ["gatep", "gaten", "outp", "outn", "vcmfb", "trimp", "trimn", "integ",
+          "a_out", "a_ref", "b_out", "b_ref"]
+
+
+def tuning_core(layout):
+    c = Canvas(layout, "tuning_core")
+    mid = lambda box: ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    master = c.place(build(layout, "master_integrator"), 0.0, 0.0)
+    rect = build(layout, "rectifier")
+    x_rect = -191.0
+    rect_b = c.place(rect, x_rect, 185.0)
+    rect_a = c.place(rect, x_rect, 55.0, mirror_y=True)
+    loop = c.place(build(layout, "vtoi"), -431.0, 129.0)
+    m = master.child
+
+    # rectifier A on the master gates, B on its outputs
+    gatep = master.pin("gatep")
+    y = mid(gatep)[1]
+    c.hwire("met4", -85.0, gatep[0], y, 1.0)
+    c.vwire("met4", -85.0, y, 19.0, 1.0)
+    target = rect_a.pin("sig_p")
+    c.hwire("met4", mid(target)[0], -85.0, 19.0, 1.0)
+    c.vwire("met4", mid(target)[0], target[3] - 1.0, 19.0, 1.0)
+    gaten = master.pin("gaten")
+    c.hwire("met4", rect_a.pin("sig_n")[2] - 2.0, gaten[0], mid(gaten)[1], 1.0)
+    for net, sig in (("outn", "sig_n"), ("outp", "sig_p")):
+        x, y = mid(master.box(m.probes[f"{net}_wire"][1]))
+        target = rect_b.pin(sig)
+        tx = target[2] - 2.0 if net == "outn" else mid(target)[0]
+        c.hwire("met4", tx, x, y, 1.0)
+        if net == "outp":
+            c.vwire("met4", tx, target[3] - 1.0, y, 1.0)
+
+    # rectifier outputs to the V-to-I inputs
+    lines = {"a_out": 116.0, "a_ref": 118.0, "b_ref": 124.0, "b_out": 126.0}
+    for net, y in lines.items():
+        placed = rect_a if net[0] == "a" else rect_b
+        px, py = mid(placed.pin(net[2:]))
+        lx = mid(loop.pin(net))[0]
+        c.vwire("met3", lx, y, loop.pin(net)[3], 0.3)
+        c.stack(lx, y, "met3", "met4")
+        c.hwire("met4", lx, px, y, 1.0)
+        c.vwire("met4", px, py, y, 1.0)
+
+    # SUPPLIES AND BIAS on met5, one line per net; each pin reaches its line on met3
+    # The met4 lines between the rectifiers and the V-to-I leave one window (y 118.5 to
+    # 123.5) for a stack, so only vdd is picked up there and the others pass below them.
+    five = {"vdd": 121.0, "vss": 111.5, "vbp": 107.8, "vbn": 104.1, "vctrl": 100.4}
+    bus = {net: master.pin(net) for net in ("vdd", "vbp", "vctrl")}
+    taps = {net: [] for net in five}
+    for net in ("vdd", "vss", "vbp"):
+        a, b = rect_a.pin(net), rect_b.pin(net)
+        x = mid(a)[0]
+        c.vwire("met3", x, min(a[1], five[net]), b[3], 0.3)
+        taps[net].append(x)
+    for net in ("vbn", "vbp", "vctrl", "vss", "vdd"):
+        box = loop.pin(net)
+        x = mid(box)[0]
+        c.vwire("met3", x, five[net], box[1] + 1.0, 0.3)
+        taps[net].append(x)
+    for net, xs in taps.items():
+        for x in xs:
+            c.stack(x, five[net], "met3", "met5")
+    # master ends: vdd on met4 up into its bus, vbp and vctrl on met3, vss and vbn onto their rails
+    ends = {"vdd": -93.0, "vbp": -88.0, "vctrl": -84.0, "vbn": -77.0, "vss": -79.0}
+    for net, x in ends.items():
+        c.hwire("met5", min(taps[net]), x, five[net], 1.6)
+        c.stack(x, five[net], "met4" if net == "vdd" else "met3", "met5")
+    c.rect("met4", ends["vdd"] - 0.5, bus["vdd"][1], bus["vdd"][0] + 0.5, bus["vdd"][3])
+    c.vwire("met4", ends["vdd"], five["vdd"], mid(bus["vdd"])[1], 1.0)
+    for net in ("vbp", "vctrl"):
+        box = bus[net]
+        c.rect("met4", ends[net] - 0.5, box[1], box[0] + 0.5, box[3])
+        c.vwire("met3", ends[net], five[net], mid(box)[1], 0.3)
+        c.stack(ends[net], mid(box)[1], "met3", "met4")
+
+    # PORTS
+    for net in ("refp", "refn", "vcm", "vbn", "vbt", "vss", "vdp", "vbc"):
+        layer, box = m.pins[net][0]
+        c.pin(net, layer, master.box(box))
+    for net in ("vdd", "vbp", "vctrl"):
+        c.pin(net, "met4", bus[net])
+    c.pin("vtune", "met4", loop.pin("vtune"))
+    probes = {net: m.probes[net] for net in ("vcmfb", "trimp", "trimn", "integ")}
+    for net in ("gatep", "gaten", "outp", "outn"):
+        probes[net] = m.pins[net][0]
+    for net in lines:
+        placed = rect_a if net[0] == "a" else rect_b
+        probes[net] = ("met4", rect.pins[net[2:]][0][1], placed)
+    for net in PROBES:
+        layer, box, *placed = probes[net]
+        c.pin(net, layer, (placed[0] if placed else master).box(box))
+    return c
+
+
 # BUILD
-CELLS = {"cm_array": cm_array, "cloop": cloop, "vtoi": vtoi, "rectifier": rectifier, "cmfb_amp": cmfb_amp, "gm_half": gm_half, "gm_cell": gm_cell, "coupling": coupling, "servo": servo, "master_integrator": master_integrator}
+CELLS = {"cm_array": cm_array, "cloop": cloop, "vtoi": vtoi, "rectifier": rectifier, "cmfb_amp": cmfb_amp, "gm_half": gm_half, "gm_cell": gm_cell, "coupling": coupling, "servo": servo, "master_integrator": master_integrator,
+         "tuning_core": tuning_core}
 _built = {}
 
 
@@ -1606,9 +1710,13 @@ def write(name, path):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else "build/layout"
-    names = argv[2:] or ["tuning_core"]
-    for name in names:
+    """tuning_core.py [--no-probes] FOLDER [CELL ...] writes FOLDER/CELL.gds for each cell
+    (default tuning_core); --no-probes labels only the present ports of the top cell."""
+    args = [a for a in argv[1:] if a != "--no-probes"]
+    if len(args) < len(argv) - 1:
+        PROBES.clear()
+    folder = args[0] if args else "build/layout"
+    for name in args[1:] or ["tuning_core"]:
         write(name, f"{folder}/{name}.gds")
 
 
