@@ -1443,6 +1443,9 @@ def coupling(layout):
         ends.append(vx)
     c.hwire("met2", ends[0], ends[1], vcm_y, 0.32)
     c.pin("vcm", "met2", (ends[0] - 0.16, vcm_y - 0.16, ends[0] + 0.16, vcm_y + 0.16))
+    # substrate tie under the bias resistors
+    tap(c, ends[0], vcm_y - 1.5, ends[1], vcm_y - 1.09, "p")
+    c.pin("vss", "met1", (ends[0], vcm_y - 1.46, ends[0] + 1.0, vcm_y - 1.13))
     return c
 
 
