@@ -331,12 +331,29 @@ def drop_ring(c, x, y):
 
 def mim(c, x, y, w, l, margin=0.14):
     """cap_mim_m3_1 of w by l um at (x, y), bottom plate met3 reaching margin past the capm.
-    Returns the bottom and top plate boxes."""
+    Returns the bottom plate box and the outer box of the top plate ring."""
     c.rect("capm", x, y, x + w, y + l)
     bottom = c.rect("met3", x - margin, y - margin, x + w + margin, y + l + margin)
-    c.cuts("via3", x + 0.3, y + 0.3, x + w - 0.3, y + l - 0.3, 0.2, 1.8)
-    top = c.rect("met4", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
-    return bottom, top
+    # Magic counts met4 over the capm as wiring capacitance to the bottom plate on top of
+    # the device, so the top plate is reached by a narrow met4 ring, not a full sheet.
+    inset, width = 0.2, RING
+    x0, y0, x1, y1 = x + inset, y + inset, x + w - inset, y + l - inset
+    c.rect("met4", x0, y0, x1, y0 + width)
+    c.rect("met4", x0, y1 - width, x1, y1)
+    c.rect("met4", x0, y0, x0 + width, y1)
+    c.rect("met4", x1 - width, y0, x1, y1)
+    mid = width / 2
+    for cx0, cy0, cx1, cy1 in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1)):
+        c.cuts("via3", cx0 + 0.2, cy0 + mid - 0.1, cx1 - 0.2, cy0 + mid + 0.1, 0.2, 1.8)
+    for cx0, cx1 in ((x0, x0 + width), (x1 - width, x1)):
+        c.cuts("via3", cx0 + mid - 0.1, y0 + 2.2, cx0 + mid + 0.1, y1 - 2.2, 0.2, 1.8)
+    return bottom, (x0, y0, x1, y1)
+
+
+def ring_side(top, side="bottom"):
+    """One side of a top plate ring, for a label."""
+    x0, y0, x1, y1 = top
+    return (x0, y0, x1, y0 + RING) if side == "bottom" else (x0, y1 - RING, x1, y1)
 
 
 def plate_via(c, x0, y0, x1, y1):
@@ -345,6 +362,7 @@ def plate_via(c, x0, y0, x1, y1):
     return c.rect("met4", x0, y0, x1, y1)
 
 
+RING = 0.6            # width of a MIM top plate ring
 RES_WIDTH = 0.35
 RES_HEAD = 2.08       # poly past the marker at each end
 RES_PITCH = 0.6
@@ -503,7 +521,7 @@ def cloop(layout):
     c = Canvas(layout, "cloop")
     s = CLOOP_SIZE
     bottom, top = mim(c, 0, 0, s, s, CM_MARGIN)
-    c.pin("vtune", "met4", top)
+    c.pin("vtune", "met4", ring_side(top))
     pad = plate_via(c, s / 2 - 10.0, -0.9, s / 2 + 10.0, -0.3)
     c.pin("vss", "met4", pad)
     return c
@@ -901,8 +919,9 @@ def rectifier(layout):
         c.rect("met4", x - 1.0, bus_y[net] - 0.2, x + 1.0, plate[name][1] + 1.0)
         c.pin(net, "met4", (x - 1.0, plate[name][1] + 0.2, x + 1.0, plate[name][1] + 1.0))
 
-    c.pin("sig_p", "met4", (plate["cc_p"][0] + 1, plate["cc_p"][1] + 1, plate["cc_p"][2] - 1, plate["cc_p"][3] - 1))
-    c.pin("sig_n", "met4", (plate["cc_n"][0] + 1, plate["cc_n"][1] + 1, plate["cc_n"][2] - 1, plate["cc_n"][3] - 1))
+    for net, name in (("sig_p", "cc_p"), ("sig_n", "cc_n")):
+        x0, y0, x1, y1 = plate[name]
+        c.pin(net, "met4", (x0 + 0.2, y1 - 0.2 - RING, x1 - 0.2, y1 - 0.2))
     for name in ("vss_r", "vdd", "vbp"):
         x = sx[name]
         c.pin(net_of(name), "met3", (x - 0.15, bottom, x + 0.15, bottom + 0.3))
@@ -1430,7 +1449,7 @@ def coupling(layout):
     ends = []
     for net, ref, x in (("gatep", "refp", 0.0), ("gaten", "refn", size + gap)):
         bottom, top = mim(c, x, 0.0, size, size, 1.0)
-        c.pin(ref, "met4", top)
+        c.pin(ref, "met4", ring_side(top))
         c.pin(net, "met3", (x + size / 2 - 2.0, size + 0.5, x + size / 2 + 2.0, size + 1.0))
         first, last = resistor(c, x + 3.0, 2.0, pieces, length / pieces)
         plate_end, vcm_end = (first, last) if net == "gatep" else (last, first)
