@@ -108,6 +108,7 @@ Both plots are written by `make plots` (tune_ac at tt, schematic).
 | `make run` | power-up tuning and the AC response at tt, prints the edge and writes build/plots/response.png and vctrl.png |
 | `make test` | pytest on the measurement code, then `signoff run` on every configuration in signoff/ |
 | `make sim BENCH=settle CORNER=tt` | one bench at one corner while designing |
+| `make layout` | draws the tuning core into build/layout/tuning_core.gds (doc/layout.md) |
 
 CI (`.ci/run`) installs what it uses, runs `make test` and prints
 signoff/pending. One whole run on a clean clone took 390 s (6.5 minutes) on
@@ -123,3 +124,4 @@ signoff/pending. One whole run on a clean clone took 390 s (6.5 minutes) on
 | tests/ | pytest tests, their input decks in tests/cases/ and the planted fault in tests/faults/ |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
 | doc/ | design review table and design notes |
+| layout/ | the klayout.db script that draws the tuning core |

@@ -1,0 +1,65 @@
+# Tuning-core layout
+
+The tuning core is drawn by one klayout.db script, layout/tuning_core.py. `make layout` writes build/layout/tuning_core.gds, and `$PYTHON_EXE layout/tuning_core.py FOLDER CELL ...` writes any cell on its own with its ports labelled, which is how each cell is checked. The SKY130 PCells are not used. The script draws its own transistors, taps, rings, MIM capacitors and res_high_po_0p35 pieces, and every wire is placed by hand in the cell that owns it.
+
+## Hierarchy and floorplan
+
+| Cell | Contents | Size (um) |
+|---|---|---|
+| tuning_core | master_integrator, rectifier A and B, vtoi | 779.5 x 435.8 |
+| master_integrator | gm_cell, cm_array, cmfb_amp, coupling, servo | 428.5 x 435.8 |
+| gm_cell | two gm_half, the triode quad and the tail | 152.5 x 137.7 |
+| gm_half | RGC cascode, A1, loads, C_cmfb, C_rgc | 74.2 x 77.5 |
+| cm_array | C_m units, crossed trim and CMFB compensation capacitors, damping and trim resistors | 145.7 x 177.2 |
+| coupling | reference coupling capacitors, gate bias resistors | 125.5 x 55.6 |
+| cmfb_amp | sense pairs in their own p-wells, tails, mirror | 54.2 x 72.6 |
+| servo | amplifier, balance level, output pair, integrator network | 197.5 x 216.3 |
+| rectifier | followers, tail bias, coupling and filter networks | 95.5 x 144.9 |
+| vtoi | input quad, mirrors, cascodes, follower, cloop | 231.4 x 143.0 |
+
+The master sits with gm_cell at the bottom, C_m above it and the servo to the right. The reference enters at the bottom through the coupling capacitors, so rectifier A, which reads the gates, is placed beside the bottom of the master and rectifier B beside C_m. The V-to-I converter is on the far left between the rectifiers' outputs.
+
+Matching follows the architecture notes:
+
+- C_m is four units in a 2 by 2 array, outn on top of one diagonal and outp on the other. Each top plate is strapped to the bottom plates of its two neighbours with 180 degree symmetry.
+- The master triode quad is one diffusion with the fingers of the two halves in A B B A order on one source and one isolated p-well. The triode pairs are therefore drawn in gm_cell and not in gm_half.
+- The V-to-I input pairs, the PMOS mirror pairs and the NMOS sink mirror are each interdigitated A B B A.
+- The rectifier followers are one well of the level pair between two wells of the minimum pair, each holding both inputs in A B B A order.
+- Rectifier A is rectifier B mirrored about a horizontal line, so their coupled gates carry the same wiring.
+- Every diffusion ends in a dummy finger whose gate, source and drain are tied to the end region, and every group of devices has its own guard ring.
+
+## Drawing conventions
+
+- A transistor row is a `Strip`: one diffusion with the source and drain nets of every region and the gate net of every finger. Region nets leave on met2 tracks below the diffusion and gate nets on met2 tracks above it. Strips in one row are drawn with their diffusions bottom-aligned, so tracks of equal rank line up and can be joined by extending one into the other.
+- Between strips, each net has a vertical met3 spine at its own x. A spine drops a via2 only where it meets a track of its own net.
+- met4 joins spines and reaches the MIM top plates. met5 carries the supplies and biases across the top cell, where the met4 lines from the rectifiers to the V-to-I cross the area.
+- Resistors are vertical 0.35 um pieces at 0.6 um pitch joined by li at alternate ends, with an even number of pieces so that both ends are at the bottom. Most of them lie under MIM capacitors.
+- The devices of each cell are sized by a table next to its drawing code, as w, l and fingers. A change that lengthens a strip can collide with its neighbour in the row, which DRC or LVS then reports.
+
+## Rules and values
+
+The layer numbers and the first device rules are in ../shared/tool-notes.md. These were needed beyond them:
+
+- An isolated p-well is a deep n-well with an n-well ring that reaches 1.03 um inside and 0.4 um outside its edge. Any other n-well must be 4.5 um from the deep n-well, and two deep n-wells 6.3 um apart.
+- MIM bottom plates reach 1.0 um past the capm, so via2 and via3 can land on that margin at least 0.3 um from the capm, and met3 of the same net may touch it. The bottom plates of two capacitors must be 1.2 um apart or merged.
+- Magic counts met4 over a capm as wiring capacitance to the bottom plate on top of the device. A full met4 sheet on the top plates extracted 1.68 pF between outp and outn. We reach each top plate with a 0.6 um met4 ring instead, which extracted 0.21 pF.
+- Resistor pieces are 0.21 um apart at least and 0.48 um from unrelated poly or diffusion. The psdm over a resistor must be 0.38 um from the psdm of a p-tap ring.
+- The poly contact of a gate needs one npc across all the gates of a strip, because separate pieces are closer than the 0.27 um npc spacing.
+- A gate pad with one licon needs its li widened to 0.19 um to reach the 0.0561 um2 li area. met3 pads need 0.5 um squares for the 0.24 um2 met3 area.
+- met5 is 1.6 um wide at a 3.2 um pitch at least, and a via4 stack needs a 2.0 um met5 pad for the 4 um2 area.
+- Every n-diffusion needs a p-tap within 15 um and every p-diffusion an n-tap, so tall groups get tap rows across them.
+- Shapes of one layer that touch merge without a DRC error. Two met4 lines that touched shorted vss to b_out, which only LVS found.
+
+## Checks
+
+Each cell passes the kit's KLayout deck and Magic's full rules with no error, and matches in LVS a devices-only netlist of its schematic (the design/ files without their Cw wire loads; gm_half without its triode pair). The top cell also labels gatep, gaten, outp, outn, vcmfb, trimp, trimn, integ, a_out, a_ref, b_out and b_ref, the nets that the benches probe or hold. `--no-probes` labels only the present ports of design/tuning_core.spice.
+
+The extracted core (parasitics "c") settles in core_settle like the schematic. The figures below are single runs with no mismatch samples, on the extraction of the layout labelled with the present ports, through a configuration that includes lock/signoff/tuning_core.limits.toml.
+
+| Run | Corner | start_level | settle_us | vfinal_v |
+|---|---|---|---|---|
+| core_settle, extracted | tt | 0, 1 | 35.922, 27.009 | 0.35974 |
+| core_settle, schematic | tt | 0, 1 | 33.609, 25.194 | 0.35718 |
+| core_settle, extracted | slow_cold | 0, 1 | 33.299, 41.211 | 0.22575 |
+
+At tt the extracted vctrl settles 2.6 mV above the schematic's, which is the loop adding gm for the extracted capacitance on the master outputs. The extracted netlist has 1425 devices, each resistor piece among them, and 4403 capacitors, and one core_settle run at tt took 3.2 minutes against 0.5 minutes on the schematic.
