@@ -1612,10 +1612,10 @@ def master_integrator(layout):
 
 
 # TUNING CORE
-# ports of design/tuning_core.spice, then the inner nets that benches probe or hold
-PORTS = ["refp", "refn", "vtune", "vctrl", "vcm", "vdp", "vbn", "vbp", "vbc", "vbt", "vdd", "vss"]
-PROBES = ["gatep", "gaten", "outp", "outn", "vcmfb", "trimp", "trimn", "integ",
-          "a_out", "a_ref", "b_out", "b_ref"]
+# ports of design/tuning_core.spice in order; the second line are nets inside the master
+# and the rectifiers that the benches probe or hold
+PORTS = ["refp", "refn", "vtune", "vctrl", "vcm", "vdp", "vbn", "vbp", "vbc", "vbt", "vdd", "vss",
+         "gatep", "gaten", "outp", "outn", "vcmfb", "trimp", "trimn", "integ", "a_out", "a_ref", "b_out", "b_ref"]
 
 
 def tuning_core(layout):
@@ -1691,21 +1691,19 @@ def tuning_core(layout):
         c.stack(ends[net], mid(box)[1], "met3", "met4")
 
     # PORTS
-    for net in ("refp", "refn", "vcm", "vbn", "vbt", "vss", "vdp", "vbc"):
-        layer, box = m.pins[net][0]
-        c.pin(net, layer, master.box(box))
-    for net in ("vdd", "vbp", "vctrl"):
-        c.pin(net, "met4", bus[net])
-    c.pin("vtune", "met4", loop.pin("vtune"))
-    probes = {net: m.probes[net] for net in ("vcmfb", "trimp", "trimn", "integ")}
-    for net in ("gatep", "gaten", "outp", "outn"):
-        probes[net] = m.pins[net][0]
+    places = {net: m.pins[net][0] + (master,) for net in
+              ("refp", "refn", "vcm", "vbn", "vbt", "vss", "vdp", "vbc", "gatep", "gaten", "outp", "outn")}
+    places.update({net: m.probes[net] + (master,) for net in ("vcmfb", "trimp", "trimn", "integ")})
     for net in lines:
-        placed = rect_a if net[0] == "a" else rect_b
-        probes[net] = ("met4", rect.pins[net[2:]][0][1], placed)
-    for net in PROBES:
-        layer, box, *placed = probes[net]
-        c.pin(net, layer, (placed[0] if placed else master).box(box))
+        places[net] = ("met4", rect.pins[net[2:]][0][1], rect_a if net[0] == "a" else rect_b)
+    for net in PORTS:
+        if net in places:
+            layer, box, placed = places[net]
+            c.pin(net, layer, placed.box(box))
+        elif net == "vtune":
+            c.pin(net, "met4", loop.pin(net))
+        else:
+            c.pin(net, "met4", bus[net])
     return c
 
 
@@ -1731,11 +1729,8 @@ def write(name, path):
 
 
 def main(argv):
-    """tuning_core.py [--no-probes] FOLDER [CELL ...] writes FOLDER/CELL.gds for each cell
-    (default tuning_core); --no-probes labels only the present ports of the top cell."""
-    args = [a for a in argv[1:] if a != "--no-probes"]
-    if len(args) < len(argv) - 1:
-        PROBES.clear()
+    """tuning_core.py FOLDER [CELL ...] writes FOLDER/CELL.gds for each cell (default tuning_core)."""
+    args = argv[1:]
     folder = args[0] if args else "build/layout"
     for name in args[1:] or ["tuning_core"]:
         write(name, f"{folder}/{name}.gds")

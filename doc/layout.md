@@ -52,7 +52,7 @@ The layer numbers and the first device rules are in ../shared/tool-notes.md. The
 
 ## Checks
 
-Each cell passes the kit's KLayout deck and Magic's full rules with no error, and matches in LVS a devices-only netlist of its schematic (the design/ files without their Cw wire loads; gm_half without its triode pair). The top cell also labels gatep, gaten, outp, outn, vcmfb, trimp, trimn, integ, a_out, a_ref, b_out and b_ref, the nets that the benches probe or hold. `--no-probes` labels only the present ports of design/tuning_core.spice.
+Each cell passes the kit's KLayout deck and Magic's full rules with no error. The top cell labels every port of design/tuning_core.spice, among them the nets inside the master and the rectifiers that the benches probe or hold (gatep, gaten, outp, outn, vcmfb, trimp, trimn, integ, a_out, a_ref, b_out and b_ref). `signoff run signoff/tuning_core.toml --only drc,lvs` checks it against that netlist, which is built from the devices-only subcircuits of design/, and LVS matches 142 devices and 24 ports.
 
 The extracted core (parasitics "c") settles in core_settle like the schematic. The figures below are single runs with no mismatch samples, on the extraction of the layout labelled with the present ports, through a configuration that includes lock/signoff/tuning_core.limits.toml.
 
