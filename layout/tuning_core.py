@@ -365,34 +365,54 @@ RING = 0.6            # width of a MIM top plate ring
 RES_WIDTH = 0.35
 RES_HEAD = 2.08       # poly past the marker at each end
 RES_PITCH = 0.6
+BEND = 0.1
 
 
-def resistor(c, x, y, pieces, length):
-    """res_high_po_0p35 in vertical pieces of one length, joined in series by li at alternate
-    ends. Returns the li boxes of the two end heads."""
-    total = length + 2 * RES_HEAD
-    heads = []
-    for i in range(pieces):
+def resistor_height(legs, length):
+    """Height of the poly of a resistor drawn by resistor()."""
+    return leg_length(legs, length) + (2 if legs % 2 else 1) * RES_HEAD
+
+
+def leg_length(legs, length):
+    # Magic extracts a bent body 0.1 um short for each bend, so every leg is drawn longer
+    return nm((length + BEND * (legs - 1)) / legs) / 1000.0
+
+
+def resistor(c, x, y, legs, length):
+    """res_high_po_0p35 of l = length in vertical legs at RES_PITCH, one poly body bent at
+    alternate ends, so that Magic extracts a single device. Returns the li boxes of the two
+    heads, both at the bottom for an even number of legs."""
+    w, leg = RES_WIDTH, leg_length(legs, length)
+    base, top = y + RES_HEAD, y + RES_HEAD + leg
+    first_x, last_x = x, x + (legs - 1) * RES_PITCH
+    last_at_top = legs % 2 == 1
+
+    # BODY
+    for i in range(legs):
         px = x + i * RES_PITCH
-        c.rect("poly", px, y, px + RES_WIDTH, y + total)
-        c.rect("polyres", px, y + RES_HEAD, px + RES_WIDTH, y + RES_HEAD + length)
-        ends = []
-        for hy in (y + 0.06, y + total - 2.06):
-            c.rect("licon", px + 0.08, hy, px + 0.27, hy + 2.0)
-            ends.append(c.rect("li", px + 0.08, hy - 0.08, px + 0.27, hy + 2.08))
-        heads.append(ends)
-    x0, x1 = x - 0.2, x + (pieces - 1) * RES_PITCH + RES_WIDTH + 0.2
+        lo = y if px == first_x or (px == last_x and not last_at_top) else base
+        hi = top + RES_HEAD if px == last_x and last_at_top else top
+        c.rect("poly", px, lo, px + w, hi)
+        c.rect("polyres", px, base, px + w, top)
+    for i in range(legs - 1):
+        px = x + i * RES_PITCH
+        y0, y1 = (top - w, top) if i % 2 == 0 else (base, base + w)
+        for layer in ("poly", "polyres"):
+            c.rect(layer, px, y0, px + RES_PITCH + w, y1)
+
+    # HEADS
+    heads = []
+    for px, hy in ((first_x, y + 0.06), (last_x, top + 0.02 if last_at_top else y + 0.06)):
+        c.rect("licon", px + 0.08, hy, px + 0.27, hy + 2.0)
+        heads.append(c.rect("li", px + 0.08, hy - 0.08, px + 0.27, hy + 2.08))
+
+    x0, x1 = x - 0.2, last_x + w + 0.2
     if x1 - x0 < 1.27:
         grow = (1.27 - (x1 - x0)) / 2
         x0, x1 = x0 - grow, x1 + grow
     for layer in ("rpm", "psdm", "npc"):
-        c.rect(layer, x0, y - 0.2, x1, y + total + 0.2)
-    for i in range(pieces - 1):
-        end = 1 if i % 2 == 0 else 0
-        a, b = heads[i][end], heads[i + 1][end]
-        c.rect("li", a[0], a[1], b[2], b[3])
-    last = heads[-1][1] if pieces % 2 == 1 else heads[-1][0]
-    return heads[0][0], last
+        c.rect(layer, x0, y - 0.2, x1, y + resistor_height(legs, length) + 0.2)
+    return heads[0], heads[1]
 
 
 def strap(c, source, target, centre, width=4.0):
@@ -419,7 +439,7 @@ def strap(c, source, target, centre, width=4.0):
 
 # C_m ARRAY
 # squares in um: C_m units, crossed trim capacitors, CMFB compensation; resistors as l and
-# an even number of pieces: each half of the damping resistor, each trim resistor
+# an even number of legs: each half of the damping resistor, each trim resistor
 CM_SIZES = {"unit": 69.25, "trim": 26.0, "comp": 15.7, "damping": (1000, 16), "trim_res": (40, 2)}
 CM_GAP = 3.0
 CM_MARGIN = 1.0
@@ -470,11 +490,11 @@ def cm_array(layout):
         c.pin(net, "met4", leads[net])
 
     # damping resistor, a half under each bottom unit, ends on the leads
-    length, pieces = CM_SIZES["damping"]
+    length, legs = CM_SIZES["damping"]
     gap_y = top / 2
-    width = (pieces - 1) * RES_PITCH + RES_WIDTH
-    halves = {"outn": resistor(c, 20.0, 2.0, pieces, length / pieces),
-              "outp": resistor(c, span - 20.0 - width, 2.0, pieces, length / pieces)}
+    width = (legs - 1) * RES_PITCH + RES_WIDTH
+    halves = {"outn": resistor(c, 20.0, 2.0, legs, length),
+              "outp": resistor(c, span - 20.0 - width, 2.0, legs, length)}
     mids = []
     for net, (first, last) in halves.items():
         end, mid = (first, last) if net == "outn" else (last, first)
@@ -486,12 +506,12 @@ def cm_array(layout):
     c.hwire("met2", mids[0], mids[1], gap_y, 0.32)
 
     # trim resistors under the crossed capacitors, one end into its plate's margin
-    length, pieces = CM_SIZES["trim_res"]
-    width = (pieces - 1) * RES_PITCH + RES_WIDTH
+    length, legs = CM_SIZES["trim_res"]
+    width = (legs - 1) * RES_PITCH + RES_WIDTH
     line = plates["cxn"][1] - 3.5
     ends = []
     for name, x in (("cxn", 12.0), ("cxp", span - 12.0 - width)):
-        first, last = resistor(c, x, plates[name][1] + 1.5, pieces, length / pieces)
+        first, last = resistor(c, x, plates[name][1] + 1.5, legs, length)
         plate_end, vcmfb_end = (first, last) if name == "cxn" else (last, first)
         x = (plate_end[0] + plate_end[2]) / 2
         c.vwire("met1", x, plates[name][1] - 0.6, (plate_end[1] + plate_end[3]) / 2, 0.3)
@@ -760,7 +780,7 @@ def riser(c, x, y_bus, y_end, top="li"):
 
 
 # RECTIFIER
-# sizes of design/rectifier.spice; resistors as l and an even number of pieces, MOS as w, l, fingers
+# sizes of design/rectifier.spice; resistors as l and an even number of legs, MOS as w, l, fingers
 RECT = {
     "coupling": 45.0,           # XCc_p, XCc_n squares
     "filter_cap": 32.0,         # XCf_o, XCf_r
@@ -801,8 +821,8 @@ def rectifier(layout):
         plate[name] = (x, y, x + size, y + size)
 
     def res(x, y, key):
-        length, pieces = RECT[key]
-        return resistor(c, x, y, pieces, length / pieces)
+        length, legs = RECT[key]
+        return resistor(c, x, y, legs, length)
 
     heads = {
         "rb_p": res(2.0, low + 0.6, "bias_res"), "rm_p": res(14.0, low + 0.6, "mid_res"),
@@ -1240,7 +1260,7 @@ def gm_cell(layout):
 
 # SERVO
 # w, l and fingers of each device of design/servo.spice; resistors as l and an even number
-# of pieces; capacitor squares
+# of legs; capacitor squares
 SERVO = {
     "amp_tail": (2, 10, 1),     # XA_tail
     "amp_pair": (8, 4, 1),      # XA_p, XA_n, in a p-well on their tail
@@ -1285,10 +1305,10 @@ def servo(layout):
     # DEVICES: two NMOS rows in a substrate ring, the amplifier pair in its p-well, PMOS row
     low = 0.3 + TAP
     top = draw_row(c, low, [(amp_tail, 0.0), (out_tail, 85.0), (balance, 110.0)])
-    length, pieces = SERVO["r_out"]
-    r_out = resistor(c, 120.0, top + 3.5, pieces, length / pieces)
+    length, legs = SERVO["r_out"]
+    r_out = resistor(c, 120.0, top + 3.5, legs, length)
     draw_row(c, top + 0.5, [(clamp, 15.0), (out_p, 86.0), (out_n, 98.0)])
-    r_out_top = top + 3.5 + length / pieces + 2 * RES_HEAD
+    r_out_top = top + 3.5 + resistor_height(legs, length)
     nbox = around([amp_tail, out_tail, balance, clamp, out_p, out_n])
     nring = ring(c, nbox[0], nbox[1], max(nbox[2], 146.0), max(nbox[3], r_out_top + 0.8), "p", metal_sides="lrtb")
     well, iso, iso_taps = iso_well(c, pair, 10.0, nring[3] + 0.5)
@@ -1358,14 +1378,13 @@ def servo(layout):
 
     # RESISTOR ROWS, each under its integrating and roll-off capacitors
     big, small = SERVO["c_int"], SERVO["c_roll"]
-    length, pieces = SERVO["r_in"]
-    zlength, zpieces = SERVO["r_zero"]
-    piece = zlength / zpieces
+    length, legs = SERVO["r_in"]
+    zlength, zlegs = SERVO["r_zero"]
     rows = {}
     y = pring[3] + 7.0
     for name in ("main", "ref"):
-        zero = resistor(c, 0.0, y, zpieces, piece)
-        inp = resistor(c, 19.0, y, pieces, length / pieces)
+        zero = resistor(c, 0.0, y, zlegs, zlength)
+        inp = resistor(c, 19.0, y, legs, length)
         mim(c, 0.0, y - 0.2, big, big, 1.0)
         mim(c, 71.0, y - 0.2, small, small, 1.0)
         c.rect("met3", big, y - 1.2, 71.0, y + small - 0.2)
@@ -1434,7 +1453,7 @@ def servo(layout):
 
 
 # MASTER INTEGRATOR
-# reference coupling: capacitor square, bias resistor as l and an even number of pieces
+# reference coupling: capacitor square, bias resistor as l and an even number of legs
 COUPLING = {"cap": 50.0, "bias_res": (500, 16)}
 
 
@@ -1442,7 +1461,7 @@ def coupling(layout):
     """Reference coupling capacitors with the gate bias resistors beneath them."""
     c = Canvas(layout, "coupling")
     size = COUPLING["cap"]
-    length, pieces = COUPLING["bias_res"]
+    length, legs = COUPLING["bias_res"]
     gap = 23.5
     vcm_y = -3.0
     ends = []
@@ -1450,7 +1469,7 @@ def coupling(layout):
         bottom, top = mim(c, x, 0.0, size, size, 1.0)
         c.pin(ref, "met4", ring_side(top))
         c.pin(net, "met3", (x + size / 2 - 2.0, size + 0.5, x + size / 2 + 2.0, size + 1.0))
-        first, last = resistor(c, x + 3.0, 2.0, pieces, length / pieces)
+        first, last = resistor(c, x + 3.0, 2.0, legs, length)
         plate_end, vcm_end = (first, last) if net == "gatep" else (last, first)
         px = (plate_end[0] + plate_end[2]) / 2
         c.vwire("met1", px, -0.6, (plate_end[1] + plate_end[3]) / 2, 0.3)
