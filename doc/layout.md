@@ -33,7 +33,7 @@ Matching follows the architecture notes:
 - A transistor row is a `Strip`: one diffusion with the source and drain nets of every region and the gate net of every finger. Region nets leave on met2 tracks below the diffusion and gate nets on met2 tracks above it. Strips in one row are drawn with their diffusions bottom-aligned, so tracks of equal rank line up and can be joined by extending one into the other.
 - Between strips, each net has a vertical met3 spine at its own x. A spine drops a via2 only where it meets a track of its own net.
 - met4 joins spines and reaches the MIM top plates. met5 carries the supplies and biases across the top cell, where the met4 lines from the rectifiers to the V-to-I cross the area.
-- Resistors are vertical 0.35 um pieces at 0.6 um pitch joined by li at alternate ends, with an even number of pieces so that both ends are at the bottom. Most of them lie under MIM capacitors.
+- A resistor is one poly body bent at alternate ends into vertical 0.35 um legs at 0.6 um pitch, with an even number of legs so that both heads are at the bottom. Magic extracts each body as one device, so the extracted core has exactly the resistors of the schematic. Most of them lie under MIM capacitors.
 - The devices of each cell are sized by a table next to its drawing code, as w, l and fingers. A change that lengthens a strip can collide with its neighbour in the row, which DRC or LVS then reports.
 
 ## Rules and values
@@ -43,7 +43,8 @@ The layer numbers and the first device rules are in ../shared/tool-notes.md. The
 - An isolated p-well is a deep n-well with an n-well ring that reaches 1.03 um inside and 0.4 um outside its edge. Any other n-well must be 4.5 um from the deep n-well, and two deep n-wells 6.3 um apart.
 - MIM bottom plates reach 1.0 um past the capm, so via2 and via3 can land on that margin at least 0.3 um from the capm, and met3 of the same net may touch it. The bottom plates of two capacitors must be 1.2 um apart or merged.
 - Magic counts met4 over a capm as wiring capacitance to the bottom plate on top of the device. A full met4 sheet on the top plates extracted 1.68 pF between outp and outn. We reach each top plate with a 0.6 um met4 ring instead, which extracted 0.21 pF.
-- Resistor pieces are 0.21 um apart at least and 0.48 um from unrelated poly or diffusion. The psdm over a resistor must be 0.38 um from the psdm of a p-tap ring.
+- Resistor legs are 0.21 um apart at least and 0.48 um from unrelated poly or diffusion. The psdm over a resistor must be 0.38 um from the psdm of a p-tap ring.
+- Magic extracts a bent res_high_po body 0.1 um short for each bend, so each leg is drawn (l + 0.1 (legs - 1)) / legs long and the extracted l equals the schematic's.
 - The poly contact of a gate needs one npc across all the gates of a strip, because separate pieces are closer than the 0.27 um npc spacing.
 - A gate pad with one licon needs its li widened to 0.19 um to reach the 0.0561 um2 li area. met3 pads need 0.5 um squares for the 0.24 um2 met3 area.
 - met5 is 1.6 um wide at a 3.2 um pitch at least, and a via4 stack needs a 2.0 um met5 pad for the 4 um2 area.
@@ -54,12 +55,29 @@ The layer numbers and the first device rules are in ../shared/tool-notes.md. The
 
 Each cell passes the kit's KLayout deck and Magic's full rules with no error. The top cell labels every port of design/tuning_core.spice, among them the nets inside the master and the rectifiers that the benches probe or hold (gatep, gaten, outp, outn, vcmfb, trimp, trimn, integ, a_out, a_ref, b_out and b_ref). `signoff run signoff/tuning_core.toml --only drc,lvs` checks it against that netlist, which is built from the devices-only subcircuits of design/, and LVS matches 142 devices and 24 ports.
 
-The extracted core (parasitics "c") settles in core_settle like the schematic. The figures below are single runs with no mismatch samples, on the extraction of the layout labelled with the present ports, through a configuration that includes lock/signoff/tuning_core.limits.toml.
+The planted fault tests/faults/quad_crossed_gates.patch swaps the first two gates of the triode quad, so each drain of the quad gets one finger from each input. The patched layout still passes DRC and fails LVS, and `signoff run signoff/tuning_core.toml --only drc,lvs,faults` shows both.
+
+The extracted core (parasitics "c") settles in core_settle like the schematic. The figures below are single runs of `signoff sim signoff/tuning_core.toml core_settle` with no mismatch samples, on the extraction of the present layout or, with `--schematic`, on the schematic.
 
 | Run | Corner | start_level | settle_us | vfinal_v |
 |---|---|---|---|---|
-| core_settle, extracted | tt | 0, 1 | 35.922, 27.009 | 0.35974 |
-| core_settle, schematic | tt | 0, 1 | 33.609, 25.194 | 0.35718 |
-| core_settle, extracted | slow_cold | 0, 1 | 33.299, 41.211 | 0.22575 |
+| core_settle, extracted | tt | 0, 1 | 36.630, 25.787 | 0.36120 |
+| core_settle, schematic | tt | 0, 1 | 32.988, 25.079 | 0.35691 |
+| core_settle, extracted | slow_cold | 0, 1 | 33.342, 21.632 | 0.22705 |
 
-At tt the extracted vctrl settles 2.6 mV above the schematic's, which is the loop adding gm for the extracted capacitance on the master outputs. The extracted netlist has 1425 devices, each resistor piece among them, and 4403 capacitors, and one core_settle run at tt took 3.2 minutes against 0.5 minutes on the schematic.
+At tt the extracted vctrl settles 4.3 mV above the schematic's, as expected when the loop raises gm to meet the extracted capacitance on the master outputs.
+
+## Extraction cost
+
+Magic writes every resistor piece and every transistor finger as a device of its own. The times below are CPU seconds of one ngspice run of the core_settle deck at tt (start_level 0, `rusage all` added), with the schematic neighbours of the bench. The number of time points is the same in every row (15014 or 15015, set by the 10 ns step limit), so the differences come from the size of the circuit.
+
+| Core netlist | Transistors | Resistors | Equations | Run | Device load | Factorization |
+|---|---|---|---|---|---|---|
+| schematic | 92 | 23 | 1353 | 22.0 | 14.4 | 3.6 |
+| extracted, resistors in 950 pieces | 448 | 950 | 4987 | 134.5 | 77.5 | 30.8 |
+| extracted, bent resistors | 448 | 23 | 3133 | 67.2 | 43.6 | 10.7 |
+| bent resistors, parallel fingers folded into one device | 160 | 23 | 1693 | 30.6 | 19.5 | 5.0 |
+
+The resistor pieces were the larger part. Each piece carries the kit's head resistor, body and two substrate capacitors and an inner node, and every joint between pieces had its own wiring capacitances (3995 capacitors against 567 now). Bending each resistor into one body halved the run time.
+
+What remains is the transistor fingers, 322 active ones and 126 dummies. The last row is not a layout but Magic's netlist with the fingers of each device summed into one instance, and it shows that about one device per schematic transistor would bring the core within 1.4 times the schematic. Each active finger costs about 0.1 s of device load per run. The dummies cost almost nothing: drawing 64 of them as poly on the field left the device load at 44.9 s, and the changed pivot order made the factorization slower (29.2 s), so that change was not kept. gm_cell holds 188 of the 322 active fingers (the tail 48, the A1 pairs 40, the load cascodes 36 and the loads 24). Reaching twice the schematic's time by wider fingers alone would take about 200 fewer fingers, with strips 50 to 75 um tall in gm_half and a larger core.
