@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN_DIR := build/signoff/wiltune.sim.tune_ac/spec/tune_ac/tt
 
-.PHONY: run plots test pytest signoff sim layout clean
+.PHONY: run plots test pytest signoff sim layout layout-plot clean
 
 # Python packages, installed once per build folder
 DEPS := build/.deps
@@ -42,6 +42,10 @@ PYTHON_EXE ?= python3
 layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/tuning_core.py build/layout
+
+# doc/layout.png, a view of the drawn tuning core with its blocks named
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/tuning_core.gds doc/layout.png
 
 clean:
 	rm -rf build

@@ -91,6 +91,17 @@ layout are built and the mismatch rows are met.
 
 Both plots are written by `make plots` (tune_ac at tt, schematic).
 
+## Tuning-core layout
+
+The tuning core (master integrator with its servo, rectifier pair, V-to-I
+converter and C_loop) is drawn by layout/tuning_core.py and matches
+design/tuning_core.spice in LVS. It measures 779.5 x 435.8 um, an area of
+0.340 mm2. doc/layout.md describes the floorplan, the matching and the checks.
+
+![Tuning-core layout](doc/layout.png)
+
+The view is written by `make layout-plot`.
+
 ## Required tools
 
 - `signoff` (the project's sign-off command, installed on the machine). Its
@@ -109,6 +120,7 @@ Both plots are written by `make plots` (tune_ac at tt, schematic).
 | `make test` | pytest on the measurement code, then `signoff run` on every configuration in signoff/ |
 | `make sim BENCH=settle CORNER=tt` | one bench at one corner while designing |
 | `make layout` | draws the tuning core into build/layout/tuning_core.gds (doc/layout.md) |
+| `make layout-plot` | draws the tuning core and writes doc/layout.png |
 
 CI (`.ci/run`) installs what it uses, runs `make test` and prints
 signoff/pending. One whole run on a clean clone took 390 s (6.5 minutes) on
@@ -124,4 +136,4 @@ signoff/pending. One whole run on a clean clone took 390 s (6.5 minutes) on
 | tests/ | pytest tests, their input decks in tests/cases/ and the planted fault in tests/faults/ |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
 | doc/ | design review table and design notes |
-| layout/ | the klayout.db script that draws the tuning core |
+| layout/ | the klayout.db script that draws the tuning core, and the script of its view in doc/layout.png |

@@ -17,7 +17,7 @@ The tuning core is drawn by one klayout.db script, layout/tuning_core.py. `make 
 | rectifier | followers, tail bias, coupling and filter networks | 95.5 x 144.9 |
 | vtoi | input quad, mirrors, cascodes, follower, cloop | 231.4 x 143.0 |
 
-The master sits with gm_cell at the bottom, C_m above it and the servo to the right. The reference enters at the bottom through the coupling capacitors, so rectifier A, which reads the gates, is placed beside the bottom of the master and rectifier B beside C_m. The V-to-I converter is on the far left between the rectifiers' outputs.
+doc/layout.png shows the top cell (`make layout-plot`). The master sits with gm_cell at the bottom, C_m above it and the servo to the right. The reference enters at the bottom through the coupling capacitors, so rectifier A, which reads the gates, is placed beside the bottom of the master and rectifier B beside C_m. The V-to-I converter is on the far left between the rectifiers' outputs.
 
 Matching follows the architecture notes:
 
