@@ -24,9 +24,12 @@ test: pytest signoff
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-# signoff prints its own verdict last; OPEN exits 0, FAIL and ERROR do not
+# signoff prints its own verdict last; OPEN exits 0, FAIL and ERROR do not.
+# The tuning-core configuration reads build/layout, which a clean clone lacks, so the
+# layout is drawn first. A failed drawing fails the target, and the others still run.
 signoff:
-	@status=0; for config in $(CONFIGS); do \
+	@status=0; $(MAKE) --no-print-directory layout || status=1; \
+	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; exit $$status
