@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN_DIR := build/signoff/wiltune.sim.tune_ac/spec/tune_ac/tt
 
-.PHONY: run plots test pytest signoff sim crossings clean
+.PHONY: run plots test pytest signoff sim crossings layout layout-plot clean
 
 # Python packages, installed once per build folder
 DEPS := build/.deps
@@ -24,9 +24,12 @@ test: pytest signoff
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-# signoff prints its own verdict last; OPEN exits 0, FAIL and ERROR do not
+# signoff prints its own verdict last; OPEN exits 0, FAIL and ERROR do not.
+# The tuning-core configuration reads build/layout, which a clean clone lacks, so the
+# layout is drawn first. A failed drawing fails the target, and the others still run.
 signoff:
-	@status=0; for config in $(CONFIGS); do \
+	@status=0; $(MAKE) --no-print-directory layout || status=1; \
+	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; exit $$status
@@ -48,6 +51,16 @@ crossings:
 			> build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 		grep -E "^(row|$$bench )" build/crossings/$$bench.$$corner.log; \
 	done; done; exit $$status
+
+# Tuning-core layout, drawn by a klayout.db script: build/layout/tuning_core.gds
+PYTHON_EXE ?= python3
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/tuning_core.py build/layout
+
+# doc/layout.png, a view of the drawn tuning core with its blocks named
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/tuning_core.gds doc/layout.png
 
 clean:
 	rm -rf build
