@@ -440,7 +440,7 @@ def strap(c, source, target, centre, width=4.0):
 # C_m ARRAY
 # squares in um: C_m units, crossed trim capacitors, CMFB compensation; resistors as l and
 # an even number of legs: each half of the damping resistor, each trim resistor
-CM_SIZES = {"unit": 69.25, "trim": 26.0, "comp": 15.7, "damping": (1000, 16), "trim_res": (40, 2)}
+CM_SIZES = {"unit": 68.55, "trim": 26.0, "comp": 15.7, "damping": (1000, 16), "trim_res": (40, 2)}
 CM_GAP = 3.0
 CM_MARGIN = 1.0
 
@@ -602,11 +602,13 @@ def stack_rows(c, x, y, rows, gap=0.5):
 # V-TO-I CONVERTER
 # w, l and fingers of each device of design/vtoi.spice
 VTOI = {
-    "input": (40, 4, 4),        # XM1 to XM4
-    "unit": (2, 1, 1),          # XMt1, XMt2, XMbps, XMfs
-    "load": (64, 8, 4),         # XMpx, XMpy, XMpo, XMpm
+    "input": (160, 8, 2),       # XM1 to XM4, one finger in each diffusion
+    "unit": (2, 1, 1),          # XMt1, XMt2, XMbps, XMfs, XMfbs
+    "fixed_bias": (80, 20, 4),  # XMfb
+    "fixed": (56, 20, 4),       # XMfx, XMfy
+    "load": (48, 12, 2),        # XMpx, XMpy, XMpo, XMpm
     "pcascode": (24, 2, 2),     # XMcx, XMcy, XMco, XMcm
-    "sink": (16, 8, 2),         # XMnm, XMno
+    "sink": (20, 20, 2),        # XMnm, XMno
     "ncascode": (8, 2, 2),      # XMcn, XMcno
     "pbias": (2, 2, 1),         # XMbp
     "nbias": (1, 4, 1),         # XMbn
@@ -614,150 +616,209 @@ VTOI = {
     "follower": (20, 1, 2),     # XMf
 }
 
-# met3 spine of each net, from the left edge of the device column
+# met3 spine of each net, from the left edge of the device column. Strips that share a row
+# have their tracks at the same heights, so each drops only to spines inside its own span.
 VTOI_SPINES = {
-    "px": 2.0, "x": 5.0, "tail1": 8.0, "tail2": 10.0, "py": 12.5, "y": 15.5,
-    "a_out": 18.0, "b_out": 20.0, "po": 23.0, "vtune": 26.0, "no": 29.0, "pm": 33.5,
-    "ny": 36.5, "nm": 39.5, "a_ref": 40.5, "b_ref": 41.5, "vcn": 43.0, "vbp": 45.0,
-    "vbn": 46.5, "vctrl": 47.5, "vcp": 49.0, "vdd": 52.0, "vss": 55.5,
+    "px": 5.0, "x": 9.0, "tail1": 21.0, "tail2": 24.5, "po": 31.0, "no": 33.0, "vtune": 38.0,
+    "vbn": 57.0, "vbf": 62.0, "py": 87.0, "y": 91.0, "nm": 111.0, "pm": 113.0, "ny": 116.0,
+    "vss": 128.0, "vbp": 130.5, "vcn": 132.0, "vcp": 145.0, "vctrl": 149.0, "vdd": 152.5,
+    "a_out": 180.0, "a_ref": 183.0, "b_ref": 186.0, "b_out": 189.0,
 }
+# port heights on the right edge: the rectifier outputs, then the supply and bias rails
+VTOI_PORTS = {
+    "a_out": 128.0, "a_ref": 129.5, "vdd": 157.5, "vss": 161.5, "vbp": 165.5, "vbn": 169.5,
+    "vctrl": 173.5, "b_ref": 200.8, "b_out": 202.3,
+}
+# strip positions from the left edge of the device column
+VTOI_AT = {
+    "tails": 20.0, "fbs": 60.0, "units": 144.0, "cascode_o": 32.0, "cascode_m": 110.0,
+    "nbias": 125.0, "follower": 148.0, "sink": 2.0, "cascodes": (4.0, 86.0, 30.0, 112.0),
+    "pbias_source": 129.0, "pbias": 142.0, "loads_x": 2.0, "loads_y": 84.0, "fixed": 2.0,
+    "fixed_bias": 2.0,
+}
+SPLIT_GAP = 1.21      # diffusion to diffusion across a tap column
+
+
+def split_row(kind, w, l, units, below, above):
+    """One finger in each diffusion, for fingers too tall to reach a tap above or below.
+    units are (regions, gate) of each finger; returns the strips and their x offsets."""
+    strips = [Strip(kind, w, l, regions, [gate], below=below, above=above) for regions, gate in units]
+    x, row = 0.0, []
+    for strip in strips:
+        row.append((strip, x))
+        x += strip.length + SPLIT_GAP
+    return row
+
+
+def join_split_row(c, row, kind, low, high):
+    """Tracks of a split row carried across the gaps, with a tap column in each gap that
+    reaches the taps at low and high. The contacts stay clear of those taps' own."""
+    strips = [strip for strip, _ in row]
+    implant = "psdm" if kind == "p" else "nsdm"
+    for strip, after in zip(strips, strips[1:]):
+        for net in strip.below:
+            strip.extend(net, after.left + 0.2)
+        for net in strip.above:
+            strip.extend(net, after.left + 0.2, True)
+        x0 = strip.box[2] + 0.4
+        tap(c, x0, strip.box[1], x0 + TAP, strip.box[3], kind, False)
+        c.rect("tap", x0, low, x0 + TAP, high)
+        c.rect(implant, x0 - IMPLANT, low - IMPLANT, x0 + TAP + IMPLANT, high + IMPLANT)
 
 
 def vtoi(layout):
     c = Canvas(layout, "vtoi")
-    loop = build(layout, "cloop")
-    size = CLOOP_SIZE
-    column = size + 5.0
-    spine_x = {net: column + dx for net, dx in VTOI_SPINES.items()}
+    sx, at = VTOI_SPINES, VTOI_AT
 
-    def mos(kind, key, pattern, lvt=False):
+    def mos(kind, key, regions, gates, lvt=False, below=None):
         w, l, fingers = split(VTOI[key])
-        regions, gates = pattern
-        return Strip(kind, w, l, regions, gates, lvt)
+        return Strip(kind, w, l, regions, gates, lvt, below=below)
 
+    # NMOS: input quad, sink mirror, cascodes, follower and the vbn units
     w, l, f = split(VTOI["input"])
-    inputs_a = Strip("n", w, l, *abba("x", "y", "tail1", "b_out", "a_out", f), lvt=True)
-    inputs_b = Strip("n", w, l, *abba("y", "x", "tail2", "b_ref", "a_ref", f), lvt=True)
+    inputs = split_row("n", w, l, [
+        (["x", "tail1"], "b_out"), (["y", "tail1"], "a_out"), (["tail1", "y"], "a_out"), (["tail1", "x"], "b_out"),
+        (["y", "tail2"], "b_ref"), (["x", "tail2"], "a_ref"), (["tail2", "x"], "a_ref"), (["tail2", "y"], "b_ref")],
+        below=["x", "y", "tail1", "tail2"], above=["b_out", "a_out", "b_ref", "a_ref"])
     w, l, f = split(VTOI["sink"])
     sink = Strip("n", w, l, *abba("nm", "no", "vss", "ny", "ny", f))
     w, l, f = split(VTOI["ncascode"])
     cascode_o = Strip("n", w, l, *single("vtune", "no", "vcn", f))
     cascode_m = Strip("n", w, l, *single("ny", "nm", "vcn", f))
-    w, l, f = split(VTOI["unit"])
-    tails = Strip("n", w, l, ["tail1", "vss", "tail2"], ["vbn", "vbn"])
-    units = Strip("n", w, l, ["vcp", "vss", "vctrl"], ["vbn", "vbn"])
-    nbias = mos("n", "nbias", (["vcn", "vss"], ["vcn"]))
-    follower = mos("n", "follower", single("vdd", "vctrl", "vtune", VTOI["follower"][2]), lvt=True)
+    nbias = mos("n", "nbias", ["vcn", "vss"], ["vcn"])
+    follower = mos("n", "follower", *single("vdd", "vctrl", "vtune", VTOI["follower"][2]), lvt=True)
+    tails = mos("n", "unit", ["tail1", "vss", "tail2"], ["vbn", "vbn"], below=["vss", "tail1", "tail2"])
+    fbs = mos("n", "unit", ["vbf", "vss"], ["vbn"], below=["vss", "vbf"])
+    units = mos("n", "unit", ["vcp", "vss", "vctrl"], ["vbn", "vbn"], below=["vss", "vcp", "vctrl"])
 
-    w, l, f = split(VTOI["load"])
-    loads_x = Strip("p", w, l, *abba("px", "po", "vdd", "x", "x", f), lvt=True)
-    loads_y = Strip("p", w, l, *abba("py", "pm", "vdd", "y", "y", f), lvt=True)
+    # PMOS: cascodes and bias, the two load pairs, the fixed loads and their diode
     w, l, f = split(VTOI["pcascode"])
     cascodes = [Strip("p", w, l, *single(d, s, "vcp", f), lvt=True)
                 for d, s in (("x", "px"), ("y", "py"), ("vtune", "po"), ("ny", "pm"))]
-    pbias_source = mos("p", "pbias_source", (["vcn", "vdd"], ["vbp"]))
-    pbias = mos("p", "pbias", (["vcp", "vdd"], ["vcp"]), lvt=True)
+    pbias_source = mos("p", "pbias_source", ["vcn", "vdd"], ["vbp"])
+    pbias = mos("p", "pbias", ["vcp", "vdd"], ["vcp"], lvt=True)
+    w, l, f = split(VTOI["load"])
+    loads_x = Strip("p", w, l, *abba("px", "po", "vdd", "x", "x", f), lvt=True)
+    loads_y = Strip("p", w, l, *abba("py", "pm", "vdd", "y", "y", f), lvt=True)
+    w, l, f = split(VTOI["fixed"])
+    fixed = Strip("p", w, l, *abba("x", "y", "vdd", "vbf", "vbf", f))
+    w, l, f = split(VTOI["fixed_bias"])
+    fixed_bias = Strip("p", w, l, *single("vbf", "vdd", "vbf", f))
 
     # NMOS rows inside a substrate ring, PMOS rows above inside an n-well ring
     base = 2.0
-    width = VTOI_SPINES["vss"]
-    nmos_rows = [[(tails, 6.5)], [(units, 44.0)], [(nbias, 38.0)], [(TapRow("p", width), 0.0)],
-                 [(follower, 24.0)], [(cascode_o, 22.0), (cascode_m, 34.0)], [(TapRow("p", width), 0.0)],
-                 [(sink, 0.0)], [(inputs_b, 0.0)], [(TapRow("p", width), 0.0)], [(inputs_a, 0.0)]]
-    top = stack_rows(c, column, base, nmos_rows)
-    right = max(strip.box[2] for row in nmos_rows for strip, _ in row)
-    nring = ring(c, column - 0.6, base - 0.4, max(right, spine_x["vss"]) + 0.6, top + 0.4, "p", metal_sides="lrtb")
+    width = sum(strip.length for strip, _ in inputs) + SPLIT_GAP * (len(inputs) - 1)
+    nmos_rows = [inputs, [(TapRow("p", width), 0.0)], [(sink, at["sink"])], [(TapRow("p", width), 0.0)],
+                 [(cascode_o, at["cascode_o"]), (cascode_m, at["cascode_m"]), (nbias, at["nbias"]),
+                  (follower, at["follower"])],
+                 [(tails, at["tails"]), (fbs, at["fbs"]), (units, at["units"])]]
+    top = stack_rows(c, 0.0, base, nmos_rows)
+    join_split_row(c, inputs, "p", base - 0.4, nmos_rows[1][0][0].box[1] + 0.3)
+    nring = ring(c, -0.6, base - 0.4, width + 0.6, top + 0.4, "p", metal_sides="lrtb")
     pbase = nring[3] + 1.2
-    width = loads_x.length
-    pmos_rows = [[(cascodes[0], 0.0), (cascodes[1], 10.5), (cascodes[2], 21.0), (cascodes[3], 31.5),
-                  (pbias_source, 42.0), (pbias, 47.5)], [(TapRow("n", width), 0.0)],
-                 [(loads_y, 0.0)], [(TapRow("n", width), 0.0)], [(loads_x, 0.0)]]
-    ptop = stack_rows(c, column, pbase, pmos_rows)
-    right = max(strip.box[2] for row in pmos_rows for strip, _ in row)
-    pring = ring(c, column - 0.6, pbase - 0.4, right + 0.6, ptop + 0.4, "n", metal_sides="lrtb")
+    p1 = [(strip, x) for strip, x in zip(cascodes, at["cascodes"])]
+    pmos_rows = [p1 + [(pbias_source, at["pbias_source"]), (pbias, at["pbias"])],
+                 [(TapRow("n", width), 0.0)], [(loads_x, at["loads_x"]), (loads_y, at["loads_y"])],
+                 [(TapRow("n", width), 0.0)], [(fixed, at["fixed"])],
+                 [(TapRow("n", width), 0.0)], [(fixed_bias, at["fixed_bias"])]]
+    ptop = stack_rows(c, 0.0, pbase, pmos_rows)
+    pring = ring(c, -0.6, pbase - 0.4, width + 0.6, ptop + 0.4, "n", metal_sides="lrtb")
 
-    # spines
-    taps = {net: [] for net in spine_x}
+    # SPINES
+    taps = {net: [] for net in sx}
 
     def hook(strip, net, gate=False):
-        taps[net].append(strip.drop(net, spine_x[net], gate))
+        taps[net].append(strip.drop(net, sx[net], gate))
 
-    for strip in (inputs_a, inputs_b):
-        for net in ("x", "y"):
-            hook(strip, net)
-    hook(inputs_a, "tail1")
-    hook(inputs_b, "tail2")
-    for net in ("a_out", "b_out"):
-        hook(inputs_a, net, True)
-    for net in ("a_ref", "b_ref"):
-        hook(inputs_b, net, True)
-    for net in ("nm", "no", "vss"):
-        hook(sink, net)
-    hook(sink, "ny", True)
+    first = inputs[0][0]
+    for net in ("x", "y", "tail1", "tail2"):
+        hook(first, net)
+    for net in ("b_out", "a_out", "b_ref", "a_ref"):
+        hook(first, net, True)
+    for net in ("nm", "no", "ny"):
+        hook(sink, net, net == "ny")
+    sink.extend("vss", sx["vss"])
+    hook(sink, "vss")
     hook(cascode_o, "no")
     hook(cascode_o, "vtune")
     hook(cascode_m, "nm")
     hook(cascode_m, "ny")
     hook(cascode_m, "vcn", True)
     cascode_o.extend("vcn", cascode_m.left + 0.2, True)
-    for net in ("tail1", "tail2", "vss"):
-        hook(tails, net)
-    hook(tails, "vbn", True)
-    for net in ("vcp", "vss", "vctrl"):
-        hook(units, net)
-    hook(units, "vbn", True)
-    hook(nbias, "vcn")
+    for net in ("vcn", "vss"):
+        hook(nbias, net)
     hook(nbias, "vcn", True)
-    hook(nbias, "vss")
-    hook(follower, "vctrl")
-    hook(follower, "vdd")
+    for net in ("vctrl", "vdd"):
+        hook(follower, net)
     hook(follower, "vtune", True)
+    tails.extend("vss", units.right - 0.2)
+    tails.extend("vbn", units.right - 0.2, True)
+    hook(tails, "vss")
+    hook(tails, "vbn", True)
+    for net in ("tail1", "tail2"):
+        hook(tails, net)
+    hook(fbs, "vbf")
+    for net in ("vcp", "vctrl"):
+        hook(units, net)
 
-    for net, strip in (("px", cascodes[0]), ("x", cascodes[0]), ("py", cascodes[1]), ("y", cascodes[1]),
-                       ("po", cascodes[2]), ("vtune", cascodes[2]), ("pm", cascodes[3]), ("ny", cascodes[3])):
-        hook(strip, net)
-    hook(cascodes[0], "vcp", True)
-    for strip in cascodes[1:]:
-        strip.extend("vcp", strip.left - 1.0, True)
+    for strip, nets in zip(cascodes, (("px", "x"), ("py", "y"), ("po", "vtune"), ("pm", "ny"))):
+        for net in nets:
+            hook(strip, net)
+    ordered = sorted(cascodes, key=lambda strip: strip.left)
+    for strip, after in zip(ordered, ordered[1:]):
+        strip.extend("vcp", after.left + 0.2, True)
+    ordered[-1].extend("vcp", sx["vcp"], True)
+    hook(ordered[-1], "vcp", True)
     for net in ("vcn", "vdd"):
         hook(pbias_source, net)
     hook(pbias_source, "vbp", True)
-    for net in ("vcp", "vdd"):
-        hook(pbias, net)
+    pbias_source.extend("vdd", pbias.left + 0.2)
+    hook(pbias, "vcp")
     hook(pbias, "vcp", True)
-    for strip, nets in ((loads_x, ("px", "po", "vdd")), (loads_y, ("py", "pm", "vdd"))):
+    pbias.extend("vdd", sx["vdd"])
+    loads_x.extend("vdd", loads_y.left + 0.2)
+    for strip, nets, gate in ((loads_x, ("px", "po"), "x"), (loads_y, ("py", "pm", "vdd"), "y")):
         for net in nets:
             hook(strip, net)
-    hook(loads_x, "x", True)
-    hook(loads_y, "y", True)
+        hook(strip, gate, True)
+    for net in ("x", "y", "vdd"):
+        hook(fixed, net)
+    hook(fixed, "vbf", True)
+    fixed_bias.extend("vdd", sx["vdd"])
+    for net in ("vbf", "vdd"):
+        hook(fixed_bias, net)
+    hook(fixed_bias, "vbf", True)
 
     # rings to their rails
-    taps["vss"].append(drop_ring(c, spine_x["vss"], (nring[1] + nring[1] + TAP) / 2))
-    taps["vdd"].append(drop_ring(c, spine_x["vdd"], (pring[3] + pring[3] - TAP) / 2))
+    taps["vss"].append(drop_ring(c, sx["vss"], nring[1] + TAP / 2))
+    taps["vdd"].append(drop_ring(c, sx["vdd"], pring[3] - TAP / 2))
 
-    # ports at the bottom edge, vtune and vss on met4 to C_loop
-    bottom = nring[1] - 1.0
-    for net in ("a_out", "b_out", "a_ref", "b_ref", "vbn", "vbp", "vctrl"):
-        taps[net].append((spine_x[net], bottom))
-    loop_at = c.place(loop, 0, (ptop - size) / 2)
-    vss_pad = loop_at.pin("vss")
-    taps["vss"].append((spine_x["vss"], (vss_pad[1] + vss_pad[3]) / 2))
-    c.rect("met4", vss_pad[0], vss_pad[1], spine_x["vss"] + 0.3, vss_pad[3])
-    c.stack(spine_x["vss"], (vss_pad[1] + vss_pad[3]) / 2, "met3", "met4")
+    # C_loop above the columns, vtune and vss reach it on met4
+    loop = build(layout, "cloop")
+    size = CLOOP_SIZE
+    loop_y = pring[3] + 4.0
+    loop_x = (width - size) / 2
+    loop_at = c.place(loop, loop_x, loop_y)
+    reach = pring[3] + 1.5
+    for net in ("vtune", "vss"):
+        taps[net].append((sx[net], reach))
+        c.stack(sx[net], reach, "met3", "met4")
     plate = loop_at.pin("vtune")
-    y_tune = taps["vtune"][0][1]
-    c.rect("met4", plate[2] - 1.0, y_tune - 1.0, spine_x["vtune"] + 0.3, y_tune + 1.0)
-    c.stack(spine_x["vtune"], y_tune, "met3", "met4")
+    c.rect("met4", sx["vtune"] - 1.0, reach - 1.0, sx["vtune"] + 1.0, plate[1] + RING)
+    vss_pad = loop_at.pin("vss")
+    c.rect("met4", sx["vss"] - 1.0, reach - 1.0, sx["vss"] + 1.0, vss_pad[3])
+    c.rect("met4", min(sx["vss"] - 1.0, vss_pad[0]), vss_pad[1], max(sx["vss"] + 1.0, vss_pad[2]), vss_pad[3])
 
-    spans = {}
+    # ports on met4 at the right edge
+    edge = width + 1.0
+    for net, y in VTOI_PORTS.items():
+        taps[net].append((sx[net], y))
+        c.stack(sx[net], y, "met3", "met4")
+        c.hwire("met4", sx[net], edge, y, 1.0)
+        c.pin(net, "met4", (edge - 1.0, y - 0.5, edge, y + 0.5))
     for net, points in taps.items():
-        spans[net] = spine(c, spine_x[net], points)
-    for net in ("a_out", "b_out", "a_ref", "b_ref", "vbn", "vbp", "vctrl"):
-        x = spine_x[net]
-        c.pin(net, "met3", (x - 0.15, bottom, x + 0.15, bottom + 0.3))
+        spine(c, sx[net], points)
     c.pin("vtune", "met4", plate)
-    c.pin("vdd", "met3", spans["vdd"])
-    c.pin("vss", "met3", spans["vss"])
     return c
 
 
@@ -782,89 +843,109 @@ def riser(c, x, y_bus, y_end, top="li"):
 # RECTIFIER
 # sizes of design/rectifier.spice; resistors as l and an even number of legs, MOS as w, l, fingers
 RECT = {
-    "coupling": 45.0,           # XCc_p, XCc_n squares
+    "coupling": 64.0,           # XCc_p, XCc_n squares
     "filter_cap": 32.0,         # XCf_o, XCf_r
-    "bias_res": (600, 16),      # XRb_p, XRb_n
-    "mid_res": (600, 16),       # XRm_p, XRm_n
-    "filter_res": (530, 20),    # XRf_o, XRf_r
-    "follower": (100, 2, 4),    # XMp, XMn, XMr1, XMr2
-    "tail": (16, 8, 2),         # XMt, XMtr, XMpd
+    "bias_res": (150, 4),       # XRb_p, XRb_n
+    "mid_res": (300, 6),        # XRm_p, XRm_n
+    "filter_res": (265, 10),    # XRf_o, XRf_r
+    "follower": (400, 2, 4),    # XMp, XMn, XMr1, XMr2
+    "tail": (20, 20, 2),        # XMt, XMtr, XMpd
     "pbias": (4, 1, 1),         # XMb
     "ndiode": (2, 1, 1),        # XMnd
     "nmirror": (1, 1, 1),       # XMnm
 }
-RECT_WIDTH = 93.5
-# device spines, and the channel buses between the devices and the capacitors
-RECT_SPINES = {
-    "in_p_l": 3.0, "in_n_l": 5.0, "rect_l": 7.0, "vss_l": 9.0, "vdd": 30.0, "mid": 40.0,
-    "level": 43.0, "vss_m": 46.0, "pd": 60.0, "vss_r": 84.5, "rect_r": 86.5, "in_n_r": 88.5,
-    "nd": 89.0, "in_p_r": 90.5, "vbp": 91.0,
-}
-RECT_BUSES = ["out", "ref", "vss", "in_p", "in_n", "mid", "rect", "level"]
+TOP_BUSES = ["in_p", "in_n", "mid", "vss"]
+BOTTOM_BUSES = ["rect", "level", "vss", "out", "ref"]
+
+
+class Flipped:
+    """Canvas stand-in that mirrors every box about the line y = axis."""
+
+    def __init__(self, c, axis):
+        self.c, self.axis = c, axis
+
+    def rect(self, layer, x0, y0, x1, y1):
+        return self.c.rect(layer, x0, 2 * self.axis - y0, x1, 2 * self.axis - y1)
 
 
 def rectifier(layout):
+    """Coupling and filter capacitors in a column on each side, the followers between them,
+    the tail rows below. Gate nets meet on buses above, drain nets on buses below."""
     c = Canvas(layout, "rectifier")
-    width = RECT_WIDTH
-    sx = RECT_SPINES
+    cc, cf = RECT["coupling"], RECT["filter_cap"]
     net_of = lambda name: name.rsplit("_", 1)[0] if name[-2:] in ("_l", "_m", "_r") else name
 
-    # CAPACITORS, resistors beneath them
-    cc, cf = RECT["coupling"], RECT["filter_cap"]
-    gap = width - 2 * cc
-    low = 40.0
-    caps = {"cc_p": (0.0, low, cc), "cc_n": (cc + gap, low, cc),
-            "cf_o": (6.5, 0.0, cf), "cf_r": (width - 6.5 - cf, 0.0, cf)}
-    plate = {}
-    for name, (x, y, size) in caps.items():
-        mim(c, x, y, size, size, 1.0)
-        plate[name] = (x, y, x + size, y + size)
-
-    def res(x, y, key):
-        length, legs = RECT[key]
-        return resistor(c, x, y, legs, length)
-
-    heads = {
-        "rb_p": res(2.0, low + 0.6, "bias_res"), "rm_p": res(14.0, low + 0.6, "mid_res"),
-        "rm_n": res(width - 14.0 - 9.35, low + 0.6, "mid_res"), "rb_n": res(width - 2.0 - 9.35, low + 0.6, "bias_res"),
-        "rf_o": res(16.0, 0.6, "filter_res"), "rf_r": res(width - 16.0 - 11.75, 0.6, "filter_res"),
-    }
-
-    # DEVICES
+    # FOLLOWERS, one well each, ring tops level with the coupling capacitors
     w, l, f = split(RECT["follower"])
     per_well = f // 2
     follow_l = Strip("p", w, l, *abba("rect", "rect", "vss", "in_p", "in_n", per_well))
     follow_r = Strip("p", w, l, *abba("rect", "rect", "vss", "in_n", "in_p", per_well))
     follow_m = Strip("p", w, l, *single("vss", "level", "mid", 2 * f))
+    xl = cc + 3.0
+    xm = xl + follow_l.length + 3.3
+    xr = xm + follow_m.length + 3.3
+    width = xr + follow_r.length + 3.0 + cc
+    y = -0.71 - follow_l.height
+    wells = {}
+    for strip, x in ((follow_l, xl), (follow_m, xm), (follow_r, xr)):
+        strip.draw(c, x, y)
+        wells[strip] = ring(c, *around([strip]), "n", metal_sides="lrtb")
+    follower_bottom = min(box[1] for box in wells.values())
+
+    # CAPACITORS, coupling on top, filter below it on the outer side
+    plate = {"cc_p": (0.0, -cc), "cc_n": (width - cc, -cc),
+             "cf_o": (0.0, -cc - 3.2 - cf), "cf_r": (width - cf, -cc - 3.2 - cf)}
+    top_ring = {}
+    for name, (x, y0) in plate.items():
+        size = cc if name.startswith("cc") else cf
+        _, top_ring[name] = mim(c, x, y0, size, size, 1.0)
+        plate[name] = (x, y0, x + size, y0 + size)
+
+    # RESISTORS: bias and midpoint under the coupling capacitors with their heads at the top,
+    # output filters under the filter capacitors with their heads at the bottom
+    def res(key, x, y, flip=False):
+        length, legs = RECT[key]
+        return resistor(Flipped(c, y) if flip else c, x, y, legs, length)
+
+    span = lambda key: (RECT[key][1] - 1) * RES_PITCH + RES_WIDTH
+    heads = {
+        "rb_p": res("bias_res", 4.0, -1.0, True), "rm_p": res("mid_res", 10.0, -1.0, True),
+        "rm_n": res("mid_res", width - 10.0 - span("mid_res"), -1.0, True),
+        "rb_n": res("bias_res", width - 4.0 - span("bias_res"), -1.0, True),
+        "rf_o": res("filter_res", 12.0, plate["cf_o"][1] + 0.6),
+        "rf_r": res("filter_res", width - 12.0 - span("filter_res"), plate["cf_r"][1] + 0.6),
+    }
+
+    # TAIL ROWS: the tail pair with the bias PMOS, then the tail diode; NMOS bias on the right
     w, l, f = split(RECT["tail"])
     tails = Strip("p", w, l, *abba("rect", "level", "vdd", "pd", "pd", f))
-    tail_ref = Strip("p", w, l, *single("pd", "vdd", "pd", f), below=["pd", "vdd"])
+    tail_ref = Strip("p", w, l, *single("pd", "vdd", "pd", f), below=["vdd", "pd"])
     w, l, f = split(RECT["pbias"])
-    pbias = Strip("p", w, l, ["nd", "vdd"], ["vbp"])
+    pbias = Strip("p", w, l, ["nd", "vdd"], ["vbp"], below=["nd", "vdd"])
     w, l, f = split(RECT["ndiode"])
-    ndiode = Strip("n", w, l, ["nd", "vss"], ["nd"])
+    ndiode = Strip("n", w, l, ["nd", "vss"], ["nd"], below=["vss", "nd"])
     w, l, f = split(RECT["nmirror"])
-    nmirror = Strip("n", w, l, ["pd", "vss"], ["nd"])
-
-    # followers under the channel, each well in its own ring
-    top = -7.2
-    wells = {}
-    for strip, x, net in ((follow_l, 2.0, "rect"), (follow_m, (width - follow_m.length) / 2, "level"),
-                          (follow_r, width - 2.0 - follow_r.length, "rect")):
-        strip.draw(c, x, top - strip.height)
-        wells[strip] = ring(c, *around([strip]), "n", metal_sides="lrtb")
-    # rows below, each in a ring that clears the one above
-    clear = 0.3 + TAP
-    row = [(tails, 2.0), (tail_ref, 53.5), (pbias, 88.0)]
-    y = min(box[1] for box in wells.values()) - 2.0 - clear
-    draw_row(c, y - max(s.lo for s, _ in row) - max(s.hi for s, _ in row), row)
+    nmirror = Strip("n", w, l, ["pd", "vss"], ["nd"], below=["vss", "pd"])
+    bus_top = follower_bottom - 1.2
+    bottom_bus = {net: bus_top - 0.5 * i for i, net in enumerate(BOTTOM_BUSES)}
+    tail_x = (width - tails.length) / 2
+    pbias_x = tail_x + tails.length + 4.0
+    first = [(tails, tail_x), (pbias, pbias_x)]
+    y = min(bottom_bus.values()) - 1.2 - 0.71 - max(s.lo for s, _ in first) - max(s.hi for s, _ in first)
+    draw_row(c, y, first)
+    second = [(tail_ref, tail_x)]
+    draw_row(c, y - 0.5 - tail_ref.height, second)
     pring = ring(c, *around([tails, tail_ref, pbias]), "n", metal_sides="lrtb")
-    row = [(nmirror, 80.0), (ndiode, 86.0)]
-    y = pring[1] - 1.0 - clear
-    draw_row(c, y - max(s.lo for s, _ in row) - max(s.hi for s, _ in row), row)
+    nmos_x = pring[2] + 2.0 + 0.71
+    draw_row(c, tail_ref.box[1], [(nmirror, nmos_x), (ndiode, nmos_x + nmirror.length + 1.0)])
     nring = ring(c, *around([nmirror, ndiode]), "p", metal_sides="lrtb")
 
-    # spines
+    # SPINES
+    sx = {"in_p_l": xl + 2.0, "in_n_l": xl + 4.5, "rect_l": xl + 9.0, "vss_l": xl + 12.0,
+          "level": xm + 4.0, "vss_m": xm + follow_m.length / 2, "mid": xm + 19.0,
+          "vss_r": xr + 2.0, "rect_r": xr + 5.0, "in_n_r": xr + 9.5, "in_p_r": xr + 12.0,
+          "vdd": tail_x + 1.0, "pd": (tails.box[2] + pbias_x) / 2, "vbp": pbias_x + 2.0,
+          "nd": (nring[0] + nring[2]) / 2, "vss": nring[0] + 0.9}
     taps = {name: [] for name in sx}
 
     def hook(strip, name, gate=False):
@@ -875,75 +956,82 @@ def rectifier(layout):
             hook(strip, f"{net}_{side}")
         for net in ("in_p", "in_n"):
             hook(strip, f"{net}_{side}", True)
-        box = wells[strip]
-        taps[f"rect_{side}"].append(drop_ring(c, sx[f"rect_{side}"], box[3] - TAP / 2))
+        taps[f"rect_{side}"].append(drop_ring(c, sx[f"rect_{side}"], wells[strip][3] - TAP / 2))
     hook(follow_m, "level")
     hook(follow_m, "vss_m")
     hook(follow_m, "mid", True)
     taps["level"].append(drop_ring(c, sx["level"], wells[follow_m][3] - TAP / 2))
-    hook(tails, "rect_l")
-    hook(tails, "level")
-    hook(tails, "vdd")
-    tails.extend("pd", sx["pd"], True)
-    hook(tail_ref, "pd")
-    hook(tail_ref, "pd", True)
-    tail_ref.extend("vdd", sx["vdd"])
-    pbias.extend("vdd", tail_ref.right)
+    for name in ("rect_l", "rect_r", "level", "vdd"):
+        hook(tails, name)
+    hook(tails, "pd", True)
+    pbias.extend("vdd", tails.right - 0.2)
     hook(pbias, "nd")
     hook(pbias, "vbp", True)
+    hook(tail_ref, "vdd")
+    hook(tail_ref, "pd")
+    hook(tail_ref, "pd", True)
     taps["vdd"].append(drop_ring(c, sx["vdd"], pring[1] + TAP / 2))
     hook(nmirror, "pd")
     hook(nmirror, "nd", True)
-    hook(nmirror, "vss_r")
-    hook(ndiode, "nd")
     hook(ndiode, "nd", True)
-    ndiode.extend("vss", sx["vss_r"])
-    taps["vss_r"].append(drop_ring(c, sx["vss_r"], nring[3] - TAP / 2))
+    hook(ndiode, "nd")
+    for strip in (nmirror, ndiode):
+        hook(strip, "vss")
+    taps["vss"].append(drop_ring(c, sx["vss"], nring[3] - TAP / 2))
 
-    # CHANNEL
-    bus_y = {net: -2.0 - 0.5 * i for i, net in enumerate(RECT_BUSES)}
-    for name in ("in_p_l", "in_n_l", "rect_l", "vss_l", "mid", "level", "vss_m", "vss_r",
-                 "rect_r", "in_n_r", "in_p_r"):
-        taps[name].append((sx[name], bus_y[net_of(name)]))
-        c.stack(sx[name], bus_y[net_of(name)], "met2", "met3")
+    # BUSES above and below
+    top_bus = {net: 2.0 + 0.5 * i for i, net in enumerate(TOP_BUSES)}
+    for name in ("in_p_l", "in_n_l", "mid", "vss_m", "in_n_r", "in_p_r"):
+        taps[name].append((sx[name], top_bus[net_of(name)]))
+        c.stack(sx[name], top_bus[net_of(name)], "met2", "met3")
+    for name in ("rect_l", "vss_l", "level", "vss_m", "vss_r", "rect_r", "vss"):
+        taps[name].append((sx[name], bottom_bus[net_of(name)]))
+        c.stack(sx[name], bottom_bus[net_of(name)], "met2", "met3")
     bottom = nring[1] - 1.0
-    for name in ("vss_r", "vdd", "vbp"):
+    for name in ("vdd", "vss", "vbp"):
         taps[name].append((sx[name], bottom))
     for name, points in taps.items():
         spine(c, sx[name], points)
 
-    # risers to the resistor heads and the bottom plates
     head_y = lambda box: (box[1] + box[3]) / 2
     centre = lambda box: (box[0] + box[2]) / 2
-    ends = []
-    for key, nets in (("rb_p", ("vss", "in_p")), ("rm_p", ("in_p", "mid")),
-                      ("rm_n", ("mid", "in_n")), ("rb_n", ("in_n", "vss")),
-                      ("rf_o", ("rect", "out")), ("rf_r", ("ref", "level"))):
+    ends = {"top": [], "bottom": []}
+    for key, nets, side in (("rb_p", ("vss", "in_p"), "top"), ("rm_p", ("in_p", "mid"), "top"),
+                            ("rm_n", ("mid", "in_n"), "top"), ("rb_n", ("in_n", "vss"), "top"),
+                            ("rf_o", ("out", "rect"), "bottom"), ("rf_r", ("level", "ref"), "bottom")):
+        bus = top_bus if side == "top" else bottom_bus
         for box, net in zip(heads[key], nets):
-            riser(c, centre(box), bus_y[net], head_y(box))
-            ends.append((centre(box), net))
-    for name, net, x in (("cc_p", "in_p", 40.0), ("cc_n", "in_n", width - 40.0),
-                         ("cf_o", "vss", 10.0), ("cf_r", "vss", width - 10.0)):
-        riser(c, x, bus_y[net], plate[name][1] - 0.6, top="met3")
-        ends.append((x, net))
-    for net in RECT_BUSES:
-        xs = [x for x, n in ends if n == net] + [sx[k] for k in sx if net_of(k) == net and bus_y.get(net) is not None
-                                                   and k not in ("vdd", "pd", "nd", "vbp")]
-        c.hwire("met2", min(xs), max(xs), bus_y[net], 0.32)
+            riser(c, centre(box), bus[net], head_y(box))
+            ends[side].append((centre(box), net))
+    for name, net, x in (("cc_p", "in_p", 30.0), ("cc_n", "in_n", width - 30.0)):
+        riser(c, x, top_bus[net], plate[name][3] + 0.6, top="met3")
+        ends["top"].append((x, net))
+    for name, net, x in (("cf_o", "vss", 26.0), ("cf_r", "vss", width - 26.0)):
+        riser(c, x, bottom_bus[net], plate[name][1] - 0.6, top="met3")
+        ends["bottom"].append((x, net))
+    for side, bus in (("top", top_bus), ("bottom", bottom_bus)):
+        for net, y in bus.items():
+            xs = [x for x, n in ends[side] if n == net] + [sx[k] for k in sx if net_of(k) == net
+                                                           and any(p[1] == y for p in taps[k])]
+            c.hwire("met2", min(xs), max(xs), y, 0.32)
 
-    # out and ref up to the top plates of their filter capacitors
-    for name, net, x in (("cf_o", "out", 30.0), ("cf_r", "ref", width - 30.0)):
-        c.hwire("met2", x, [e for e, n in ends if n == net][0], bus_y[net], 0.32)
-        c.stack(x, bus_y[net], "met2", "met4")
-        c.rect("met4", x - 1.0, bus_y[net] - 0.2, x + 1.0, plate[name][1] + 1.0)
-        c.pin(net, "met4", (x - 1.0, plate[name][1] + 0.2, x + 1.0, plate[name][1] + 1.0))
+    # out and ref from their buses up to the top plates of the filter capacitors, and
+    # out to the left edge on met4 over the tail rows, ref below it
+    line = {"out": min(bottom_bus.values()) - 2.0, "ref": min(bottom_bus.values()) - 3.5}
+    for name, net in (("cf_o", "out"), ("cf_r", "ref")):
+        x = [e for e, n in ends["bottom"] if n == net][0]
+        x = x + 2.0 if name == "cf_o" else x - 2.0
+        c.hwire("met2", x, [e for e, n in ends["bottom"] if n == net][0], bottom_bus[net], 0.32)
+        c.stack(x, bottom_bus[net], "met2", "met4")
+        c.rect("met4", x - 1.0, line[net] - 0.5, x + 1.0, plate[name][1] + 1.0)
+        c.hwire("met4", -1.0, x, line[net], 1.0)
+        c.pin(net, "met4", (-1.0, line[net] - 0.5, 0.0, line[net] + 0.5))
 
     for net, name in (("sig_p", "cc_p"), ("sig_n", "cc_n")):
-        x0, y0, x1, y1 = plate[name]
-        c.pin(net, "met4", (x0 + 0.2, y1 - 0.2 - RING, x1 - 0.2, y1 - 0.2))
-    for name in ("vss_r", "vdd", "vbp"):
+        c.pin(net, "met4", ring_side(top_ring[name], "top"))
+    for name in ("vss", "vdd", "vbp"):
         x = sx[name]
-        c.pin(net_of(name), "met3", (x - 0.15, bottom, x + 0.15, bottom + 0.3))
+        c.pin(name, "met3", (x - 0.15, bottom, x + 0.15, bottom + 0.3))
     return c
 
 
@@ -1454,7 +1542,7 @@ def servo(layout):
 
 # MASTER INTEGRATOR
 # reference coupling: capacitor square, bias resistor as l and an even number of legs
-COUPLING = {"cap": 50.0, "bias_res": (500, 16)}
+COUPLING = {"cap": 100.0, "bias_res": (125, 2)}
 
 
 def coupling(layout):
@@ -1462,19 +1550,19 @@ def coupling(layout):
     c = Canvas(layout, "coupling")
     size = COUPLING["cap"]
     length, legs = COUPLING["bias_res"]
-    gap = 23.5
+    gap = 4.0
     vcm_y = -3.0
     ends = []
     for net, ref, x in (("gatep", "refp", 0.0), ("gaten", "refn", size + gap)):
         bottom, top = mim(c, x, 0.0, size, size, 1.0)
         c.pin(ref, "met4", ring_side(top))
-        c.pin(net, "met3", (x + size / 2 - 2.0, size + 0.5, x + size / 2 + 2.0, size + 1.0))
         first, last = resistor(c, x + 3.0, 2.0, legs, length)
         plate_end, vcm_end = (first, last) if net == "gatep" else (last, first)
         px = (plate_end[0] + plate_end[2]) / 2
         c.vwire("met1", px, -0.6, (plate_end[1] + plate_end[3]) / 2, 0.3)
         c.stack(px, (plate_end[1] + plate_end[3]) / 2, "li", "met1")
         c.stack(px, -0.6, "met1", "met3")
+        c.pin(net, "met3", (px - 0.25, -0.85, px + 0.25, -0.35))
         vx = (vcm_end[0] + vcm_end[2]) / 2
         riser(c, vx, vcm_y, (vcm_end[1] + vcm_end[3]) / 2)
         ends.append(vx)
@@ -1492,7 +1580,7 @@ def master_integrator(layout):
     gm_box = gm.box(gm.child.bbox())
     cm_y = gm_box[3] + 20.0 + 34.66
     cm = c.place(build(layout, "cm_array"), 5.0, cm_y)
-    ref = c.place(build(layout, "coupling"), 14.0, -64.0)
+    ref = c.place(build(layout, "coupling"), gm_box[2] + 2.5, 0.0)
     amp = build(layout, "cmfb_amp")
     amp_top = cm_y + 38.0
     cmfb = c.place(amp, -70.0, amp_top + 0.86, mirror_y=True)
@@ -1505,19 +1593,18 @@ def master_integrator(layout):
         c.vwire("met3", x, y_from, y_to, 0.3)
         c.stack(x, y_to, "met3", layer_to)
 
-    # GATES AND REFERENCE
+    # GATES AND REFERENCE, the coupling capacitors to the right of gm_cell
     xs = {net: mid(gm.pin(net))[0] for net in ("ina_p", "inb_p", "ina_n", "inb_n", "vbt", "vss", "vbn")}
-    gate_y = {"gatep": -3.0, "gaten": -4.5}
+    gate_y = {"gatep": -4.5, "gaten": -3.0}
     plate = {net: ref.pin(net) for net in ("gatep", "gaten")}
-    for net, pins, side in (("gatep", ("ina_p", "inb_p"), plate["gatep"][2] - 2.0),
-                            ("gaten", ("ina_n", "inb_n"), plate["gaten"][0] + 2.0)):
-        y = gate_y[net]
+    for net, pins in (("gatep", ("ina_p", "inb_p")), ("gaten", ("ina_n", "inb_n"))):
+        y, side = gate_y[net], mid(plate[net])[0]
         for pin in pins:
             via_down(xs[pin], gm.pin(pin)[1], y)
         c.hwire("met4", min(side, *[xs[p] for p in pins]), max(side, *[xs[p] for p in pins]), y, 1.0)
         c.stack(side, y, "met3", "met4")
         c.vwire("met3", side, plate[net][1], y, 0.3)
-    bottom = ref.box(ref.child.bbox())[1] - 2.0
+    bottom = -10.0
     for net in ("vbt", "vss", "vbn"):
         c.vwire("met3", xs[net], bottom, gm.pin(net)[1], 0.3)
 
@@ -1580,7 +1667,7 @@ def master_integrator(layout):
     c.hwire("met2", rail["vcm"], vx, vy, 0.32)
     c.stack(rail["vcm"], vy, "met2", "met3")
     for i, net in enumerate(("vbn", "vss")):
-        y = bottom + 1.0 + 1.5 * i
+        y = bottom + 1.5 + 1.5 * i
         c.hwire("met4", rail[net], xs[net], y, 1.0)
         for x in (rail[net], xs[net]):
             c.stack(x, y, "met3", "met4")
@@ -1641,79 +1728,84 @@ def tuning_core(layout):
     c = Canvas(layout, "tuning_core")
     mid = lambda box: ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
     master = c.place(build(layout, "master_integrator"), 0.0, 0.0)
-    rect = build(layout, "rectifier")
-    x_rect = -191.0
-    rect_b = c.place(rect, x_rect, 185.0)
-    rect_a = c.place(rect, x_rect, 55.0, mirror_y=True)
-    loop = c.place(build(layout, "vtoi"), -431.0, 129.0)
     m = master.child
+    rect = build(layout, "rectifier")
+    loop_cell = build(layout, "vtoi")
 
-    # rectifier A on the master gates, B on its outputs
-    gatep = master.pin("gatep")
-    y = mid(gatep)[1]
-    c.hwire("met4", -85.0, gatep[0], y, 1.0)
-    c.vwire("met4", -85.0, y, 19.0, 1.0)
-    target = rect_a.pin("sig_p")
-    c.hwire("met4", mid(target)[0], -85.0, 19.0, 1.0)
-    c.vwire("met4", mid(target)[0], target[3] - 1.0, 19.0, 1.0)
-    gaten = master.pin("gaten")
-    c.hwire("met4", rect_a.pin("sig_n")[2] - 2.0, gaten[0], mid(gaten)[1], 1.0)
-    for net, sig in (("outn", "sig_n"), ("outp", "sig_p")):
+    # FLOORPLAN: V-to-I on the left, rectifier A below B between it and the master.
+    # Each rectifier is placed so that its out and ref lines meet the V-to-I ports level.
+    x_rect = -100.0 - rect.bbox()[2]
+    y_loop = -10.0 - loop_cell.bbox()[1]
+    loop = c.place(loop_cell, x_rect - 1.0 - 8.0 - loop_cell.bbox()[2], y_loop)
+    line = {net: mid(rect.pins[net][0][1])[1] for net in ("out", "ref")}
+    port = {net: y_loop + mid(loop_cell.pins[net][0][1])[1] for net in VTOI_PORTS}
+    y_a, y_b = port["a_out"] + line["out"], port["b_out"] - line["out"]
+    for net, y in (("a_ref", y_a - line["ref"]), ("b_ref", y_b + line["ref"])):
+        if abs(y - port[net]) > 1e-6:
+            raise ValueError(f"{net} line at {y} misses the V-to-I port at {port[net]}")
+    rect_a = c.place(rect, x_rect, y_a, mirror_y=True)
+    rect_b = c.place(rect, x_rect, y_b)
+
+    # rectifier outputs straight into the V-to-I ports
+    for net in ("a_out", "a_ref", "b_out", "b_ref"):
+        placed = rect_a if net[0] == "a" else rect_b
+        target = loop.pin(net)
+        start = placed.pin(net[2:])
+        c.hwire("met4", target[2] - 0.5, start[0] + 0.5, mid(start)[1], 1.0)
+
+    # rectifier A on the master gates: each gate line runs left below A, then up into the
+    # top plate of its coupling capacitor
+    for net, sig in (("gatep", "sig_p"), ("gaten", "sig_n")):
+        pin, target = master.pin(net), rect_a.pin(sig)
+        x, y = mid(target)[0], mid(pin)[1]
+        c.hwire("met4", x, pin[2], y, 1.0)
+        c.vwire("met4", x, y, target[3], 1.0)
+
+    # rectifier B on the master outputs: outn onto the right side of its capacitor's top
+    # plate ring, outp over the top of B into the top side of its own
+    top_b = rect_b.box(rect.bbox())[3]
+    for net, sig, x_turn in (("outn", "sig_n", -97.0), ("outp", "sig_p", -95.0)):
         x, y = mid(master.box(m.probes[f"{net}_wire"][1]))
         target = rect_b.pin(sig)
-        tx = target[2] - 2.0 if net == "outn" else mid(target)[0]
-        c.hwire("met4", tx, x, y, 1.0)
-        if net == "outp":
-            c.vwire("met4", tx, target[3] - 1.0, y, 1.0)
+        c.hwire("met4", x_turn, x, y, 1.0)
+        if net == "outn":
+            ring_x, ring_y = target[2] - 0.3, target[1] - CM_SIZES["unit"] / 2
+            c.vwire("met4", x_turn, y, ring_y, 1.0)
+            c.hwire("met4", ring_x, x_turn, ring_y, 1.0)
+        else:
+            c.vwire("met4", x_turn, y, top_b + 2.0, 1.0)
+            c.hwire("met4", mid(target)[0], x_turn, top_b + 2.0, 1.0)
+            c.vwire("met4", mid(target)[0], target[1], top_b + 2.0, 1.0)
 
-    # rectifier outputs to the V-to-I inputs
-    lines = {"a_out": 116.0, "a_ref": 118.0, "b_ref": 124.0, "b_out": 126.0}
-    for net, y in lines.items():
-        placed = rect_a if net[0] == "a" else rect_b
-        px, py = mid(placed.pin(net[2:]))
-        lx = mid(loop.pin(net))[0]
-        c.vwire("met3", lx, y, loop.pin(net)[3], 0.3)
-        c.stack(lx, y, "met3", "met4")
-        c.hwire("met4", lx, px, y, 1.0)
-        c.vwire("met4", px, py, y, 1.0)
-
-    # SUPPLIES AND BIAS on met5, one line per net; each pin reaches its line on met3
-    # The met4 lines between the rectifiers and the V-to-I leave one window (y 118.5 to
-    # 123.5) for a stack, so only vdd is picked up there and the others pass below them.
-    five = {"vdd": 121.0, "vss": 111.5, "vbp": 107.8, "vbn": 104.1, "vctrl": 100.4}
+    # SUPPLIES AND BIAS on met5 between the rectifiers, level with the V-to-I ports
+    rails = ("vdd", "vss", "vbp", "vbn", "vctrl")
     bus = {net: master.pin(net) for net in ("vdd", "vbp", "vctrl")}
-    taps = {net: [] for net in five}
-    for net in ("vdd", "vss", "vbp"):
-        a, b = rect_a.pin(net), rect_b.pin(net)
-        x = mid(a)[0]
-        c.vwire("met3", x, min(a[1], five[net]), b[3], 0.3)
-        taps[net].append(x)
-    for net in ("vbn", "vbp", "vctrl", "vss", "vdd"):
-        box = loop.pin(net)
-        x = mid(box)[0]
-        c.vwire("met3", x, five[net], box[1] + 1.0, 0.3)
-        taps[net].append(x)
-    for net, xs in taps.items():
-        for x in xs:
-            c.stack(x, five[net], "met3", "met5")
-    # master ends: vdd on met4 up into its bus, vbp and vctrl on met3, vss and vbn onto their rails
     ends = {"vdd": -93.0, "vbp": -88.0, "vctrl": -84.0, "vbn": -77.0, "vss": -79.0}
-    for net, x in ends.items():
-        c.hwire("met5", min(taps[net]), x, five[net], 1.6)
-        c.stack(x, five[net], "met4" if net == "vdd" else "met3", "met5")
+    for net in rails:
+        y = port[net]
+        start = loop.pin(net)[2] - 1.0
+        c.stack(start, y, "met4", "met5")
+        c.hwire("met5", start, ends[net], y, 1.6)
+        c.stack(ends[net], y, "met4" if net == "vdd" else "met3", "met5")
+    for net in ("vdd", "vss", "vbp"):
+        for placed in (rect_a, rect_b):
+            x, y = mid(placed.pin(net))
+            c.vwire("met3", x, y, port[net], 0.3)
+            c.stack(x, port[net], "met3", "met5")
+    # master ends: vdd on met4 down into its bus, vbp and vctrl on met3, vss and vbn onto their rails
     c.rect("met4", ends["vdd"] - 0.5, bus["vdd"][1], bus["vdd"][0] + 0.5, bus["vdd"][3])
-    c.vwire("met4", ends["vdd"], five["vdd"], mid(bus["vdd"])[1], 1.0)
+    c.vwire("met4", ends["vdd"], port["vdd"], mid(bus["vdd"])[1], 1.0)
     for net in ("vbp", "vctrl"):
         box = bus[net]
         c.rect("met4", ends[net] - 0.5, box[1], box[0] + 0.5, box[3])
-        c.vwire("met3", ends[net], five[net], mid(box)[1], 0.3)
+        c.vwire("met3", ends[net], port[net], mid(box)[1], 0.3)
         c.stack(ends[net], mid(box)[1], "met3", "met4")
 
     # PORTS
     places = {net: m.pins[net][0] + (master,) for net in
               ("refp", "refn", "vcm", "vbn", "vbt", "vss", "vdp", "vbc", "gatep", "gaten", "outp", "outn")}
     places.update({net: m.probes[net] + (master,) for net in ("vcmfb", "trimp", "trimn", "integ")})
-    for net in lines:
+    for net in ("a_out", "a_ref", "b_out", "b_ref"):
         places[net] = ("met4", rect.pins[net[2:]][0][1], rect_a if net[0] == "a" else rect_b)
     for net in PORTS:
         if net in places:
