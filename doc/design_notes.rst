@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and
-the fix. Figures are from ngspice runs on the schematic (no layout exists yet),
-at the corner named.
+Each entry is a failure met while building the design, with its cause and
+the fix. Figures of the first cut are from ngspice runs on the schematic, at
+the corner named. The second cut, at the end, names its runs.
 
 Transconductor (gm_cell)
 ------------------------
@@ -177,3 +177,85 @@ Testbenches
 - **Bench sources referred to vcm** pulled vcm to 1.7 V through the divider's
   20 kohm. Fix: sources that hold a load cell's outputs are referred to
   ground.
+
+Second cut: mismatch, low supply and layout
+===========================================
+
+Unless marked otherwise, figures in this part come from ``signoff sim`` runs of
+one bench on the schematic with estimated wire loads, at the corner named, and
+mismatch figures from ``tune_ac --corner tt --samples 40``.
+
+Tuning loop under mismatch
+--------------------------
+
+- **The amplitude comparison set the edge spread.** In the first cut the
+  V-to-I input difference at lock was 1.31 mV sigma and the rectifier pair's
+  share 0.81 mV sigma, against a rectified mean of 33 mV, so the master's
+  1 MHz gain error was 5.0% sigma. Fix: a standard-Vt V-to-I quad of
+  1280 um2 per device, with fixed standard-Vt PMOS loads carrying about 70% of
+  the load current so that the lvt mirrors and the NMOS mirror carry little;
+  rectifier followers of 400/2 um with 20/20 um tails. The shares fell to
+  0.37 and 0.38 mV sigma and the edge to 1.69% sigma (40 samples).
+- **Block bench misread the pair offset.** rectifier_pair took the sigma of
+  an absolute value, which is 0.60 of the real sigma, and drove the pair
+  unlike the loop. Fix: a signed figure, and the master's own coupling
+  network and amplitude at the inputs. The bench then read 0.82 mV sigma
+  against 0.81 mV in the loop on the first-cut design.
+- **AC operating point fell back to a transient search.** With the servo
+  integrator free, one mismatch sample found no DC solution, and ngspice's
+  fallback ran with the supply PWL at 0 V, so the sample read a 0.014 MHz
+  edge. Fix: tune_ac holds the servo integrator like vtune and pins the
+  supply at its final level after tuning.
+- **Large followers loaded 4 pF coupling.** 200/4 um followers gave 1.68 pF of
+  input load, 72 mV at the gates and a rectified slope of 0.225. Fix: the
+  coupling capacitors grow with the follower area.
+- **Level followers at another length** sat 8 mV away from the pair, from the
+  threshold's length dependence. Fix: the same L for both.
+- **Slow start with larger coupling.** 16 pF with 0.6 Mohm held vctrl at 0 for
+  20 us, and two samples were unsettled at 150 us. Fix: lower bias resistors,
+  125 kohm on the master gates.
+- **Filter pole near 64 kHz.** The larger V-to-I gates pulled the rectifier
+  filter down and the loop rang (52 to 59 us). Fix: 265 kohm in place of 530.
+- **Settling with a master offset slowed to 72 to 148 us.** Rectifier B's
+  high-pass turns the servo's falling master DC into a difference between its
+  follower gates, which raises the minimum's mean for tens of microseconds.
+  Fix: an input time constant of 0.8 us.
+- **Rectifier B's bias resistors loaded the master.** At 50 kohm they gave
+  1.39 degrees of phase lead at slow_cold. Fix: 150 and 300 kohm with 8 pF,
+  at the cost of a lower rectified slope (0.42 to 0.36).
+- **No model bin** for an NMOS at L = 32 um (the kit stops at 20 um).
+
+Tuning-core layout
+------------------
+
+Each item below was found by the kit's KLayout deck, Magic's rules or LVS in
+``signoff run signoff/tuning_core.toml --only drc,lvs`` or the same checks on
+one cell.
+
+- **A PMOS bias device outside its guard ring** in the V-to-I converter, from
+  a ring sized on an assumed row length. Fix: rings are computed from the
+  drawn rows.
+- **About 1,900 enclosure errors on gate pads** from contacts spread over a
+  pad with too little met1. Fix: one contact per pad.
+- **Lone met3 pads under minimum area** where extending a track also dropped a
+  via. Fix: extension and via are separate steps.
+- **Latch-up rule LU.2 and LU.3**: 32 um PMOS fingers and 70 um NMOS groups
+  had taps only in their ring. Fix: 16 um fingers and tap rows.
+- **A vdd short in the rectifier** from rows with different track counts.
+  Fix: rows align their diffusions with a fixed track order.
+- **Ring spacing.** Rings placed without their own width broke n-well spacing,
+  and a resistor implant sat too close to a ring. Fix: respaced.
+- **An A1 mirror drawn without lvt**, caught by LVS.
+- **Open and shorted nets** that only LVS showed, because touching shapes of
+  one layer merge without a DRC error (for example the C_loop vss strap
+  touching b_out). Fix: each was rerouted.
+- **1.68 pF across C_m from full met4 top-plate sheets**, which Magic counts
+  as wiring capacitance on top of the device. Fix: a 0.6 um met4 ring reaches
+  each top plate, 0.21 pF.
+- **The extraction simulated six times slower than the schematic.** Resistors
+  drawn in 950 straight pieces were 950 devices, each with an inner node, and
+  their joints carried 3,995 wiring capacitors. Fix: each resistor is one bent
+  poly body, drawn 0.1 um longer per bend because Magic reads a bent body
+  short. One core_settle run then took 67 s against 22 s on the schematic; the
+  rest is the transistor fingers.
+
