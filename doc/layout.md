@@ -6,34 +6,37 @@ The tuning core is drawn by one klayout.db script, layout/tuning_core.py. `make 
 
 | Cell | Contents | Size (um) |
 |---|---|---|
-| tuning_core | master_integrator, rectifier A and B, vtoi | 779.5 x 435.8 |
-| master_integrator | gm_cell, cm_array, cmfb_amp, coupling, servo | 428.5 x 435.8 |
+| tuning_core | master_integrator, rectifier A and B, vtoi | 873.8 x 375.1 |
+| master_integrator | gm_cell, cm_array, cmfb_amp, coupling, servo | 440.5 x 375.1 |
 | gm_cell | two gm_half, the triode quad and the tail | 152.5 x 137.7 |
 | gm_half | RGC cascode, A1, loads, C_cmfb, C_rgc | 74.2 x 77.5 |
-| cm_array | C_m units, crossed trim and CMFB compensation capacitors, damping and trim resistors | 145.7 x 177.2 |
-| coupling | reference coupling capacitors, gate bias resistors | 125.5 x 55.6 |
+| cm_array | C_m units, crossed trim and CMFB compensation capacitors, damping and trim resistors | 144.3 x 175.8 |
+| coupling | reference coupling capacitors, gate bias resistors | 206.0 x 105.6 |
 | cmfb_amp | sense pairs in their own p-wells, tails, mirror | 54.2 x 72.6 |
-| servo | amplifier, balance level, output pair, integrator network | 197.5 x 216.3 |
-| rectifier | followers, tail bias, coupling and filter networks | 95.5 x 144.9 |
-| vtoi | input quad, mirrors, cascodes, follower, cloop | 231.4 x 143.0 |
+| servo | amplifier, balance level, output pair, integrator network | 197.5 x 214.3 |
+| rectifier | followers, tail bias, coupling and filter networks | 194.3 x 141.7 |
+| vtoi | input quad, fixed loads, mirrors, cascodes, follower, cloop | 212.4 x 358.2 |
 
-doc/layout.png shows the top cell (`make layout-plot`). The master sits with gm_cell at the bottom, C_m above it and the servo to the right. The reference enters at the bottom through the coupling capacitors, so rectifier A, which reads the gates, is placed beside the bottom of the master and rectifier B beside C_m. The V-to-I converter is on the far left between the rectifiers' outputs.
+doc/layout.png shows the top cell (`make layout-plot`). The master sits with gm_cell at the bottom, C_m above it and the servo to the right. The reference coupling capacitors are placed to the right of gm_cell under the servo, and the gate lines reach them below gm_cell. Rectifier A, which reads the gates, is the lower of the two rectifiers and rectifier B, which reads the master outputs, the upper one. The V-to-I converter is on the far left with C_loop above its devices. The out and ref lines of each rectifier run straight left into the V-to-I ports, and the supplies and biases cross between the two rectifiers on met5.
+
+Inside a rectifier the coupling and filter capacitors form a column on each side, with the bias and midpoint resistors under the coupling capacitors and the output filter resistors under the filter capacitors. The three follower wells stand between the columns, and the tail rows lie below them.
 
 Matching follows the architecture notes:
 
 - C_m is four units in a 2 by 2 array, outn on top of one diagonal and outp on the other. Each top plate is strapped to the bottom plates of its two neighbours with 180 degree symmetry.
 - The master triode quad is one diffusion with the fingers of the two halves in A B B A order on one source and one isolated p-well. The triode pairs are therefore drawn in gm_cell and not in gm_half.
-- The V-to-I input pairs, the PMOS mirror pairs and the NMOS sink mirror are each interdigitated A B B A.
-- The rectifier followers are one well of the level pair between two wells of the minimum pair, each holding both inputs in A B B A order.
+- The V-to-I input pairs are each drawn A B B A with one finger in each diffusion, the two pairs side by side in one row. The fixed loads (two A B B A groups in one diffusion), the PMOS mirror pairs and the NMOS sink mirror are each interdigitated A B B A.
+- The rectifier followers are one well of the level pair between two wells of the minimum pair, each holding both inputs in A B B A order. The two tails are interdigitated A B B A, and the tail diode has the same fingers.
 - Rectifier A is rectifier B mirrored about a horizontal line, so their coupled gates carry the same wiring.
 - Every diffusion ends in a dummy finger whose gate, source and drain are tied to the end region, and every group of devices has its own guard ring.
 
 ## Drawing conventions
 
 - A transistor row is a `Strip`: one diffusion with the source and drain nets of every region and the gate net of every finger. Region nets leave on met2 tracks below the diffusion and gate nets on met2 tracks above it. Strips in one row are drawn with their diffusions bottom-aligned, so tracks of equal rank line up and can be joined by extending one into the other.
-- Between strips, each net has a vertical met3 spine at its own x. A spine drops a via2 only where it meets a track of its own net.
-- met4 joins spines and reaches the MIM top plates. met5 carries the supplies and biases across the top cell, where the met4 lines from the rectifiers to the V-to-I cross the area.
-- A resistor is one poly body bent at alternate ends into vertical 0.35 um legs at 0.6 um pitch, with an even number of legs so that both heads are at the bottom. Magic extracts each body as one device, so the extracted core has exactly the resistors of the schematic. Most of them lie under MIM capacitors.
+- Between strips, each net has a vertical met3 spine at its own x. A spine drops a via2 only where it meets a track of its own net. Where several strips share a row, their tracks of equal rank lie at one height, so a strip drops only to spines inside its own span or in free space beside it. The V-to-I spine and strip positions are chosen for that.
+- Fingers too tall for tap rows to reach (see LU below) are drawn as a split row, one finger in each diffusion with its two dummies and a tap column between diffusions. The tracks of a split row are carried across the columns, so it is wired like one strip. The V-to-I input quad is drawn this way, with 80 um fingers in 25.2 um diffusions.
+- met4 joins spines and reaches the MIM top plates. Every V-to-I port leaves on met4 at its right edge, and the top cell places each rectifier so that its out and ref lines meet those ports level. met5 carries the supplies and biases from the V-to-I over the gap between the rectifiers to the master.
+- A resistor is one poly body bent at alternate ends into vertical 0.35 um legs at 0.6 um pitch, with an even number of legs so that both heads are at one end, the bottom or, for a body drawn mirrored, the top. Magic extracts each body as one device, so the extracted core has exactly the resistors of the schematic. Most of them lie under MIM capacitors.
 - The devices of each cell are sized by a table next to its drawing code, as w, l and fingers. A change that lengthens a strip can collide with its neighbour in the row, which DRC or LVS then reports.
 
 ## Rules and values
@@ -47,13 +50,13 @@ The layer numbers and the first device rules are in ../shared/tool-notes.md. The
 - Magic extracts a bent res_high_po body 0.1 um short for each bend, so each leg is drawn (l + 0.1 (legs - 1)) / legs long and the extracted l equals the schematic's.
 - The poly contact of a gate needs one npc across all the gates of a strip, because separate pieces are closer than the 0.27 um npc spacing.
 - A gate pad with one licon needs its li widened to 0.19 um to reach the 0.0561 um2 li area. met3 pads need 0.5 um squares for the 0.24 um2 met3 area.
-- met5 is 1.6 um wide at a 3.2 um pitch at least, and a via4 stack needs a 2.0 um met5 pad for the 4 um2 area.
-- Every n-diffusion needs a p-tap within 15 um and every p-diffusion an n-tap, so tall groups get tap rows across them.
+- met5 is 1.6 um wide at a 3.2 um pitch at least, and a via4 stack needs a 2.0 um met5 pad for the 4 um2 area, so rails that carry stacks are 4.0 um apart.
+- Every n-diffusion needs a p-tap within 15 um and every p-diffusion an n-tap (LU.2, LU.3). Magic grows the reach from the tap contacts in squares, and only source and drain regions count, not the channels. A region passes when a ring side or tap column is within 15 um along the strip, or when tap rows lie within 15 um above and below it. The track bands put a tap row about 2 to 3 um from the diffusion, so fingers up to 24 um tall pass between tap rows (the V-to-I loads). Taller fingers need a narrow strip, such as the rectifier follower wells (100 um fingers in wells 14 and 23 um wide) or a split row at l = 8 um with one finger per diffusion.
 - Shapes of one layer that touch merge without a DRC error. Two met4 lines that touched shorted vss to b_out, which only LVS found.
 
 ## Checks
 
-Each cell passes the kit's KLayout deck and Magic's full rules with no error. The top cell labels every port of design/tuning_core.spice, among them the nets inside the master and the rectifiers that the benches probe or hold (gatep, gaten, outp, outn, vcmfb, trimp, trimn, integ, a_out, a_ref, b_out and b_ref). `signoff run signoff/tuning_core.toml --only drc,lvs` checks it against that netlist, which is built from the devices-only subcircuits of design/, and LVS matches 142 devices and 24 ports.
+Each cell passes the kit's KLayout deck and Magic's full rules with no error. The top cell labels every port of design/tuning_core.spice, among them the nets inside the master and the rectifiers that the benches probe or hold (gatep, gaten, outp, outn, vcmfb, trimp, trimn, integ, a_out, a_ref, b_out and b_ref). `signoff run signoff/tuning_core.toml --only drc,lvs` checks it against that netlist, which is built from the devices-only subcircuits of design/, and LVS matches 146 devices and 24 ports.
 
 The planted fault tests/faults/quad_crossed_gates.patch swaps the first two gates of the triode quad, so each drain of the quad gets one finger from each input. The patched layout still passes DRC and fails LVS, and `signoff run signoff/tuning_core.toml --only drc,lvs,faults` shows both.
 
@@ -61,15 +64,15 @@ The extracted core (parasitics "c") settles in core_settle like the schematic. T
 
 | Run | Corner | start_level | settle_us | vfinal_v |
 |---|---|---|---|---|
-| core_settle, extracted | tt | 0, 1 | 36.630, 25.787 | 0.36120 |
-| core_settle, schematic | tt | 0, 1 | 32.988, 25.079 | 0.35691 |
-| core_settle, extracted | slow_cold | 0, 1 | 33.342, 21.632 | 0.22705 |
+| core_settle, extracted | tt | 0, 1 | 42.053, 30.717 | 0.36085 |
+| core_settle, schematic | tt | 0, 1 | 39.952, 29.643 | 0.35591 |
+| core_settle, extracted | slow_cold | 0, 1 | 43.038, 39.210 | 0.22657 |
 
-At tt the extracted vctrl settles 4.3 mV above the schematic's, as expected when the loop raises gm to meet the extracted capacitance on the master outputs.
+At tt the extracted vctrl settles 4.9 mV above the schematic's, as expected when the loop raises gm to meet the extracted capacitance on the master outputs.
 
 ## Extraction cost
 
-Magic writes every resistor piece and every transistor finger as a device of its own. The times below are CPU seconds of one ngspice run of the core_settle deck at tt (start_level 0, `rusage all` added), with the schematic neighbours of the bench. The number of time points is the same in every row (15014 or 15015, set by the 10 ns step limit), so the differences come from the size of the circuit.
+Magic writes every resistor piece and every transistor finger as a device of its own. The times below were measured on the first drawn layout, before the V-to-I converter and the rectifiers were resized, and are CPU seconds of one ngspice run of the core_settle deck at tt (start_level 0, `rusage all` added), with the schematic neighbours of the bench. The number of time points is the same in every row (15014 or 15015, set by the 10 ns step limit), so the differences come from the size of the circuit.
 
 | Core netlist | Transistors | Resistors | Equations | Run | Device load | Factorization |
 |---|---|---|---|---|---|---|
@@ -80,4 +83,6 @@ Magic writes every resistor piece and every transistor finger as a device of its
 
 The resistor pieces were the larger part. Each piece carries the kit's head resistor, body and two substrate capacitors and an inner node, and every joint between pieces had its own wiring capacitances (3995 capacitors against 567 now). Bending each resistor into one body halved the run time.
 
-What remains is the transistor fingers, 322 active ones and 126 dummies. The last row is not a layout but Magic's netlist with the fingers of each device summed into one instance, and it shows that about one device per schematic transistor would bring the core within 1.4 times the schematic. Each active finger costs about 0.1 s of device load per run. The dummies cost almost nothing: drawing 64 of them as poly on the field left the device load at 44.9 s, and the changed pivot order made the factorization slower (29.2 s), so that change was not kept. gm_cell holds 188 of the 322 active fingers (the tail 48, the A1 pairs 40, the load cascodes 36 and the loads 24). Reaching twice the schematic's time by wider fingers alone would take about 200 fewer fingers, with strips 50 to 75 um tall in gm_half and a larger core.
+What remains is the transistor fingers, 322 active ones and 126 dummies in that layout. The last row is not a layout but Magic's netlist with the fingers of each device summed into one instance, and it shows that about one device per schematic transistor would bring the core within 1.4 times the schematic. Each active finger costs about 0.1 s of device load per run. The dummies cost almost nothing: drawing 64 of them as poly on the field left the device load at 44.9 s, and the changed pivot order made the factorization slower (29.2 s), so that change was not kept. gm_cell holds 188 of the 322 active fingers (the tail 48, the A1 pairs 40, the load cascodes 36 and the loads 24). Reaching twice the schematic's time by wider fingers alone would take about 200 fewer fingers, with strips 50 to 75 um tall in gm_half and a larger core.
+
+The present layout has 319 active fingers and 144 dummies, 463 transistors in the extraction. The larger V-to-I and rectifier devices were taken with taller fingers rather than more of them. The V-to-I converter went from 57 to 54 active fingers, although it gained the fixed loads and their diode (12 fingers), because the input quad and the load pairs now have half as many. Each rectifier keeps 25. gm_cell is unchanged at 188, the CMFB amplifier has 10 and the servo 17.
