@@ -50,7 +50,7 @@ let pm_least = 1000
 let ugf_least = 0
 let missing = 0
 
-foreach vc 0.2 0.36 0.55
+foreach vc 0.16 0.2 0.28 0.36 0.45 0.55
   alter Vctrl dc = $vc
 
   * A1 TO CASCODE GATE, VOLTAGE THEN CURRENT INJECTION
