@@ -14,6 +14,8 @@
 .param supply_start=0
 .param tone_start=66u
 .param input_cm_offset=0
+.param im3_slope=0
+.csparam im3_slope={im3_slope}
 
 .include benches/harness.spice
 
@@ -26,8 +28,24 @@ vtone2p t1p sigcm dc 0 sin(0 0.075 3.9meg {tone_start})
 vtone1n sign t1n dc 0 sin(0 -0.075 3.8meg {tone_start})
 vtone2n t1n sigcm dc 0 sin(0 -0.075 3.9meg {tone_start})
 vsigcm sigcm vcm dc {input_cm_offset}
-rsigp sigp inp 1k
-rsign sign inn 1k
+
+* TONE STEPS
+* With im3_slope=1 the run goes on to 150 us and the tones step to +1 dB at
+* 96 us and to -1 dB at 126 us. The steps start a whole number of periods of
+* both tones after tone_start, so each added sine is in phase with the tone it
+* scales.
+.param step_up={75m*(pow(10, 0.05)-1)*im3_slope}
+.param step_down={75m*(pow(10, -0.05)-pow(10, 0.05))*im3_slope}
+vup1p sigp_u sigp dc 0 sin(0 {step_up} 3.8meg 96u)
+vup2p sigp_v sigp_u dc 0 sin(0 {step_up} 3.9meg 96u)
+vdown1p sigp_w sigp_v dc 0 sin(0 {step_down} 3.8meg 126u)
+vdown2p sigp_x sigp_w dc 0 sin(0 {step_down} 3.9meg 126u)
+vup1n sign_u sign dc 0 sin(0 {-step_up} 3.8meg 96u)
+vup2n sign_v sign_u dc 0 sin(0 {-step_up} 3.9meg 96u)
+vdown1n sign_w sign_v dc 0 sin(0 {-step_down} 3.8meg 126u)
+vdown2n sign_x sign_w dc 0 sin(0 {-step_down} 3.9meg 126u)
+rsigp sigp_x inp 1k
+rsign sign_x inn 1k
 
 .control
 set num_threads=1
@@ -39,7 +57,11 @@ save v(xdut.xladder.n1n) v(xdut.xladder.n1p) v(xdut.xladder.n2n) v(xdut.xladder.
 save v(xdut.xladder.xota_1.tail) v(xdut.xladder.xota_1.drain_n) v(xdut.xladder.xota_1.drain_p) v(xdut.xladder.xota_2.tail)
 save v(xdut.xladder.xota_2.drain_n) v(xdut.xladder.xota_2.drain_p) v(xdut.xladder.xota_3.tail) v(xdut.xladder.xota_3.drain_n)
 save v(xdut.xladder.xota_3.drain_p) v(xdut.xladder.xota_in.tail) v(xdut.xladder.xota_in.drain_n) v(xdut.xladder.xota_in.drain_p)
-tran 2n 90u 45u 2n
+if im3_slope > 0
+  tran 2n 150u 45u 2n
+else
+  tran 2n 90u 45u 2n
+end
 * TRIODE AND TAIL MARGINS
 * least gate-to-drain voltage of every slave triode device over the window,
 * less its threshold from an operating point at the settled vtune, taken last
@@ -82,13 +104,42 @@ set tran_plot = $curplot
 
 linearize v(outp) v(outn)
 let v = v(outp)-v(outn)
+set source_plot = $curplot
+
+* 45 to 90 us, whose last 20 us are the window with the tones on
+let index_end = 22500
+let time_on = time[0,index_end]
+let v_on = v[0,index_end]
+setplot new
+let time = {$source_plot}.time_on
+let v = {$source_plot}.v_on
+setscale time
 wrdata im3_on.txt v
+
+* 100 to 120 us at +1 dB and 130 to 150 us at -1 dB
+if im3_slope > 0
+  setplot $source_plot
+  let time_up = time[27500,37500]
+  let v_up = v[27500,37500]
+  let time_down = time[42500,52500]
+  let v_down = v[42500,52500]
+  setplot new
+  let time = {$source_plot}.time_up
+  let v = {$source_plot}.v_up
+  setscale time
+  wrdata im3_up.txt v
+  setplot new
+  let time = {$source_plot}.time_down
+  let v = {$source_plot}.v_down
+  setscale time
+  wrdata im3_down.txt v
+end
+setplot $source_plot
 
 * tones-off window, 45 to 65 us, copied into a plot of its own
 let index_end = 10000
 let time_off = time[0,index_end]
 let v_off = v[0,index_end]
-set source_plot = $curplot
 setplot new
 let time = {$source_plot}.time_off
 let v = {$source_plot}.v_off

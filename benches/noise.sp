@@ -24,20 +24,30 @@ rsign vcm inn 1k noisy=0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(vtune)
 tran 5n 80u 0 10n
 meas tran vtune_settled avg v(vtune) from=75u to=80u
 alter vhold dc = $&vtune_settled
 alter rhold 1
 save all
-* the summary argument keeps every device's integrated noise for the shares
+
+* INPUT DENSITY
+* wiltune.post integrates this density from 10 kHz to exactly 4 MHz for the
+* row. The sweep runs past both ends because a decade sweep stops at its last
+* point below the stop frequency. ngspice's inoise_total is not used, because it
+* weights the input density by the output density's slope and reads about 3%
+* high.
+noise v(outp,outn) vsig dec 20 9k 5meg
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
+
+* DEVICE SHARES
+* the summary argument keeps every device's integrated output noise
 noise v(outp,outn) vsig dec 20 10k 4meg 1
-setplot noise2
+setplot noise4
 set width=1000
 print all > noise_devices.txt
-let inoise_uvrms = inoise_total*1e6
-let onoise_uvrms = onoise_total*1e6
-echo "inoise_uvrms = $&inoise_uvrms"
-echo "onoise_uvrms = $&onoise_uvrms"
 .endc
 .end

@@ -184,6 +184,28 @@ def test_off_bin_tone_fails():
         measure.amplitudes(time, np.sin(time), [3.81e6])
 
 
+def polynomial_two_tone(level, order, coefficient, step=5e-9, length=20e-6):
+    time = np.arange(int(round(length / step)) + 1) * step
+    x = level * (np.sin(2 * np.pi * 3.8e6 * time) + np.sin(2 * np.pi * 3.9e6 * time))
+    return measure.two_tone(time, x + coefficient * x**order)
+
+
+@pytest.mark.parametrize("order, coefficient, slope", [(3, 0.05, 2.0), (5, 0.5, 4.0)])
+def test_im3_slope_follows_the_order(order, coefficient, slope):
+    lower = polynomial_two_tone(0.1 * 10**-0.05, order, coefficient)
+    upper = polynomial_two_tone(0.1 * 10**0.05, order, coefficient)
+    assert measure.im3_slope(lower, upper) == pytest.approx(slope, abs=0.02)
+
+
+def test_im3_slope_with_swapped_levels_fails():
+    lower = polynomial_two_tone(0.1 * 10**-0.05, 3, 0.05)
+    upper = polynomial_two_tone(0.1 * 10**0.05, 3, 0.05)
+    with pytest.raises(MeasurementError, match="differ by -2 dB, not 2 dB"):
+        measure.im3_slope(upper, lower)
+    with pytest.raises(MeasurementError, match="differ by 0 dB"):
+        measure.im3_slope(lower, lower)
+
+
 # SETTLING
 
 def jittered_time(stop=200e-6, step=20e-9, seed=3):
@@ -346,6 +368,18 @@ def test_flicker_noise():
     density = np.sqrt(1e-12 / freq)
     expected = np.sqrt(1e-12 * np.log(4e6 / 10e3))
     assert measure.integrate_noise(freq, density, 10e3, 4e6) == pytest.approx(expected, rel=1e-9)
+
+
+def test_input_noise_covers_10_khz_to_4_mhz():
+    freq = log_grid(9e3, 5e6, 20)
+    density = np.full_like(freq, 10e-9)
+    assert measure.input_noise_rms(freq, density) == pytest.approx(10e-9 * np.sqrt(4e6 - 10e3), rel=1e-9)
+
+
+def test_input_noise_needs_the_whole_band():
+    freq = log_grid(10e3, 3.98e6, 20)
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        measure.input_noise_rms(freq, np.full_like(freq, 1e-8))
 
 
 def test_noise_band_outside_sweep_fails():

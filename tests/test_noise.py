@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from wiltune import post
@@ -31,6 +32,20 @@ def plain_sources(total):
     ]
 
 
+def density_file(tmp_path, density, start=9e3, stop=5e6, per_decade=20):
+    """Input density on a decade grid, laid out as ngspice wrdata writes it."""
+    freq = np.logspace(np.log10(start), np.log10(stop), int(round(per_decade * np.log10(stop / start))) + 1)
+    lines = [" frequency       inoise_spectrum"]
+    lines += [f"{f: .8e}  {d: .8e} " for f, d in zip(freq, density(freq))]
+    path = tmp_path / "noise_density.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def white(freq):
+    return np.full_like(freq, 20e-9)
+
+
 def test_groups():
     assert noise_group(MOS.format("xa_md")) == "a1"
     assert noise_group(MOS.format("xt_b")) == "triode"
@@ -52,10 +67,58 @@ def test_shares_known_answer(tmp_path):
 
 def test_post_prints_shares(tmp_path, capsys):
     noise_file(tmp_path, plain_sources(5e-5))
+    density_file(tmp_path, white)
     assert post.main(["noise", "--dir", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "share_a1_pct = 36" in out
     assert "share_triode_pct = 64" in out
+
+
+def post_figure(tmp_path, capsys):
+    code = post.main(["noise", "--dir", str(tmp_path)])
+    captured = capsys.readouterr()
+    assert code == 0, captured.err
+    first = captured.out.splitlines()[0]
+    name, value = first.split(" = ")
+    assert name == "inoise_uvrms"
+    return float(value)
+
+
+@pytest.mark.parametrize("density, expected", [
+    (white, 20e-9 * math.sqrt(4e6 - 10e3)),
+    (lambda freq: np.sqrt(4e-12 / freq), math.sqrt(4e-12 * math.log(400))),
+])
+def test_post_integrates_input_density_over_the_band(tmp_path, capsys, density, expected):
+    noise_file(tmp_path, plain_sources(5e-5))
+    density_file(tmp_path, density)
+    assert post_figure(tmp_path, capsys) == pytest.approx(expected * 1e6, rel=1e-5)
+
+
+@pytest.mark.parametrize("start, stop, message", [
+    (10e3, 3.98e6, "outside the sweep"),
+    (20e3, 5e6, "outside the sweep"),
+])
+def test_post_fails_on_a_short_sweep(tmp_path, capsys, start, stop, message):
+    noise_file(tmp_path, plain_sources(5e-5))
+    density_file(tmp_path, white, start, stop)
+    assert post.main(["noise", "--dir", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_post_fails_without_density(tmp_path, capsys):
+    noise_file(tmp_path, plain_sources(5e-5))
+    assert post.main(["noise", "--dir", str(tmp_path)]) == 1
+    assert "noise_density.txt: missing" in capsys.readouterr().err
+
+
+def test_post_fails_on_garbled_density(tmp_path, capsys):
+    noise_file(tmp_path, plain_sources(5e-5))
+    path = density_file(tmp_path, white)
+    lines = path.read_text().splitlines()
+    lines[30] = lines[30].replace("e-08", "e-0x")
+    path.write_text("\n".join(lines) + "\n")
+    assert post.main(["noise", "--dir", str(tmp_path)]) == 1
+    assert "noise_density.txt: line 31" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("total", [2.5e-5, 1e-4])

@@ -83,6 +83,26 @@ def test_im3(capsys):
     assert result["bin4_off_dbc"] == pytest.approx(20 * np.log10(harmonic / smaller), abs=0.01)
 
 
+def write_cubic(path, level, step=2e-9, length=20e-6, a3=0.2):
+    time = np.arange(int(round(length / step)) + 1) * step
+    x = level * (np.sin(2 * np.pi * 3.8e6 * time) + np.sin(2 * np.pi * 3.9e6 * time))
+    write_wrdata(path, "time", time, "v", x + a3 * x**3)
+
+
+def test_im3_slope(capsys, tmp_path):
+    folder = case_copy(tmp_path, "im3")
+    for name, level in (("im3_up.txt", 0.1 * 10**0.05), ("im3_down.txt", 0.1 * 10**-0.05)):
+        write_cubic(folder / name, level)
+    code, out, err = run(capsys, "im3", folder)
+    assert code == 0, err
+    result = figures(out)
+
+    # a cubic term raises IM3 by 2 dB per dB of tone, less a little compression
+    assert result["im3_slope_db_per_db"] == pytest.approx(2.0, abs=0.03)
+    assert result["im3_up_dbc"] - result["im3_down_dbc"] == pytest.approx(4.0, abs=0.1)
+    assert result["im3_dbc"] == pytest.approx(figures(run(capsys, "im3", CASES / "im3")[1])["im3_dbc"])
+
+
 @pytest.mark.parametrize("bench", ["settle", "startup"])
 def test_settle(capsys, bench):
     code, out, err = run(capsys, bench, CASES / "settle")
@@ -233,6 +253,38 @@ def test_bad_run_fails(capsys, tmp_path, bench, case, files, change, message):
     folder = case_copy(tmp_path, case)
     for name in files:
         change(folder / name)
+    check_failure(capsys, bench, folder, message)
+
+
+def one_step(name):
+    def write(folder):
+        write_cubic(folder / name, 0.1)
+    return write
+
+
+def equal_steps(folder):
+    for name in ("im3_up.txt", "im3_down.txt"):
+        write_cubic(folder / name, 0.1)
+
+
+def swapped_steps(folder):
+    for name, level in (("im3_up.txt", 0.1 * 10**-0.05), ("im3_down.txt", 0.1 * 10**0.05)):
+        write_cubic(folder / name, level)
+
+
+@pytest.mark.parametrize("write, message", [
+    (one_step("im3_up.txt"), "im3_down.txt: missing"),
+    (one_step("im3_down.txt"), "im3_up.txt: missing"),
+    (equal_steps, "im3_up.txt against im3_down.txt: tones differ by 0 dB, not 2 dB"),
+    (swapped_steps, "im3_up.txt against im3_down.txt: tones differ by -2[.0-9]* dB, not 2 dB"),
+])
+def test_bad_slope_run_fails(capsys, tmp_path, write, message):
+    folder = case_copy(tmp_path, "im3")
+    write(folder)
+    check_failure(capsys, "im3", folder, message)
+
+
+def check_failure(capsys, bench, folder, message):
     code, out, err = run(capsys, bench, folder)
     assert code == 1
     assert out == ""

@@ -6,6 +6,8 @@ RIPPLE_EDGE_RATIO = 1.2621  # elliptic prototype, -3 dB edge over ripple edge
 STOPBAND = (12e6, 100e6)
 TONES = (3.8e6, 3.9e6)
 IM3_WINDOW = 20e-6
+IM3_TONE_STEP_DB = 2.0
+NOISE_BAND = (10e3, 4e6)
 REFERENCE_PERIOD = 1e-6
 
 
@@ -210,6 +212,14 @@ def two_tone(time, v, tones=TONES, window=IM3_WINDOW, min_tone=1e-3):
     )
 
 
+def im3_slope(lower, upper, step_db=IM3_TONE_STEP_DB, tolerance_db=0.5):
+    """Rise of IM3 in dBc per dB of tone, from two-tone results at two tone levels."""
+    step = 20 * np.log10(upper.smaller_tone_v / lower.smaller_tone_v)
+    if abs(step - step_db) > tolerance_db:
+        raise MeasurementError(f"tones differ by {step:.3g} dB, not {step_db:g} dB")
+    return (upper.im3_dbc - lower.im3_dbc) / step
+
+
 def bin_dbc(time, v, freq, reference_v, window=IM3_WINDOW):
     level = amplitudes(time, v, [freq], window)[0]
     if level == 0:
@@ -397,6 +407,11 @@ def integrate_noise(freq, density, f_low, f_high):
     segments = np.where(np.abs(slope + 1) < 1e-9, flicker, power_law)
     segments = np.where((band[1:] > 0) & (band[:-1] > 0), segments, trapezoid)
     return float(np.sqrt(np.sum(segments)))
+
+
+def input_noise_rms(freq, density, band=NOISE_BAND):
+    """RMS input noise over the band from an input-referred density in V per root hertz."""
+    return integrate_noise(freq, density, *band)
 
 
 # NOISE SHARES

@@ -8,7 +8,7 @@ import numpy as np
 
 from wiltune import measure
 from wiltune.measure import MeasurementError
-from wiltune.spicedata import read_ac, read_noise_sources, read_tran
+from wiltune.spicedata import read_ac, read_noise_sources, read_spectrum, read_tran
 
 AC_POINTS = 20
 TRAN_POINTS = 100
@@ -47,13 +47,35 @@ def im3(folder, options):
         bin4 = measure.bin_dbc(time_off, v_off, upper_product, result.smaller_tone_v)
     except MeasurementError as error:
         raise _prefixed("im3_off.txt", error)
-    return [
+    figures = [
         ("im3_dbc", result.im3_dbc),
         ("im3_lo_dbc", result.im3_lo_dbc),
         ("im3_hi_dbc", result.im3_hi_dbc),
         ("tone_mv", result.smaller_tone_v * 1e3),
         ("bin4_off_dbc", bin4),
     ]
+
+    # The bench writes the windows at +1 and -1 dB of tone only when asked for the slope.
+    steps = [folder / "im3_up.txt", folder / "im3_down.txt"]
+    if any(path.exists() for path in steps):
+        levels = []
+        for path in steps:
+            time, v, _ = read_tran(path, min_points=TRAN_POINTS)
+            try:
+                levels.append(measure.two_tone(time, v))
+            except MeasurementError as error:
+                raise _prefixed(path.name, error)
+        upper, lower = levels
+        try:
+            slope = measure.im3_slope(lower, upper)
+        except MeasurementError as error:
+            raise _prefixed("im3_up.txt against im3_down.txt", error)
+        figures += [
+            ("im3_up_dbc", upper.im3_dbc),
+            ("im3_down_dbc", lower.im3_dbc),
+            ("im3_slope_db_per_db", slope),
+        ]
+    return figures
 
 
 def settle(folder, options):
@@ -116,12 +138,21 @@ def integrator(folder, options):
 
 
 def noise(folder, options):
+    # The row's figure integrates the input-referred density over the band itself,
+    # not ngspice's inoise_total, which weights it by the output density's slope.
+    freq, density = read_spectrum(folder / "noise_density.txt", "inoise_spectrum",
+                                  min_points=AC_POINTS)
+    try:
+        rms = measure.input_noise_rms(freq, density)
+    except MeasurementError as error:
+        raise _prefixed("noise_density.txt", error)
+
     total, sources = read_noise_sources(folder / "noise_devices.txt")
     try:
         shares = measure.noise_shares(sources, total)
     except MeasurementError as error:
         raise _prefixed("noise_devices.txt", error)
-    return [(f"share_{group}_pct", share) for group, share in shares.items()]
+    return [("inoise_uvrms", rms * 1e6)] + [(f"share_{group}_pct", share) for group, share in shares.items()]
 
 
 BENCHES = {

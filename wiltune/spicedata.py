@@ -127,6 +127,15 @@ def read_tran(path, name=None, min_points=2):
     return data.scale, v, data.values
 
 
+def read_spectrum(path, name=None, min_points=2):
+    """Frequency and one real vector of a noise wrdata file."""
+    data = read_wrdata(path, min_points)
+    density = _one_vector(data, name, "frequency")
+    if np.iscomplexobj(density):
+        raise MeasurementError(f"{data.path.name}: vector is complex, a real density is needed")
+    return data.scale, density
+
+
 def read_noise_sources(path):
     """Integrated output noise per device from ngspice's `print all` of the noise2 plot.
 
