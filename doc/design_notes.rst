@@ -258,4 +258,61 @@ one cell.
   poly body, drawn 0.1 um longer per bend because Magic reads a bent body
   short. One core_settle run then took 67 s against 22 s on the schematic; the
   rest is the transistor fingers.
+- **Tall V-to-I input fingers broke the latch-up rule.** The 160/8 um
+  standard-Vt quad needs 80 um fingers, which cannot reach a tap within 15 um
+  from rows above and below. Fix: each finger in its own diffusion between
+  dummies, with p-tap columns between the diffusions.
+- **ref shorted to vss in a rectifier**, where the ref lead's via stack sat on
+  the vss spine of a bias ring. Fix: the spine moved.
+- **nd split in two in a rectifier.** Gate tracks of strips of different width
+  lie at different heights, so extending one into the other joined nothing.
+  Fix: each gate drops to the nd spine.
+- **met2 and met3 spacing** between pads of neighbouring strips at different
+  track ranks, and between a vdd ring via and a track. Fix: equal ranks and
+  moved vias.
+- **Implant and contact spacing at the V-to-I tap columns**, which stopped
+  short of the ring. Fix: the columns run into the ring as plain tap.
+- **met5 spacing in the top cell (63 errors in Magic, 21 in KLayout)** from
+  rails at 3.2 um pitch with 2.0 um via pads. Fix: 4.0 um pitch.
+- **The extracted core tuned the edge 1.1% high** at tt (4.031 MHz against
+  3.987 MHz with the schematic core, tune_ac at tt), from the layout's
+  capacitance on the master outputs and its finger widths. Fix: the ladder
+  capacitors were scaled together by 0.5% in side length, on the extracted
+  core.
+
+Transconductor at 1.62 V (a stack not adopted yet)
+--------------------------------------------------
+
+The first-cut transconductor fails IM3, DC gain and noise at the low-supply
+corners, and it is still the one in the design. A second stack was built and
+run on the schematic, with master and slave alike and with the first-cut
+tuning loop (``signoff sim`` of each bench at the five corners, no mismatch
+unless stated). It is not adopted, because the drawn master would have to be
+redrawn with it and it still misses one settling row. These runs are the
+recorded attempts behind the pending rows.
+
+- **What changed.** PMOS cascode 900/1.5 um, load 960/2 um and trim 288/2 um
+  (the old cascode sat in triode at the 0.22 V output peaks at fast_hot_1v62),
+  a wider cascode-bias diode, a vcm divider that returns to an lvt diode so
+  that vcm follows the triode threshold, triode devices 7 um wide, an A1 pair
+  of 400 um with a degenerated 36/8 um mirror, a 54-unit tail and a
+  three-unit replica amplifier.
+- **What it gave.** IM3 -42.5 dBc at worst (fast_hot_1v62), -41.1 dBc with the
+  input common mode 25 mV low (slow_cold), -40.6 dBc at worst over 10
+  mismatch samples at tt, DC gain 41.6 dB and excess phase 0.47 degree at
+  worst, noise 182 uVrms at worst (fast_cold_1v62), power 5.92 mW at tt, and
+  the edge within 3.99 to 4.01 MHz at both temperature ends of every corner.
+  The replica loop's margin fell to 45.9 degrees.
+- **Why it is not enough yet.** The larger load puts about 130 pF of gate on
+  vdp, so settle_master_offset at slow_cold from vtune = 0 with a -20 mV
+  offset takes 100.4 us. A3 at two, three and six units, 4.8 and 7 pF of
+  compensation and loads of length 1, 1.5 and 2 were tried. A length-1 load
+  settles in 49 us but loses IM3 at fast_hot_1v62 (-40.0 dBc, and -39.2 dBc
+  with the input common mode 25 mV low).
+- **Failures met on the way.** A fixed vcm ratio could not serve both 1.62 V
+  corners (at 0.61 vdd, slow_cold fell to -39.0 dBc). A 12/8 um A1 mirror
+  with 5 kohm degeneration put A1's reference device in triode at ff, 85 C,
+  which raised the noise to 220 uVrms. A 600 um A1 pair stopped the operating
+  point of tune_ac converging at ff, 1.98 V, -40 C, and the AC run then read
+  a 0.02 MHz edge without an error.
 

@@ -7,9 +7,11 @@ worked concrete cases through it and reported the faults below (R1 to R14). A
 second reading of the architecture and the specification later added S1 to
 S3. The last column says what covers each case
 and what it showed on the first transistor cut. Unless stated otherwise the
-figures come from the whole ``signoff run signoff/wiltune.toml`` recorded in
-the README, on the schematic netlists with estimated wire loads (no layout
-exists yet).
+figures in rows R1 to S3 come from the whole ``signoff run
+signoff/wiltune.toml`` of the first cut (commit 6934e11, three corners), on the
+schematic netlists with estimated wire loads, before any layout existed. Rows
+V1 to W6, at the end, cover the review of that cut and of the revised plan,
+and name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -136,8 +138,9 @@ exists yet).
      - The edge and edge_mismatch rows must run on the whole filter with the
        extracted tuning core in place of its schematic, at the same corners
        and limits.
-     - Not built yet: there is no layout. Listed in signoff/pending with the
-       tuning-core layout.
+     - Covered since the core was drawn: every whole-filter row of the CI run
+       recorded in the README simulates the tuning core extracted from its
+       layout (see W1).
    * - S2
      - The filter input's common mode was undefined, and a source at vdd/2
        leaves ota_in without headroom at 1.62 V.
@@ -151,3 +154,141 @@ exists yet).
      - breaks settle with mismatch
      - The benches inject a 20 mV input-referred master offset of either sign as its equivalent output current. The servo integrates the output difference (not one side against a midpoint, which passed the slow common-mode recovery after power-up to the trims) and has wind-up clamps. Its loop crosses over at 14 to 35 kHz with 49 to 62 degrees, and it changes the master's gain at 1 MHz by under 0.11%.
      - Rows settle_master_offset (23.2 to 66.1 us), startup_master_offset (64.1 to 84.7 us) and master_offset_removed (at most 1.4 mV left) are met at every corner. Before the servo the master output stayed 0.70 to 0.85 V off and the edge moved 2.6% at tt.
+
+Review of the first cut and of the revised plan
+-----------------------------------------------
+
+The first cut was rerun outside CI at the crossings of the specification's
+ranges and over mismatch (V1 to V9), and the plan for the drawn core was read
+against the lock and the sign-off command (W1 to W6). In the last column,
+"CI run" is the clean-clone run recorded in the README (five corners, tuning
+core extracted from its layout, the rest on the schematic), and "40 samples"
+is ``signoff sim signoff/wiltune.toml tune_ac --corner tt --samples 40`` on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, and what it showed
+   * - V1
+     - The edge spread under mismatch is the loop's amplitude comparison:
+       1.24 to 1.47 mV sigma of V-to-I offset and 0.72 to 0.86 mV of
+       rectifier-pair offset against a 33 mV rectified mean.
+     - breaks edge_mismatch
+     - Standard-Vt V-to-I quad of 1280 um2 per device with fixed loads that
+       carry most of the load current; rectifier followers of 400/2 um with
+       long tails; 20 pF reference coupling.
+     - tune_ac prints vtoi_input_mv and the rectifier pair's share in every
+       sample. 40 samples: V-to-I share 1.31 to 0.37 mV sigma, pair share
+       0.81 to 0.38 mV, edge sigma 5.2% to 1.69% (3 sigma 3.80 to 4.20 MHz).
+       Row edge_mismatch in the CI run: mean 4.036 MHz, sigma 0.069 MHz (1.7%), 3 sigma 3.83 to 4.24 MHz, met.
+   * - V2
+     - The rectifier_pair bench read 0.35 mV sigma while the in-loop share
+       was 0.72 to 0.86 mV.
+     - misreads edge_mismatch
+     - The bench drives the pair through the master's own coupling network at
+       the master's amplitude, and prints a signed difference (the sigma of
+       an absolute value is 0.60 of the real one).
+     - On the first-cut circuit the bench then read 0.82 mV sigma against
+       0.81 mV in the loop. Row rectifier_pair_offset in the CI run:
+       0.41 mV sigma over 20 samples, met.
+   * - V3
+     - At 1.62 V and 85 C the transconductor runs out of headroom (IM3 -31.8
+       dBc, DC gain 34.4 dB) and the V-to-I static error is 18 nA.
+     - breaks im3, integrator_dc_gain
+     - Corners fast_hot_1v62 and fast_cold_1v62 in the lock. The V-to-I
+       mirrors carry little current now. A transconductor stack for the
+       low supply was run on the schematic but is not adopted yet (design
+       notes, second cut).
+     - Row vtoi_static_error met at every corner (0.5 to 2.8 nA, vtoi_sweep
+       at each corner on the schematic). Rows im3, im3_input_cm and
+       integrator_dc_gain are missed at fast_hot_1v62 in the CI run and
+       listed in signoff/pending: IM3 -31.8 dBc, IM3 with the input common mode 25 mV low -31.2 dBc and DC gain 34.4 dB, all at fast_hot_1v62.
+   * - V4
+     - Noise is 228 uVrms at ff, 1.62 V, -40 C, where the loop tunes Vds
+       down and A1's noise gain rises.
+     - breaks noise
+     - Not fixed; it comes with the stack redesign.
+     - Row noise in the CI run: 219.9 uVrms at fast_cold_1v62 (141.0 to 219.9 over the corners), missed. Listed.
+   * - V5
+     - CMRR is 36.6 to 64.7 dB over 20 mismatch samples, not the 234 dB of
+       the symmetric schematic.
+     - misreads cmrr
+     - The locked stretch row runs on 20 samples, each judged.
+     - Stretch row cmrr in the CI run: 41.4 to 63.5 dB over the 20 samples, met.
+   * - V6
+     - With mismatch, IM3 at tt reads -36.5 dBc in one sample of five.
+     - breaks im3 on real parts
+     - Project row im3_mismatch on 10 fixed-seed samples at tt. The margin
+       that holds under mismatch comes with the stack redesign.
+     - Row im3_mismatch in the CI run: -43.6 to -39.9 dBc over the 10 samples, one sample missed. Listed.
+   * - V7
+     - IM3 rises 3.1 dB per dB of tone, so fifth-order terms matter.
+     - thin margin on im3
+     - im3 can add windows 1 dB either side of the tones; the stretch row
+       im3_slope prints the slope at tt.
+     - Stretch row im3_slope in the CI run: 3.29 dB per dB at tt, missed (stretch, gates nothing).
+   * - V8
+     - The noise sweep stopped at 3.98 MHz, and inoise_total is about 3%
+       above the integral of the input density.
+     - misreads noise (small)
+     - The noise figure is the integral of the input-referred density from
+       10 kHz to exactly 4 MHz.
+     - noise bench and its tests in tests/test_noise.py.
+   * - V9
+     - A 20-sample sigma is uncertain by about two times, and mismatch draws
+       follow instance order.
+     - misjudges edge_mismatch
+     - Every loop change was judged on 40 samples before the 20-sample row.
+     - 40 samples as in V1. The devices-only split of the core's cells dealt
+       new draws, so the 20-sample row was judged again in the CI run.
+   * - W1
+     - Nets probed or held inside the core are renamed in the extraction.
+     - breaks tune_ac; misreads integrator_dc_gain
+     - Every such net (master gates, outputs, CMFB output, trims, servo
+       integrator node, the four rectifier outputs) is a port of
+       tuning_core and a net of the top level, and is labelled in the
+       layout. The benches probe xdut.master_outp and the like.
+     - tune_ac and integrator ran on the extracted core before its layout key
+       landed, and every whole-filter row of the CI run used it. No bench yet
+       checks that a hold moves its node; an unconnected hold would show as a
+       servo level near 0 V in the printed servo_settled.
+   * - W2
+     - The core's leaf cells carry ideal wire-load capacitors, which LVS
+       refuses.
+     - blocks tuning-core LVS
+     - Devices-only subcircuits (gm_half_devices, gm_cell_devices,
+       cmfb_amp_devices, rectifier_devices, vtoi_devices) beside wrappers
+       with the loads; servo and master_integrator lost their loads.
+     - ``signoff run signoff/tuning_core.toml``: LVS matches 146 devices and
+       24 ports.
+   * - W3
+     - model_agreement cannot catch a slip that moves model and transistors
+       alike.
+     - model fault uncatchable
+     - A project row on the model's IM3 comes with the model.
+     - Not built yet; the model is listed in signoff/pending.
+   * - W4
+     - 5.76 mW left 0.24 mW, too little for more A1 current.
+     - breaks power or noise
+     - Power is kept (5.75 mW at tt); the noise fix is not done.
+     - Row power in the CI run: 5.75 mW at tt, met.
+   * - W5
+     - Five corners, the drawn core and more samples bring CI near 30
+       minutes.
+     - CI over 30 minutes
+     - ripple_input_cm, im3_input_cm and startup_master_offset run at tt and
+       the corner that binds, with the reason in the row.
+     - CI time per configuration in the README: 3222 s in all, over the 30-minute aim (about 6 minutes for the tuning core, 49 for wiltune).
+   * - W6
+     - The loop benches swept vctrl over 0.2 to 0.55 V, but the loop tunes
+       0.18 V at fast_cold_1v62.
+     - misses a stability case
+     - cmfb_loop, rgc_loop and replica_loop sweep 0.16 to 0.55 V.
+     - Rows in the CI run: CMFB 59.5 to 66.0, RGC 60.8 to 62.2 and replica 78.5 to 81.7 degrees over the five corners, met.
+

@@ -39,57 +39,70 @@ pseudo-differential one and no phase-tuning loop.
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 With the input common mode off vcm, the passband gain moves by about
-0.02 dB per mV (+0.49 and -0.48 dB at -25 and +25 mV, tune_ac at tt in the run
-below, schematic), because the triode gm of ota_in follows its gate common
-mode.
+0.02 dB per mV (+0.49 and -0.49 dB at -25 and +25 mV, tune_ac at tt in the run
+below), because the triode gm of ota_in follows its gate common mode.
 
 ## Results
 
 The table below is signoff's spec/table.md from the whole `signoff run
-signoff/wiltune.toml` of the clean-clone CI run of commit 6934e11 (later
-commits change only documents), on the schematic
-netlists with estimated wire loads (no layout exists yet, so no figure comes
-from an extracted layout). The edge, IM3, noise, power and DC-gain rows are met
-with small margins (IM3 0.7 dB, noise 5 uV, power 0.24 mW, DC gain 2.3 dB).
-Every row that is not met is listed with its reason in signoff/pending, and
-`SIGNOFF OPEN` is the expected verdict until the model and the tuning-core
-layout are built and the mismatch rows are met.
+signoff/wiltune.toml` of the clean-clone CI run of commit b4475fd (later
+commits change only documents). Every whole-filter bench in it simulates the
+tuning core extracted from its layout (capacitance only); the ladder, bias and
+replica bias are schematic netlists with estimated wire loads, and the block
+benches (rectifier_pair, vtoi_sweep and the three loop benches) use the
+schematic cells. signoff marks a row "on the schematic" while any block in it
+is a schematic. In the same run `signoff run signoff/tuning_core.toml` signed
+off the drawn core alone with `SIGNOFF PASS`: zero DRC errors in the kit's
+KLayout deck and in Magic, an LVS match, core_settle on the extraction (30.7 to
+55.4 us from either rail over the five corners) and the planted layout fault
+caught.
+
+The edge is held at every corner and under mismatch (20 samples, sigma 1.7%).
+The transconductor is still the first cut, which runs out of headroom at
+1.62 V: IM3, its mismatch and input common-mode rows, the integrator's DC gain
+and excess phase, and noise are missed at the low-supply corners. Every row
+that is not met is listed with its reason in signoff/pending, and
+`SIGNOFF OPEN` is the expected verdict until the transconductor stack for the
+low supply and the model are done.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB edge after power-up tuning, typical corner | at least 3.68, at most 4.32 | 3.9981 | MHz | tt | 3.9981 | 3.9981 | met on the schematic |
-| -3 dB edge after power-up tuning, every corner at both ends of the temperature range | at least 3.68, at most 4.32 | 3.9766 | MHz | slow_cold temp=85 | 3.9766 | 4.0091 | met on the schematic |
-| -3 dB edge after power-up tuning, mean and 3 sigma of fixed-seed mismatch samples | at least 3.68, at most 4.32 | 4.7622 | MHz | tt, 3sigma of 20 samples | 3.3976 | 4.7622 | missed on the schematic |
-| passband ripple | at most 1 | 0.38094 | dB | slow_cold | 0.35855 | 0.38094 | met on the schematic |
-| attenuation from 12 to 100 MHz below the passband gain | at least 30 | 40.285 | dB | slow_cold | 40.285 | 40.58 | met on the schematic |
-| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each, loop running | at most -40 | -40.707 | dBc | slow_cold | -42.084 | -40.707 | met on the schematic |
-| input-referred noise of the filter, 10 kHz to 4 MHz, rms | at most 200 | 194.61 | uV | fast_hot | 147.75 | 194.61 | met on the schematic |
-| total power, filter and tuning | at most 6 | 5.7559 | mW | tt | 5.7559 | 5.7559 | met on the schematic |
-| vctrl within 2 mV of its final mean, averaged over one reference period, from either rail | at most 100 | 53.447 | us | fast_hot start_level=0 | 20.416 | 53.447 | met on the schematic |
-| vctrl within 2 mV of its final mean, averaged over one reference period, from a supply ramp | at most 100 | 56.495 | us | fast_hot | 45.178 | 56.495 | met on the schematic |
-| phase margin of the common-mode feedback loop | at least 45 | 61.527 | deg | fast_hot | 61.527 | 65.967 | met on the schematic |
-| phase margin of the regulated-gate cascode loops | at least 45 | 60.827 | deg | slow_cold | 60.827 | 62.235 | met on the schematic |
-| phase margin of the replica bias loop | at least 45 | 79.311 | deg | fast_hot | 79.311 | 81.69 | met on the schematic |
-| DC gain of every integrator, the lowest | at least 40 | 42.332 | dB | fast_hot | 42.332 | 44.906 | met on the schematic |
-| magnitude of the excess phase of every integrator at its unity-gain frequency, the largest | at most 1 | 0.46324 | deg | slow_cold | 0.37967 | 0.46324 | met on the schematic |
+| -3 dB edge after power-up tuning, typical corner | at least 3.68, at most 4.32 | 4.0008 | MHz | tt | 4.0008 | 4.0008 | met on the schematic |
+| -3 dB edge after power-up tuning, every corner at both ends of the temperature range | at least 3.68, at most 4.32 | 3.9322 | MHz | fast_hot_1v62 temp=85 | 3.9322 | 4.0296 | met on the schematic |
+| -3 dB edge after power-up tuning, mean and 3 sigma of fixed-seed mismatch samples | at least 3.68, at most 4.32 | 4.2439 | MHz | tt, 3sigma of 20 samples | 3.8289 | 4.2439 | met on the schematic |
+| passband ripple | at most 1 | 0.41844 | dB | fast_cold_1v62 | 0.26766 | 0.41844 | met on the schematic |
+| attenuation from 12 to 100 MHz below the passband gain | at least 30 | 40.261 | dB | slow_cold | 40.261 | 40.557 | met on the schematic |
+| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each, loop running | at most -40 | -31.846 | dBc | fast_hot_1v62 | -42.106 | -31.846 | missed on the schematic |
+| input-referred noise of the filter, 10 kHz to 4 MHz, rms | at most 200 | 219.87 | uV | fast_cold_1v62 | 141.03 | 219.87 | missed on the schematic |
+| total power, filter and tuning | at most 6 | 5.7518 | mW | tt | 5.7518 | 5.7518 | met on the schematic |
+| vctrl within 2 mV of its final mean, averaged over one reference period, from either rail | at most 100 | 55.363 | us | fast_hot start_level=0 | 30.717 | 55.363 | met on the schematic |
+| vctrl within 2 mV of its final mean, averaged over one reference period, from a supply ramp | at most 100 | 50.013 | us | slow_cold | 32.113 | 50.013 | met on the schematic |
+| phase margin of the common-mode feedback loop | at least 45 | 59.499 | deg | fast_cold_1v62 | 59.499 | 65.967 | met on the schematic |
+| phase margin of the regulated-gate cascode loops | at least 45 | 60.827 | deg | slow_cold | 60.827 | 62.245 | met on the schematic |
+| phase margin of the replica bias loop | at least 45 | 78.481 | deg | fast_cold_1v62 | 78.481 | 81.69 | met on the schematic |
+| DC gain of every integrator, the lowest | at least 40 | 34.379 | dB | fast_hot_1v62 | 34.379 | 44.998 | missed on the schematic |
+| magnitude of the excess phase of every integrator at its unity-gain frequency, the largest | at most 1 | 1.2224 | deg | fast_hot_1v62 | 0.51634 | 1.2224 | missed on the schematic |
 | magnitude of the model edge error against the transistor edge at the same corner | at most 2 |  | % |  |  |  | not measured |
 | one tone's rms at -40 dBc IM3 against integrated noise, from the model | at least 60 |  | dB |  |  |  | not measured (stretch) |
-| common-mode rejection at the edge | at least 40 | 233.88 | dB | tt | 233.88 | 245.59 | met on the schematic (stretch) |
-| passband ripple with the input common mode 25 mV either side of the vcm pin | at most 1 | 0.38112 | dB | slow_cold input_cm_offset=0.025 | 0.35835 | 0.38112 | met on the schematic |
-| IM3 with the input common mode 25 mV either side of the vcm pin | at most -40 | -38.135 | dBc | slow_cold input_cm_offset=-0.025 | -43.854 | -38.135 | missed on the schematic |
-| -3 dB edge with the reference common mode 50 mV either side of vcm | at least 3.68, at most 4.32 | 3.9981 | MHz | tt ref_cm_offset=-0.05 | 3.9981 | 3.9981 | met on the schematic |
-| V-to-I output current at zero input, vtune 0.7 to 1.1 V, largest magnitude | at most 10 | 4.4204 | nA | slow_cold | 2.493 | 4.4204 | met on the schematic |
-| rectified mean per peak amplitude around 100 mV, the slope the loop gain is sized on | at least 0.3 | 0.38916 | mV/mV | fast_hot | 0.38916 | 0.48354 | met on the schematic |
-| difference of the two rectifiers' means at equal amplitude, sigma of fixed-seed mismatch samples | at most 0.6 | 0.35034 | mV | tt, sigma of 20 samples | 0.35034 | 0.35034 | met on the schematic |
-| vctrl settling from either rail with a 20 mV master input offset of either sign | at most 100 | 66.075 | us | fast_hot master_offset=-0.02 start_level=0 | 23.16 | 66.075 | met on the schematic |
-| vctrl settling from a supply ramp with a 20 mV master input offset of either sign | at most 100 | 84.741 | us | slow_cold master_offset=0.02 | 64.064 | 84.741 | met on the schematic |
-| master output DC difference after settling, with a 20 mV master input offset of either sign | at most 20 | 1.3982 | mV | tt master_offset=0.02 start_level=0 | 0.011971 | 1.3982 | met on the schematic |
+| common-mode rejection at the edge, every one of the fixed-seed mismatch samples | at least 40 | 41.364 | dB | tt sample 20 | 41.364 | 63.481 | met on the schematic (stretch) |
+| passband ripple with the input common mode 25 mV either side of the vcm pin | at most 1 | 0.41862 | dB | fast_cold_1v62 input_cm_offset=0.025 | 0.36365 | 0.41862 | met on the schematic |
+| IM3 with the input common mode 25 mV either side of the vcm pin | at most -40 | -31.184 | dBc | fast_hot_1v62 input_cm_offset=-0.025 | -43.897 | -31.184 | missed on the schematic |
+| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each, every one of the fixed-seed mismatch samples | at most -40 | -39.854 | dBc | tt sample 8 | -43.642 | -39.854 | missed on the schematic |
+| rise of IM3 in dBc per dB of tone, from tones 1 dB either side of 300 mVpp | at most 3 | 3.2873 | dB/dB | tt im3_slope=1 | 3.2873 | 3.2873 | missed on the schematic (stretch) |
+| -3 dB edge with the reference common mode 50 mV either side of vcm | at least 3.68, at most 4.32 | 4.0008 | MHz | tt ref_cm_offset=-0.05 | 4.0008 | 4.0008 | met on the schematic |
+| V-to-I output current at zero input, vtune 0.7 to 1.1 V, largest magnitude | at most 10 | 2.7862 | nA | fast_hot_1v62 | 0.50726 | 2.7862 | met on the schematic |
+| rectified mean per peak amplitude around 100 mV, the slope the loop gain is sized on | at least 0.3 | 0.32269 | mV/mV | fast_hot | 0.32269 | 0.42857 | met on the schematic |
+| difference of the two rectifiers' means at equal amplitude, sigma of fixed-seed mismatch samples | at most 0.6 | 0.40932 | mV | tt, sigma of 20 samples | 0.40932 | 0.40932 | met on the schematic |
+| vctrl settling from either rail with a 20 mV master input offset of either sign | at most 100 | 62.762 | us | slow_cold master_offset=0.02 start_level=0 | 27.633 | 62.762 | met on the schematic |
+| vctrl settling from a supply ramp with a 20 mV master input offset of either sign | at most 100 | 80.308 | us | slow_cold master_offset=0.02 | 53.513 | 80.308 | met on the schematic |
+| master output DC difference after settling, with a 20 mV master input offset of either sign | at most 20 | 11.21 | mV | fast_hot_1v62 master_offset=-0.02 start_level=1 | 0.086191 | 11.21 | met on the schematic |
 
 ![Response after power-up tuning at tt](doc/response.png)
 
 ![vctrl during power-up tuning at tt](doc/vctrl.png)
 
-Both plots are written by `make plots` (tune_ac at tt, schematic).
+Both plots are written by `make plots` (tune_ac at tt, with the tuning core
+extracted from its layout).
 
 ## Tuning-core layout
 
@@ -108,6 +121,8 @@ The view is written by `make layout-plot`.
   last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF
   OPEN` means that everything that failed is listed in signoff/pending.
 - ngspice 45 and the SKY130 PDK under `$PDK_ROOT`.
+- KLayout's Python module (`$PYTHON_EXE`, else python3) for `make layout`,
+  and Magic and Netgen, which signoff runs for DRC, LVS and extraction.
 - Python 3 and make. `make run` and `make test` install the Python packages
   of requirements.txt (numpy, pytest, matplotlib) themselves, so these two
   commands are all the set-up a fresh machine needs.
@@ -121,10 +136,16 @@ The view is written by `make layout-plot`.
 | `make sim BENCH=settle CORNER=tt` | one bench at one corner while designing |
 | `make layout` | draws the tuning core into build/layout/tuning_core.gds (doc/layout.md) |
 | `make layout-plot` | draws the tuning core and writes doc/layout.png |
+| `make crossings` | every bench once at the crossing corners of signoff/crossings/wiltune.toml, outside CI |
 
 CI (`.ci/run`) installs what it uses, runs `make test` and prints
-signoff/pending. One whole run on a clean clone took 390 s (6.5 minutes) on
-8 cores, almost all of it in signoff's spec check.
+signoff/pending. The clean-clone run of commit b4475fd took 3222 s (54
+minutes) on 8 cores, over the 30 minutes that CI aims at: about 6 minutes for
+signoff/tuning_core.toml (DRC, LVS, extraction, ten core_settle runs and the
+layout fault) and 49 minutes for signoff/wiltune.toml, almost all of it the
+spec check (2879 s). The whole-filter benches run about three times slower on
+the extracted core than on the schematic, mostly from its 319 transistor
+fingers.
 
 ## Layout of the repository
 
@@ -134,6 +155,6 @@ signoff/pending. One whole run on a clean clone took 390 s (6.5 minutes) on
 | benches/ | ngspice testbench decks; harness.spice is the shared supply, reference and load |
 | wiltune/ | measurement code used by the benches' post scripts (edge, ripple, attenuation, IM3, settling, integrators, noise shares) |
 | tests/ | pytest tests, their input decks in tests/cases/ and the planted fault in tests/faults/ |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| signoff/ | the sign-off configurations (wiltune, and tuning_core for the drawn core), the copies of the locked limits, the pending list and the crossing corners |
+| doc/ | design review table, design notes, layout notes and plots |
 | layout/ | the klayout.db script that draws the tuning core, and the script of its view in doc/layout.png |
