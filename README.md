@@ -156,5 +156,5 @@ fingers.
 | wiltune/ | measurement code used by the benches' post scripts (edge, ripple, attenuation, IM3, settling, integrators, noise shares) |
 | tests/ | pytest tests, their input decks in tests/cases/ and the planted fault in tests/faults/ |
 | signoff/ | the sign-off configurations (wiltune, and tuning_core for the drawn core), the copies of the locked limits, the pending list and the crossing corners |
-| doc/ | design review table, design notes, layout notes and plots |
+| doc/ | design review table, design notes, crossings table, layout notes and plots |
 | layout/ | the klayout.db script that draws the tuning core, and the script of its view in doc/layout.png |
