@@ -15,13 +15,13 @@ Vctrl vctrl 0 0.36
 Xreplica vcm vctrl vdp vdp vbn vbp vbc vbt vdd 0 replica_bias
 
 * CELL FROM TWO HALVES, LOOP BROKEN ON THE OUT_N SIDE
-Xhalf_n outn vctrl a1n gaten vdp trim drain_n pnode_n a1s_n a1m_n vbp vbc vdd 0 gm_half_devices
-Xhalf_p outp vctrl gatep gatep vdp trim drain_p pnode_p a1s_p a1m_p vbp vbc vdd 0 gm_half_devices
-XT_an drain_n vcm tail tail sky130_fd_pr__nfet_01v8_lvt w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XT_bn drain_n vcm tail tail sky130_fd_pr__nfet_01v8_lvt w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XT_ap drain_p vcm tail tail sky130_fd_pr__nfet_01v8_lvt w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XT_bp drain_p vcm tail tail sky130_fd_pr__nfet_01v8_lvt w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XM_tail tail vbt 0 0 sky130_fd_pr__nfet_01v8 w=768 l=1 nf=48 ad=111.36 as=116.0 pd=781.92 ps=814.5
+Xhalf_n outn vctrl a1n gaten vdp trim drain_n pnode_n a1s_n a1m_n a1md_n a1mo_n vbp vbc vdd 0 gm_half_devices
+Xhalf_p outp vctrl gatep gatep vdp trim drain_p pnode_p a1s_p a1m_p a1md_p a1mo_p vbp vbc vdd 0 gm_half_devices
+XT_an drain_n vcm tail tail sky130_fd_pr__nfet_01v8_lvt w=7 l=1.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XT_bn drain_n vcm tail tail sky130_fd_pr__nfet_01v8_lvt w=7 l=1.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XT_ap drain_p vcm tail tail sky130_fd_pr__nfet_01v8_lvt w=7 l=1.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XT_bp drain_p vcm tail tail sky130_fd_pr__nfet_01v8_lvt w=7 l=1.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM_tail tail vbt 0 0 sky130_fd_pr__nfet_01v8 w=864 l=1 nf=54 ad=125.28 as=129.92 pd=879.66 ps=912.24
 Vprobe1 a1n gaten dc 0 ac 0
 Iprobe1 0 gaten dc 0 ac 0
 Cw_tail tail 0 20f
@@ -34,6 +34,10 @@ Cw_a1s_n a1s_n 0 13f
 Cw_a1s_p a1s_p 0 13f
 Cw_a1m_n a1m_n 0 13f
 Cw_a1m_p a1m_p 0 13f
+Cw_a1md_n a1md_n 0 12f
+Cw_a1md_p a1md_p 0 12f
+Cw_a1mo_n a1mo_n 0 12f
+Cw_a1mo_p a1mo_p 0 12f
 
 * LOADS AND CMFB
 Xcmfb outp outn vcm trim vbn vdd 0 cmfb_amp

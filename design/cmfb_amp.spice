@@ -10,8 +10,8 @@ XT_p src_p vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 XT_n src_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS unit
 
 * MIRROR
-XM_d dsum dsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ near the load's density, so dsum sits near vcmfb and the systematic offset stays under 1.3 mV
-XM_o vcmfb dsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ same as XM_d
+XM_d dsum dsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ near the load's density, so dsum sits near vcmfb and the systematic offset stays under 1.3 mV
+XM_o vcmfb dsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ same as XM_d
 .ends cmfb_amp_devices
 
 * WITH WIRE LOADS

@@ -11,7 +11,7 @@ xrbn gaten vcm vss sky130_fd_pr__res_high_po_0p35 l=125 $ same as xrbp
 
 * INTEGRATOR
 xgm gatep gaten gatep gaten outp outn vctrl vdp trimp trimn vbn vbp vbc vbt vdd vss
-+ tail gate_n gate_p drain_n drain_p pnode_n pnode_p a1s_n a1s_p a1m_n a1m_p gm_cell_devices
++ tail gate_n gate_p drain_n drain_p pnode_n pnode_p a1s_n a1s_p a1m_n a1m_p a1md_n a1md_p a1mo_n a1mo_p gm_cell_devices
 xcmfb outp outn vcm vcmfb vbn vdd vss src_p src_n dsum cmfb_amp_devices
 
 * TRIM SPLIT

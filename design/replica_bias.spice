@@ -1,15 +1,15 @@
 .subckt replica_bias vcm vctrl vdp load_gate vbn vbp vbc vbt vdd vss
 
 * QUARTER HALF CELL
-XT_a rdrain vcm rtail rtail sky130_fd_pr__nfet_01v8_lvt w=2.25 l=1.5 ad=0.65 as=0.65 pd=5.08 ps=5.08 $ quarter of the cell triode pair
-XT_b rdrain vcm rtail rtail sky130_fd_pr__nfet_01v8_lvt w=2.25 l=1.5 ad=0.65 as=0.65 pd=5.08 ps=5.08 $ same as XT_a
-XM_tail rtail vbt vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ quarter of half the cell tail
+XT_a rdrain vcm rtail rtail sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1.5 ad=0.51 as=0.51 pd=4.08 ps=4.08 $ quarter of the cell triode pair
+XT_b rdrain vcm rtail rtail sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1.5 ad=0.51 as=0.51 pd=4.08 ps=4.08 $ same as XT_a
+XM_tail rtail vbt vss vss sky130_fd_pr__nfet_01v8 w=108 l=1 nf=4 ad=15.66 as=23.49 pd=109.16 ps=163.74 $ quarter of half the cell tail
 XMC rout rgate rdrain vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of the cell cascode
-XP_cas rout vbc rpnode vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ quarter of the cell cascode
-XP_load rpnode load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of the cell load
+XP_cas rout vbc rpnode vdd sky130_fd_pr__pfet_01v8_lvt w=225 l=1.5 ad=65.25 as=65.25 pd=450.58 ps=450.58 $ quarter of the cell cascode
+XP_load rpnode load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=69.60 as=69.60 pd=480.58 ps=480.58 $ quarter of the cell load
 * The trim copy shares the load gate. Cell trims have the load's length and density, so
 * every CMFB amplifier settles with its output near vdp, in the middle of its range.
-XP_trim rpnode load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ quarter of the cell trim
+XP_trim rpnode load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=2 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ quarter of the cell trim
 
 * REPLICA A1
 XA_tail a1s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one vbp unit, offset is taken up by the CMFB
@@ -21,9 +21,9 @@ XA_mo rgate a1m vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 * A3
 XB_x b3m rout b3s b3s sky130_fd_pr__nfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low gm sets the loop bandwidth
 XB_r vdp vcm b3s b3s sky130_fd_pr__nfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XB_x
-XB_tail b3s vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS unit
-XB_md b3m b3m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output reaches vdd less 0.15 V at fast_hot
-XB_mo vdp b3m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as XB_md
+XB_tail b3s vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three NMOS units, so that vdp slews the 130 pF of load gates while the loop tunes
+XB_md b3m b3m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ output reaches vdd less 0.15 V at fast_hot
+XB_mo vdp b3m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as XB_md
 
 * POLE SPLITTING
 * The capacitor goes to load_gate, not vdp, so that a break between the two cuts both
