@@ -218,10 +218,14 @@ class Strip:
     def __init__(self, kind, w, l, regions, gates, lvt=False, dummy=True, below=None, above=None):
         self.kind, self.w, self.l, self.lvt = kind, w, l, lvt
         self.regions, self.gates = list(regions), list(gates)
-        if dummy:
-            # end fingers with gate, source and drain on the end region's net
-            self.gates = [None] + self.gates + [None]
-            self.regions = [self.regions[0]] + self.regions + [self.regions[-1]]
+        # end fingers with gate, source and drain on the end region's net; "left" or "right"
+        # puts one only at that end, for a matched array split over several diffusions
+        if dummy in (True, "left"):
+            self.gates = [None] + self.gates
+            self.regions = [self.regions[0]] + self.regions
+        if dummy in (True, "right"):
+            self.gates = self.gates + [None]
+            self.regions = self.regions + [self.regions[-1]]
         order = lambda items: sorted(set(items), key=items.index)
         self.below = below or order(self.regions)
         self.above = above or order([g for g in self.gates if g])
@@ -1040,7 +1044,7 @@ def rectifier(layout):
 CMFB = {
     "sense": (6, 12, 1),        # XS_p, XR_p, XS_n, XR_n, each pair in its own p-well on its source
     "tail": (2, 1, 1),          # XT_p, XT_n
-    "mirror": (40, 4, 2),       # XM_d, XM_o
+    "mirror": (80, 4, 2),       # XM_d, XM_o
 }
 CMFB_SPINES = {
     "dsum": 10.0, "sense_p": 14.0, "src_p": 18.0, "vcm": 22.0, "vcmfb": 26.0, "sense_n": 30.0,
@@ -1129,63 +1133,114 @@ def cmfb_amp(layout):
 # TRANSCONDUCTOR
 # w, l and fingers of each device of design/gm_cell.spice; the triode quad is drawn in gm_cell
 GM = {
-    "triode": (9, 1.5, 1),      # XT_a, XT_b of both halves
-    "cascode": (80, 0.5, 8),    # XMC
-    "a1_tail": (32, 1, 2),      # XA_tail
-    "a1_pair": (200, 0.5, 10),  # XA_ref, XA_in
-    "a1_mirror": (12, 8, 2),    # XA_md, XA_mo
-    "load_cascode": (450, 1.5, 18),  # XP_cas
-    "load": (240, 1, 12),       # XP_load
-    "trim": (72, 1, 4),         # XP_trim
-    "tail": (768, 1, 48),       # XM_tail
+    "triode": (7, 1.5, 1),      # XT_a, XT_b of both halves
+    "cascode": (80, 0.5, 4),    # XMC
+    "a1_tail": (28, 1, 1),      # XA_tail
+    "a1_pair": (400, 0.5, 8),   # XA_ref, XA_in
+    "a1_mirror": (36, 8, 2),    # XA_md, XA_mo
+    "a1_res": (4, 4),           # XA_rd, XA_ro as l and legs
+    "load_cascode": (900, 1.5, 18),  # XP_cas, two diffusions of 9
+    "load": (960, 2, 20),       # XP_load, two diffusions of 10
+    "trim": (288, 2, 6),        # XP_trim
+    "tail": (864, 1, 36),       # XM_tail
     "c_cmfb": 26.0,             # XC_cmfb square
     "c_rgc": 16.0,              # XC_rgc square
 }
 HALF_SPINES = {
-    "vcmfb": 4.0, "vdp": 19.0, "vdd": 25.0, "vss": 38.0, "vbc": 40.0, "a1m": 50.0, "a1_out": 51.0,
-    "out": 55.0, "casc_gate": 57.0, "vctrl": 58.0, "drain": 61.0, "vbp": 68.5, "a1s": 70.0,
+    "vcmfb": 4.0, "a1md": 8.0, "a1mo": 14.0, "vdp": 19.0, "vdd": 25.0, "vss": 38.0, "a1m": 50.0,
+    "a1_out": 51.0, "out": 56.5, "casc_gate": 57.5, "drain": 58.5, "vctrl": 60.0, "a1s": 66.0,
+    "vbc": 75.0, "vbp": 100.5,
 }
+PMOS_BELOW = ["vdd", "pnode", "out", "a1s"]
+
+
+def pmos_row(c, y, groups):
+    """PMOS strips side by side with a tap column between every two. groups are lists of
+    strips of one finger width; their gate tracks are joined inside a group, and the region
+    tracks, which every strip lists in the same order, along the whole row."""
+    row, x = [], 0.5
+    for group in groups:
+        for strip in group:
+            row.append((strip, x))
+            x += strip.length + SPLIT_GAP
+    draw_row(c, y, row)
+    strips = [strip for strip, _ in row]
+    inner = around(strips)
+    for strip, after in zip(strips, strips[1:]):
+        for net in strip.below:
+            strip.extend(net, after.left + 0.2)
+        if any(strip in group and after in group for group in groups):
+            for net in strip.above:
+                strip.extend(net, after.left + 0.2, True)
+        x0 = strip.box[2] + 0.4
+        tap(c, x0, strip.box[1], x0 + TAP, strip.box[3], "n", False)
+        c.rect("tap", x0, inner[1], x0 + TAP, inner[3])
+        c.rect("nsdm", x0 - IMPLANT, inner[1] - IMPLANT, x0 + TAP + IMPLANT, inner[3] + IMPLANT)
+    return strips, ring(c, *inner, "n", metal_sides="lrtb")
 
 
 def gm_half(layout):
     c = Canvas(layout, "gm_half")
     sx = HALF_SPINES
+
+    # A1 mirror A B B A in three diffusions, because the two sources are apart
     w, l, f = split(GM["a1_mirror"])
-    a1_mirror = Strip("n", w, l, *abba("a1m", "a1_out", "vss", "a1m", "a1m", f), lvt=True)
+    mirror_below = ["a1m", "a1_out", "a1md", "a1mo"]
+    mirror = [Strip("n", w, l, ["a1m", "a1md"], ["a1m"], lvt=True, dummy="left", below=mirror_below),
+              Strip("n", w, l, ["a1_out", "a1mo", "a1_out"], ["a1m", "a1m"], lvt=True, dummy=False,
+                    below=mirror_below, above=["a1m"]),
+              Strip("n", w, l, ["a1md", "a1m"], ["a1m"], lvt=True, dummy="right", below=mirror_below)]
     w, l, f = split(GM["cascode"])
-    cascode = Strip("n", w, l, *single("out", "drain", "casc_gate", f), lvt=True)
+    cascode = Strip("n", w, l, *single("out", "drain", "casc_gate", f), lvt=True, dummy=False)
     w, l, f = split(GM["a1_pair"])
     a1_pair = Strip("p", w, l, *abba("a1m", "a1_out", "a1s", "vctrl", "drain", f))
-    w, l, f = split(GM["trim"])
-    trim = Strip("p", w, l, *single("pnode", "vdd", "vcmfb", f), lvt=True)
-    w, l, f = split(GM["load"])
-    load = Strip("p", w, l, *single("pnode", "vdd", "vdp", f), lvt=True)
-    w, l, f = split(GM["load_cascode"])
-    load_cascode = Strip("p", w, l, *single("out", "pnode", "vbc", f), lvt=True, below=["out", "pnode"])
-    w, l, f = split(GM["a1_tail"])
-    a1_tail = Strip("p", w, l, *single("a1s", "vdd", "vbp", f))
 
-    # NMOS row, A1 pair and capacitors, PMOS load row
-    draw_row(c, 1.0, [(a1_mirror, 2.0), (cascode, 54.5)])
-    nring = ring(c, *around([a1_mirror, cascode]), "p", metal_sides="lrtb")
+    def pmos(key, drain, source, gate, pieces, lvt=True):
+        w, l, f = split(GM[key])
+        return [Strip("p", w, l, *single(drain, source, gate, f // pieces), lvt=lvt, dummy=False,
+                      below=PMOS_BELOW, above=above) for above in [None] * pieces]
+
+    trim = pmos("trim", "pnode", "vdd", "vcmfb", 1)
+    load = pmos("load", "pnode", "vdd", "vdp", 2)
+    for strip in trim + load:
+        strip.above = ["vcmfb", "vdp"]
+    load_cascode = pmos("load_cascode", "out", "pnode", "vbc", 2)
+    a1_tail = pmos("a1_tail", "a1s", "vdd", "vbp", 1, lvt=False)
+
+    # NMOS row with the degeneration resistors above it, A1 pair and capacitors, PMOS row
+    x = 2.0
+    row = []
+    for strip in mirror:
+        row.append((strip, x))
+        x += strip.length + 1.0
+    row.append((cascode, 56.0))
+    draw_row(c, 1.0, row)
+    for strip, after in zip(mirror, mirror[1:]):
+        for net in mirror_below:
+            strip.extend(net, after.left + 0.2)
+        strip.extend("a1m", after.left + 0.2, True)
+    nring = ring(c, *around(mirror + [cascode]), "p", metal_sides="lrtb")
+    length, legs = GM["a1_res"]
+    res_y = nring[3] + 0.75
+    res_heads = {net: resistor(c, sx[net] - 0.175, res_y, legs, length) for net in ("a1md", "a1mo")}
     y = nring[3] + 1.0
     a1_pair.draw(c, 53.0, y + 0.3 + TAP)
     well = ring(c, *around([a1_pair]), "n", metal_sides="lrtb")
     big, small = GM["c_cmfb"], GM["c_rgc"]
-    mim(c, 1.0, y + 1.5, big, big, 1.0)
-    mim(c, 30.0, y + 1.5, small, small, 1.0)
-    y = max(well[3], y + 1.5 + big + 1.0) + 2.0 + 0.3 + TAP
-    draw_row(c, y, [(trim, 0.5), (load, 10.0), (load_cascode, 29.8), (a1_tail, 67.3)])
-    pring = ring(c, *around([trim, load, load_cascode, a1_tail]), "n", metal_sides="lrtb")
+    cap_y = nring[3] + 3.5
+    mim(c, 1.0, cap_y, big, big, 1.0)
+    mim(c, 30.0, cap_y, small, small, 1.0)
+    y = max(well[3], cap_y + big + 1.0) + 2.0 + 0.3 + TAP
+    strips, pring = pmos_row(c, y, [trim + load, load_cascode, a1_tail])
 
     taps = {net: [] for net in sx}
 
     def hook(strip, net, gate=False):
         taps[net].append(strip.drop(net, sx[net], gate))
 
-    for net in ("a1m", "vss", "a1_out"):
-        hook(a1_mirror, net)
-    hook(a1_mirror, "a1m", True)
+    for net in ("a1m", "a1_out", "a1md", "a1mo"):
+        hook(mirror[0] if net in ("a1md", "a1mo") else mirror[2], net)
+    hook(mirror[2], "a1m", True)
     for net in ("drain", "out"):
         hook(cascode, net)
     hook(cascode, "casc_gate", True)
@@ -1194,24 +1249,30 @@ def gm_half(layout):
     for net in ("vctrl", "drain"):
         hook(a1_pair, net, True)
     taps["a1s"].append(drop_ring(c, sx["a1s"], well[3] - TAP / 2))
-    hook(trim, "vcmfb", True)
-    hook(load, "vdp", True)
-    hook(load_cascode, "vbc", True)
-    hook(load_cascode, "out")
-    hook(a1_tail, "vbp", True)
-    hook(a1_tail, "a1s")
-    trim.extend("pnode", load.left + 0.2)
-    load.extend("pnode", load_cascode.left + 0.2)
-    trim.extend("vdd", load.left + 0.2)
-    for strip, side in ((trim, pring[0] + TAP / 2), (a1_tail, pring[2] - TAP / 2)):
-        strip.extend("vdd", side)
-        c.stack(side, strip.at("vdd"), "met1", "met2")
+    hook(trim[0], "vcmfb", True)
+    hook(load[0], "vdp", True)
+    hook(load_cascode[0], "vbc", True)
+    hook(a1_tail[0], "vbp", True)
+    for net in ("out", "a1s", "vdd"):
+        hook(strips[0], net)
+    for side in (pring[0] + TAP / 2, pring[2] - TAP / 2):
+        strips[0].extend("vdd", side)
+        c.stack(side, strips[0].at("vdd"), "met1", "met2")
     taps["vss"].append(drop_ring(c, sx["vss"], nring[1] + TAP / 2))
     taps["vdd"].append(drop_ring(c, sx["vdd"], pring[3] - TAP / 2))
 
+    # degeneration resistors: a1md or a1mo head up from the mirror, the other onto the ring
+    for net, (first, last) in res_heads.items():
+        head_y = (first[1] + first[3]) / 2
+        c.stack(sx[net], head_y, "li", "met3")
+        taps[net].append((sx[net], head_y))
+        x = (last[0] + last[2]) / 2
+        c.stack(x, head_y, "li", "met1")
+        c.vwire("met1", x, nring[3] - TAP / 2, head_y, 0.3)
+
     # capacitor plates: bottoms met3 to the spines, tops met4 to them
-    cmfb_plate = (1.0, nring[3] + 2.5, 1.0 + big, nring[3] + 2.5 + big)
-    rgc_plate = (30.0, nring[3] + 2.5, 30.0 + small, nring[3] + 2.5 + small)
+    cmfb_plate = (1.0, cap_y, 1.0 + big, cap_y + big)
+    rgc_plate = (30.0, cap_y, 30.0 + small, cap_y + small)
     taps["vcmfb"].append((sx["vcmfb"], cmfb_plate[3] + 0.5))
     taps["vss"].append((sx["vss"], rgc_plate[1] - 0.5))
     for net, plate, y in (("out", cmfb_plate, cmfb_plate[3] - 4.0), ("casc_gate", rgc_plate, rgc_plate[1] + small / 2)):
@@ -1249,7 +1310,7 @@ def gm_cell(layout):
     centre = mirror_at / 2
     base = 0.0
     w, l, f = split(GM["tail"])
-    tail = Strip("n", w, l, *single("tail", "vss", "vbt", f))
+    tail = Strip("n", w, l, *single("tail", "vss", "vbt", f), dummy=False)
     w, l, f = split(GM["triode"])
     # A B B A of the two halves: half n on drain_n, half p on drain_p, one source and p-well
     quad = Strip("n", w, l, ["drain_n", "tail", "drain_p", "tail", "drain_n"],
@@ -1617,11 +1678,15 @@ def master_integrator(layout):
         c.hwire("met4", x, px, trim_y[net], 1.0)
         c.stack(px, trim_y[net], "met3", "met4")
         c.vwire("met3", px, trim_y[net], cm.pin(net)[3], 0.3)
+    # each output rises into the top plate ring of its CMFB compensation capacitor
+    span = 2 * CM_SIZES["unit"] + CM_GAP
+    comp_x = {"outn": 5.0 + 45.0 + CM_SIZES["comp"] / 2, "outp": 5.0 + span - 45.0 - CM_SIZES["comp"] / 2}
     for net, pin in (("outn", "out_n"), ("outp", "out_p")):
         x, y = mid(gm.pin(pin))
         y_to = trim_y["trimp"] + 2.0
         via_down(x, y, y_to)
-        c.vwire("met4", x, y_to, cm_y - 15.0, 1.0)
+        c.hwire("met4", x, comp_x[net], y_to, 1.0)
+        c.vwire("met4", comp_x[net], y_to, cm_y - 15.0, 1.0)
     vss_y = trim_y["trimn"] - 2.0
     vss_x = mid(cm.pin("vss"))[0] + 12.0
     via_down(vss_x, cm.pin("vss")[1], vss_y)
