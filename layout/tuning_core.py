@@ -1223,8 +1223,9 @@ def gm_half(layout):
     length, legs = GM["a1_res"]
     res_y = nring[3] + 0.75
     res_heads = {net: resistor(c, sx[net] - 0.175, res_y, legs, length) for net in ("a1md", "a1mo")}
-    y = nring[3] + 1.0
-    a1_pair.draw(c, 53.0, y + 0.3 + TAP)
+    # The A1 pair stands beside the NMOS row, with its region tracks at the height of the
+    # NMOS diffusions, where they cross only met1 on their way to the mirror spines.
+    a1_pair.draw(c, 64.0, mirror[0].y + 5.5 - a1_pair.lo)
     well = ring(c, *around([a1_pair]), "n", metal_sides="lrtb")
     big, small = GM["c_cmfb"], GM["c_rgc"]
     cap_y = nring[3] + 3.5
