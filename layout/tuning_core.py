@@ -1195,17 +1195,15 @@ def gm_half(layout):
     w, l, f = split(GM["a1_pair"])
     a1_pair = Strip("p", w, l, *abba("a1m", "a1_out", "a1s", "vctrl", "drain", f))
 
-    def pmos(key, drain, source, gate, pieces, lvt=True):
+    def pmos(key, drain, source, gate, pieces, above, lvt=True):
         w, l, f = split(GM[key])
         return [Strip("p", w, l, *single(drain, source, gate, f // pieces), lvt=lvt, dummy=False,
-                      below=PMOS_BELOW, above=above) for above in [None] * pieces]
+                      below=PMOS_BELOW, above=above) for _ in range(pieces)]
 
-    trim = pmos("trim", "pnode", "vdd", "vcmfb", 1)
-    load = pmos("load", "pnode", "vdd", "vdp", 2)
-    for strip in trim + load:
-        strip.above = ["vcmfb", "vdp"]
-    load_cascode = pmos("load_cascode", "out", "pnode", "vbc", 2)
-    a1_tail = pmos("a1_tail", "a1s", "vdd", "vbp", 1, lvt=False)
+    trim = pmos("trim", "pnode", "vdd", "vcmfb", 1, ["vcmfb", "vdp"])
+    load = pmos("load", "pnode", "vdd", "vdp", 2, ["vcmfb", "vdp"])
+    load_cascode = pmos("load_cascode", "out", "pnode", "vbc", 2, ["vbc"])
+    a1_tail = pmos("a1_tail", "a1s", "vdd", "vbp", 1, ["vbp"], lvt=False)
 
     # NMOS row with the degeneration resistors above it, A1 pair and capacitors, PMOS row
     x = 2.0
