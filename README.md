@@ -108,8 +108,8 @@ extracted from its layout).
 
 The tuning core (master integrator with its servo, rectifier pair, V-to-I
 converter and C_loop) is drawn by layout/tuning_core.py and matches
-design/tuning_core.spice in LVS. It measures 873.8 x 375.1 um, an area of
-0.328 mm2. doc/layout.md describes the floorplan, the matching and the checks.
+design/tuning_core.spice in LVS. It measures 930.9 x 424.1 um, an area of
+0.395 mm2 (`make layout-plot`). doc/layout.md describes the floorplan, the matching and the checks.
 
 ![Tuning-core layout](doc/layout.png)
 
