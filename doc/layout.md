@@ -17,7 +17,7 @@ The tuning core is drawn by one klayout.db script, layout/tuning_core.py. `make 
 | rectifier | followers, tail bias, coupling and filter networks | 194.3 x 141.7 |
 | vtoi | input quad, fixed loads, mirrors, cascodes, follower, cloop | 212.4 x 358.2 |
 
-The sizes are the bounding boxes of the cells that `$PYTHON_EXE layout/tuning_core.py build/check CELL` writes, and `make layout-plot` prints the same size for the top cell. doc/layout.png shows the top cell. The master sits with gm_cell at the bottom, C_m above it and the servo to the right. The reference coupling capacitors are placed to the right of gm_cell under the servo, and the gate lines reach them below gm_cell. Rectifier A, which reads the gates, is the lower of the two rectifiers and rectifier B, which reads the master outputs, the upper one. The V-to-I converter is on the far left with C_loop above its devices. The out and ref lines of each rectifier run straight left into the V-to-I ports, and the supplies and biases cross between the two rectifiers on met5.
+The sizes are the bounding boxes of the cells that `$PYTHON_EXE layout/tuning_core.py FOLDER CELL` writes, and `make layout-plot` prints the same size for the top cell. doc/layout.png shows the top cell. The master sits with gm_cell at the bottom, C_m above it and the servo to the right. The reference coupling capacitors are placed to the right of gm_cell under the servo, and the gate lines reach them below gm_cell. Rectifier A, which reads the gates, is the lower of the two rectifiers and rectifier B, which reads the master outputs, the upper one. The V-to-I converter is on the far left with C_loop above its devices. The out and ref lines of each rectifier run straight left into the V-to-I ports, and the supplies and biases cross between the two rectifiers on met5.
 
 Inside a rectifier the coupling and filter capacitors form a column on each side, with the bias and midpoint resistors under the coupling capacitors and the output filter resistors under the filter capacitors. The three follower wells stand between the columns, and the tail rows lie below them.
 
