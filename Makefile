@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN_DIR := build/signoff/wiltune.sim.tune_ac/spec/tune_ac/tt
 
-.PHONY: run plots test pytest signoff sim crossings layout layout-plot clean
+.PHONY: run plots test pytest signoff sim crossings layout extracted layout-plot clean
 
 # Python packages, installed once per build folder
 DEPS := build/.deps
@@ -11,7 +11,7 @@ $(DEPS): requirements.txt
 	mkdir -p build && touch $@
 
 # Power-up tuning and the AC response at tt
-run: $(DEPS)
+run: extracted
 	signoff sim signoff/wiltune.toml tune_ac --corner tt --samples 0
 	$(PYTHON) -m wiltune.plot $(RUN_DIR) build/plots
 
@@ -25,10 +25,11 @@ pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
 # signoff prints its own verdict last; OPEN exits 0, FAIL and ERROR do not.
-# The tuning-core configuration reads build/layout, which a clean clone lacks, so the
-# layout is drawn first. A failed drawing fails the target, and the others still run.
+# The configurations read build/layout and build/extracted, which a clean clone lacks,
+# so the layout is drawn and extracted first. A failure there fails the target, and
+# the configurations still run.
 signoff:
-	@status=0; $(MAKE) --no-print-directory layout || status=1; \
+	@status=0; $(MAKE) --no-print-directory extracted || status=1; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -37,13 +38,13 @@ signoff:
 # One bench at one corner while designing: make sim BENCH=settle CORNER=tt
 BENCH ?= tune_ac
 CORNER ?= tt
-sim:
+sim: extracted
 	signoff sim signoff/wiltune.toml $(BENCH) --corner $(CORNER)
 
 # Every bench once at the crossings that the five corners leave out, outside CI
 CROSSINGS := slow_hot_high_rc slow_hot_low_rc fast_cold_high_rc
 CROSSING_BENCHES := tune_ac im3 noise integrator settle startup cmfb_loop rgc_loop replica_loop rectifier_pair vtoi_sweep
-crossings:
+crossings: extracted
 	@mkdir -p build/crossings; status=0; \
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 		echo "== $$bench $$corner"; \
@@ -57,6 +58,12 @@ PYTHON_EXE ?= python3
 layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/tuning_core.py build/layout
+
+# Magic's extraction of the core, and a copy with its parallel fingers merged into
+# multi-finger devices, which the whole-filter benches simulate about 2.5 times faster
+extracted: layout $(DEPS)
+	signoff extract signoff/tuning_core.toml tuning_core
+	$(PYTHON) -m wiltune.fingers build/extracted/tuning_core.spice build/extracted/tuning_core.merged.spice
 
 # doc/layout.png, a view of the drawn tuning core with its blocks named
 layout-plot: layout
