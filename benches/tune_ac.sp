@@ -42,7 +42,7 @@ save v(vtune) v(vctrl) v(outp) v(outn) v(vdd) i(vsupply) v(mdc) v(xdut.master_ou
 save v(xdut.master_gatep) v(xdut.master_gaten) v(xdut.vdp) v(xdut.master_vcmfb)
 save v(xdut.xladder.vcmfb1) v(xdut.xladder.vcmfb2) v(xdut.xladder.vcmfb3)
 save v(xdut.rect_a_out) v(xdut.rect_a_ref) v(xdut.rect_b_out) v(xdut.rect_b_ref)
-save v(xdut.servo_integ)
+save v(xdut.servo_integ) v(xdut.master_trimp) v(xdut.master_trimn)
 tran 5n 150u 0 10n
 meas tran vtune_settled avg v(vtune) from=145u to=150u
 meas tran vctrl_settled avg v(vctrl) from=145u to=150u
@@ -107,6 +107,34 @@ echo "trim_1_mv = $&trim_1_mv"
 echo "trim_2_mv = $&trim_2_mv"
 echo "trim_3_mv = $&trim_3_mv"
 echo "trim_master_mv = $&trim_master_mv"
+
+* HOLD CHECK
+* A hold on a misspelt net would make a new, floating node and change nothing, so
+* each hold is stepped by 20 mV and must move what it drives: vtune moves vctrl,
+* the servo's integrator node moves the master's trim difference.
+set hold_plot = "$curplot"
+let vctrl_held = v(vctrl)
+let trims_held = v(xdut.master_trimp)-v(xdut.master_trimn)
+let vtune_back = {$tran_lock}.vtune_settled
+let vtune_step = vtune_back+0.02
+let servo_back = {$tran_lock}.servo_settled
+let servo_step = servo_back+0.02
+alter vhold dc = $&vtune_step
+op
+let vctrl_moved = v(vctrl)
+set vtune_plot = "$curplot"
+setplot $hold_plot
+alter vhold dc = $&vtune_back
+alter vservo dc = $&servo_step
+op
+let trims_moved = v(xdut.master_trimp)-v(xdut.master_trimn)
+set servo_plot = "$curplot"
+setplot $hold_plot
+alter vservo dc = $&servo_back
+let vtune_hold_mv = abs({$vtune_plot}.vctrl_moved-vctrl_held)*1e3
+let servo_hold_mv = abs({$servo_plot}.trims_moved-trims_held)*1e3
+echo "vtune_hold_mv = $&vtune_hold_mv" > hold.txt
+echo "servo_hold_mv = $&servo_hold_mv" >> hold.txt
 
 * DIFFERENTIAL RESPONSE
 * the reference drives the master in the same run, for its gain at 1 MHz

@@ -56,7 +56,9 @@ def test_tune_ac(capsys):
     assert code == 0 and err == ""
     result = figures(out)
     edge = 4 * EDGE_BUTTERWORTH
-    assert list(result) == ["f3db_mhz", "gain_db", "ripple_db", "atten_db", "cmrr_db"]
+    assert list(result) == ["f3db_mhz", "gain_db", "ripple_db", "atten_db", "cmrr_db",
+                            "vtune_hold_mv", "servo_hold_mv"]
+    assert result["vtune_hold_mv"] == 17.0 and result["servo_hold_mv"] == 3.1
     assert result["f3db_mhz"] == pytest.approx(edge, rel=1e-4)
     assert result["gain_db"] == pytest.approx(20 * np.log10(0.5), abs=1e-3)
     ripple_edge = EDGE_BUTTERWORTH / 1.2621
@@ -166,6 +168,7 @@ def test_integrator_picks_worst_in_either_order(capsys, tmp_path, names):
     worse_gain, lead = lossy_integrator(freq, 41.0, -0.3)
     write_wrdata(tmp_path / f"integrator_{names[0]}.txt", "frequency", freq, "h", worse_phase)
     write_wrdata(tmp_path / f"integrator_{names[1]}.txt", "frequency", freq, "h", -worse_gain)
+    (tmp_path / "hold.txt").write_text("vtune_hold_mv = 17\nservo_hold_mv = 3\n")
     code, out, err = run(capsys, "integrator", tmp_path)
     assert code == 0, err
     result = figures(out)
@@ -248,11 +251,27 @@ def strip_header_value(path):
     ("integrator", "integrator", ["integrator_ota_1.txt", "integrator_ota_2.txt"], drop,
      "no integrator_.*txt file"),
     ("integrator", "integrator", ["integrator_ota_2.txt"], below(50e3), "integrator_ota_2.txt: .* unity"),
+    ("tune_ac", "tune_ac", ["hold.txt"], drop, "hold.txt: missing"),
 ])
 def test_bad_run_fails(capsys, tmp_path, bench, case, files, change, message):
     folder = case_copy(tmp_path, case)
     for name in files:
         change(folder / name)
+    check_failure(capsys, bench, folder, message)
+
+
+@pytest.mark.parametrize("bench", ["tune_ac", "integrator"])
+@pytest.mark.parametrize("text, message", [
+    ("vtune_hold_mv = 17\nservo_hold_mv = 0.01\n", "servo_hold_mv = 0.01, the hold did not move its node"),
+    ("vtune_hold_mv = 0\nservo_hold_mv = 3\n", "vtune_hold_mv = 0, the hold did not move its node"),
+    ("vtune_hold_mv = 17\n", "hold.txt: no servo_hold_mv"),
+    ("vtune_hold_mv = 17\nservo_hold_mv = three\n", "hold.txt: line 2: 'three' is not a number"),
+    ("vtune_hold_mv = nan\nservo_hold_mv = 3\n", "hold.txt: line 1: value is not finite"),
+    ("vtune_hold_mv 17\nservo_hold_mv = 3\n", "hold.txt: line 1: not 'name = number'"),
+])
+def test_hold_that_moves_nothing_fails(capsys, tmp_path, bench, text, message):
+    folder = case_copy(tmp_path, bench)
+    (folder / "hold.txt").write_text(text)
     check_failure(capsys, bench, folder, message)
 
 

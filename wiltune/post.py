@@ -12,12 +12,41 @@ from wiltune.spicedata import read_ac, read_noise_sources, read_spectrum, read_t
 
 AC_POINTS = 20
 TRAN_POINTS = 100
+HOLDS = ("vtune_hold_mv", "servo_hold_mv")
+HOLD_MIN_MV = 0.5
 
 
 # BENCHES
 
 def _prefixed(name, error):
     return MeasurementError(f"{name}: {error}")
+
+
+def holds(folder):
+    """Figures of hold.txt; a hold that moved what it drives by less than HOLD_MIN_MV fails."""
+    path = folder / "hold.txt"
+    if not path.is_file():
+        raise MeasurementError("hold.txt: missing")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        match = re.fullmatch(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise MeasurementError(f"hold.txt: line {number}: not 'name = number'")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasurementError(f"hold.txt: line {number}: {match.group(2)!r} is not a number")
+        if not np.isfinite(value):
+            raise MeasurementError(f"hold.txt: line {number}: value is not finite")
+        values[match.group(1)] = value
+    figures = []
+    for name in HOLDS:
+        if name not in values:
+            raise MeasurementError(f"hold.txt: no {name}")
+        if values[name] < HOLD_MIN_MV:
+            raise MeasurementError(f"hold.txt: {name} = {values[name]:g}, the hold did not move its node")
+        figures.append((name, values[name]))
+    return figures
 
 
 def tune_ac(folder, options):
@@ -32,7 +61,7 @@ def tune_ac(folder, options):
         ("ripple_db", figures.ripple_db),
         ("atten_db", figures.atten_db),
         ("cmrr_db", figures.cmrr_db),
-    ]
+    ] + holds(folder)
 
 
 def im3(folder, options):
@@ -134,7 +163,7 @@ def integrator(folder, options):
         ("dc_gain_db", min(gains)),
         ("excess_phase_deg", max(abs(phase) for phase in phases)),
     ]
-    return figures
+    return figures + holds(folder)
 
 
 def noise(folder, options):
