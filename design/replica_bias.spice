@@ -19,8 +19,8 @@ XA_md a1m a1m vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 XA_mo rgate a1m vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XA_md
 
 * A3
-XB_x b3m rout b3s b3s sky130_fd_pr__nfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low gm sets the loop bandwidth
-XB_r vdp vcm b3s b3s sky130_fd_pr__nfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XB_x
+XB_x b3m rout b3s b3s sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small overdrive, so that vdp follows vctrl closely while the loop tunes from a rail
+XB_r vdp vcm b3s b3s sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XB_x
 XB_tail b3s vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three NMOS units, so that vdp slews the 130 pF of load gates while the loop tunes
 XB_md b3m b3m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ output reaches vdd less 0.15 V at fast_hot
 XB_mo vdp b3m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as XB_md
@@ -28,7 +28,7 @@ XB_mo vdp b3m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48
 * POLE SPLITTING
 * The capacitor goes to load_gate, not vdp, so that a break between the two cuts both
 * paths of the loop.
-XC_c rout load_gate sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF for 80 deg with ten load gates on vdp
+XC_c rout load_gate sky130_fd_pr__cap_mim_m3_1 w=76 l=76 $ 12 pF sets the bandwidth with the stronger A3, 48 deg at worst
 
 * WIRE LOAD
 Cw_rdrain rdrain vss 14f
