@@ -316,3 +316,38 @@ recorded attempts behind the pending rows.
   point of tune_ac converging at ff, 1.98 V, -40 C, and the AC run then read
   a 0.02 MHz edge without an error.
 
+
+Low-supply stack on the present loop
+------------------------------------
+
+The stack above is now the one in the design. Figures in this part come from
+``signoff sim`` runs of one bench on the schematic (``--schematic``, no
+mismatch unless stated), at the corner and variant named.
+
+- **Lock-up near vctrl = 0 with a +20 mV master offset** (settle at
+  slow_cold from vtune = 0). vctrl stayed below 0.08 V until 135 us and the
+  run was undecided at 147 us. The -20 mV case took 71.6 us, and
+  fast_cold_1v62 was at most 35.4 us. While vctrl is near 0 the master cannot
+  sink the offset current, so its outputs part by up to 1.5 V (0.77 V with the
+  first-cut stack, whose cascode left less swing). Each time vctrl rose, vdp
+  lagged, the master common mode and the CMFB swung, and the trims turned on
+  with the servo wound up. The master difference then collapsed within a few
+  microseconds, and rectifier B's 0.8 us high-pass read the collapse as
+  amplitude and pulled vtune back down, every 15 to 20 us. Fix: an A3 pair of
+  W = 4 um, L = 5 um in place of 2/10 um, with the pole-splitting capacitor
+  raised from 4 to 12 pF to keep the small-signal bandwidth. The worst
+  settling at slow_cold became 66.1 us and the master difference peaked at
+  0.59 V.
+- **Replica loop unstable with the stronger A3 alone.** With 4 pF the margin
+  fell to -3.8 degrees at fast_hot_1v62 (24 degrees at tt), although settle
+  read 48 us. With 8 pF it was 41 degrees. 12 pF gives 48 to 57 degrees over
+  the five corners, against 45.9 to 56.7 degrees before.
+- **Servo changes tried first.** Twice the servo output resistor
+  (0.84 Mohm) left the +20 mV case undecided at 149.9 us. Half and a quarter
+  of the output-pair current (L = 10 and 20 um on the output tails and the
+  PMOS sources) gave 74.1 and 76.6 us. Both touch the drawn core and were not
+  kept.
+- **Start-up trajectories differ outside the sign-off tool.** A plain ngspice
+  run of the same settle deck, without the kit's HSPICE compatibility mode,
+  locked at 60 us where the sign-off tool's run stayed near vctrl = 0 until
+  135 us. Probe decks run with the tool's start-up file.
