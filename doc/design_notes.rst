@@ -351,3 +351,7 @@ mismatch unless stated), at the corner and variant named.
   run of the same settle deck, without the kit's HSPICE compatibility mode,
   locked at 60 us where the sign-off tool's run stayed near vctrl = 0 until
   135 us. Probe decks run with the tool's start-up file.
+- **Edge 2.1% low at tt** (tune_ac, 3.915 MHz) with the new stack, from the
+  larger cell capacitance on the ladder nodes. Fix: the ladder node capacitors
+  1.3% smaller in side length, for 4.002 MHz. The extracted core will move
+  the edge again, so this centring is approximate.
