@@ -46,12 +46,12 @@ CROSSINGS := slow_hot_high_rc slow_hot_low_rc fast_cold_high_rc
 CROSSING_BENCHES := tune_ac im3 noise integrator settle startup cmfb_loop rgc_loop replica_loop rectifier_pair vtoi_sweep
 crossings: extracted
 	@mkdir -p build/crossings; status=0; \
-	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
-		echo "== $$bench $$corner"; \
-		signoff sim signoff/crossings/wiltune.toml $$bench --corner $$corner --samples 0 \
-			> build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
-		grep -E "^(row|$$bench )" build/crossings/$$bench.$$corner.log; \
-	done; done; exit $$status
+	for corner in $(CROSSINGS); do \
+		echo "== $$corner"; \
+		signoff sim signoff/crossings/wiltune.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
+		grep -E "^row" build/crossings/$$corner.log; \
+	done; exit $$status
 
 # Tuning-core layout, drawn by a klayout.db script: build/layout/tuning_core.gds
 PYTHON_EXE ?= python3

@@ -18,16 +18,16 @@ xcmfb3 outp outn vcm vcmfb3 vbn vdd vss cmfb_amp
 * Each differential capacitor is split into two antiparallel MIMs so that the
 * bottom-plate parasitic loads both sides alike. A drawn value is the node's
 * prototype total less what the cells, CMFB capacitors, gates and wires add,
-* with every node scaled together at tt, with the schematic tuning core, for a
+* with every node scaled together at tt, with the extracted tuning core, for a
 * 4.0 MHz edge.
-xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=37.46 l=37.46 $ C1 7.3 pF total, about 1.5 pF of it from two cell outputs and loads
-xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=37.46 l=37.46 $ other half of C1
-xcla n2p n2n sky130_fd_pr__cap_mim_m3_1 w=37.53 l=37.53 $ L2 as 6.7 pF total, about 0.9 pF from one cell output and loads
-xclb n2n n2p sky130_fd_pr__cap_mim_m3_1 w=37.53 l=37.53 $ other half of L2
-xc3a outp outn sky130_fd_pr__cap_mim_m3_1 w=38.57 l=38.57 $ C3 7.3 pF total, about 1.2 pF from one cell output, loads and the next stage
-xc3b outn outp sky130_fd_pr__cap_mim_m3_1 w=38.57 l=38.57 $ other half of C3
-xc2p n1p outp sky130_fd_pr__cap_mim_m3_1 w=20.67 l=20.67 $ twice C2 (0.44 pF) on each side gives the floating C2
-xc2n n1n outn sky130_fd_pr__cap_mim_m3_1 w=20.67 l=20.67 $ same as xc2p
+xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=37.69 l=37.69 $ C1 7.3 pF total, about 1.5 pF of it from two cell outputs and loads
+xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=37.69 l=37.69 $ other half of C1
+xcla n2p n2n sky130_fd_pr__cap_mim_m3_1 w=37.76 l=37.76 $ L2 as 6.7 pF total, about 0.9 pF from one cell output and loads
+xclb n2n n2p sky130_fd_pr__cap_mim_m3_1 w=37.76 l=37.76 $ other half of L2
+xc3a outp outn sky130_fd_pr__cap_mim_m3_1 w=38.81 l=38.81 $ C3 7.3 pF total, about 1.2 pF from one cell output, loads and the next stage
+xc3b outn outp sky130_fd_pr__cap_mim_m3_1 w=38.81 l=38.81 $ other half of C3
+xc2p n1p outp sky130_fd_pr__cap_mim_m3_1 w=20.80 l=20.80 $ twice C2 (0.44 pF) on each side gives the floating C2
+xc2n n1n outn sky130_fd_pr__cap_mim_m3_1 w=20.80 l=20.80 $ same as xc2p
 
 * CMFB COMPENSATION
 xcg1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF per side compensates the CMFB loop
