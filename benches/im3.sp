@@ -47,11 +47,18 @@ vdown2n sign_x sign_w dc 0 sin(0 {-step_down} 3.9meg 126u)
 rsigp sigp_x inp 1k
 rsign sign_x inn 1k
 
+* SERVO HOLD
+* open during the run, then held at its settled mean with vtune for the
+* operating point of the thresholds, which otherwise can fall back to ngspice's
+* transient search under mismatch
+vservo servo_hold 0 dc 0
+rservo servo_hold xdut.servo_integ 1e12
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(vtune)
+save v(outp) v(outn) v(vtune) v(xdut.servo_integ)
 save v(inn) v(inp) v(outn) v(outp)
 save v(xdut.xladder.n1n) v(xdut.xladder.n1p) v(xdut.xladder.n2n) v(xdut.xladder.n2p)
 save v(xdut.xladder.xota_1.tail) v(xdut.xladder.xota_1.drain_n) v(xdut.xladder.xota_1.drain_p) v(xdut.xladder.xota_2.tail)
@@ -100,6 +107,7 @@ meas tran tail_min_3 min v(xdut.xladder.xota_3.tail) from=70u to=90u
 compose gd_all values $&gd_min_0 $&gd_min_1 $&gd_min_2 $&gd_min_3 $&gd_min_4 $&gd_min_5 $&gd_min_6 $&gd_min_7 $&gd_min_8 $&gd_min_9 $&gd_min_10 $&gd_min_11 $&gd_min_12 $&gd_min_13
 compose tail_all values $&tail_min_0 $&tail_min_1 $&tail_min_2 $&tail_min_3
 meas tran vtune_settled avg v(vtune) from=60u to=65u
+meas tran servo_settled avg v(xdut.servo_integ) from=60u to=65u
 set tran_plot = $curplot
 
 linearize v(outp) v(outn)
@@ -150,6 +158,8 @@ wrdata im3_off.txt v
 setplot $tran_plot
 alter vhold dc = $&vtune_settled
 alter rhold 1
+alter vservo dc = $&servo_settled
+alter rservo 1
 op
 let vth = @m.xdut.xladder.xota_2.xdevices.xt_an.msky130_fd_pr__nfet_01v8_lvt[vth]
 let vdsat_tail = @m.xdut.xladder.xota_2.xdevices.xm_tail.msky130_fd_pr__nfet_01v8[vdsat]

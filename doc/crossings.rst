@@ -2,10 +2,12 @@ Crossings
 =========
 
 The five sign-off corners leave out some combinations of process, supply,
-temperature and passives that the specification's ranges allow. We run each
-block's shortest bench once at three of them, outside CI, with
-``make crossings`` (configuration signoff/crossings/wiltune.toml, which adds
-these corners to signoff/wiltune.toml):
+temperature and passives that the specification's ranges allow. We run every
+bench once at three of them, outside CI, with ``make crossings``
+(configuration signoff/crossings/wiltune.toml, which adds these corners to
+signoff/wiltune.toml). The low-supply transconductor stack makes no other
+combination more suspect than these: its headroom is least at ss, 1.62 V and
+85 C, and its noise is highest at ff and -40 C, which fast_cold_1v62 covers.
 
 .. list-table::
    :header-rows: 1
@@ -31,58 +33,150 @@ these corners to signoff/wiltune.toml):
      - -40 C
      - high
 
-The figures below come from ``signoff sim signoff/crossings/wiltune.toml
-BENCH --corner CORNER --samples 0`` on commit e5c14ce, one run of each block
-bench, with the first-cut transconductor. The integrator bench simulates the
-tuning core extracted from its layout; the other block benches use schematic
-cells.
+The figures below are the worst of each row's runs from ``make crossings``
+on commit 77bfc01 (``signoff sim signoff/crossings/wiltune.toml BENCHES
+--corner CORNER --samples 0``), with the low-supply stack. Every whole-filter
+bench simulates the tuning core extracted from its layout; the block benches
+(the three loop benches, rectifier_pair and vtoi_sweep) use schematic cells.
+The power row is specified at tt only, so its figures here are for
+information. Rows with an input common-mode offset, a master offset or a start
+level give their worst variant.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row (bench)
+   * - Row
      - Limit
      - slow_hot_high_rc
      - slow_hot_low_rc
      - fast_cold_high_rc
-   * - cmfb_stability (cmfb_loop)
+   * - edge_typical
+     - at least 3.68, at most 4.32 MHz
+     - 3.988, met
+     - 3.983, met
+     - 4.016, met
+   * - edge
+     - at least 3.68, at most 4.32 MHz
+     - 3.988, met
+     - 3.983, met
+     - 4.016, met
+   * - ripple
+     - at most 1 dB
+     - 0.2895, met
+     - 0.3396, met
+     - 0.3536, met
+   * - stopband
+     - at least 30 dB
+     - 40.64, met
+     - 40.93, met
+     - 40.31, met
+   * - im3
+     - at most -40 dBc
+     - -31.67, missed
+     - -40.3, met
+     - -53.89, met
+   * - noise
+     - at most 200 uV
+     - 112.7, met
+     - 142.9, met
+     - 142.9, met
+   * - power
+     - at most 6 mW
+     - 4.747, met
+     - 4.526, met
+     - 6.787, missed
+   * - settle
+     - at most 100 us
+     - 52.84, met
+     - 41.06, met
+     - 48.02, met
+   * - startup
+     - at most 100 us
+     - 51.83, met
+     - 43.68, met
+     - 54.95, met
+   * - cmfb_stability
      - at least 45 deg
-     - 65.8, met
-     - 61.1, met
-     - 65.5, met
-   * - rgc_stability (rgc_loop)
+     - 58.28, met
+     - 51.56, met
+     - 59.14, met
+   * - rgc_stability
      - at least 45 deg
-     - 62.2, met
-     - 62.2, met
-     - 60.6, met
-   * - replica_stability (replica_loop)
+     - 65.52, met
+     - 64.46, met
+     - 65.79, met
+   * - replica_stability
      - at least 45 deg
-     - 81.1, met
-     - 79.2, met
-     - 80.4, met
-   * - rectifier_slope (rectifier_pair)
-     - at least 0.3 mV/mV
-     - 0.363, met
-     - 0.328, met
-     - 0.421, met
-   * - vtoi_static_error (vtoi_sweep)
+     - 51.72, met
+     - 46.9, met
+     - 55.88, met
+   * - integrator_dc_gain
+     - at least 40 dB
+     - 45.47, met
+     - 44.64, met
+     - 41.66, met
+   * - integrator_excess_phase
+     - at most 1 deg
+     - 0.6291, met
+     - 0.8994, met
+     - 0.5821, met
+   * - ripple_input_cm
+     - at most 1 dB
+     - 0.2895, met
+     - 0.3397, met
+     - 0.3542, met
+   * - im3_input_cm
+     - at most -40 dBc
+     - -31.06, missed
+     - -39.52, missed
+     - -51.22, met
+   * - im3_slope
+     - at most 3 dB/dB
+     - 2.696, met
+     - 3.128, missed
+     - 2.56, met
+   * - edge_reference_cm
+     - at least 3.68, at most 4.32 MHz
+     - 3.988, met
+     - 3.983, met
+     - 4.016, met
+   * - vtoi_static_error
      - at most 10 nA
      - 2.07, met
      - 2.07, met
-     - 0.54, met
-   * - integrator_dc_gain (integrator)
-     - at least 40 dB
-     - 39.8, missed
-     - 38.8, missed
-     - 45.7, met
-   * - integrator_excess_phase (integrator)
-     - at most 1 deg
-     - 0.72, met
-     - 1.02, missed
-     - 0.49, met
+     - 0.5419, met
+   * - rectifier_slope
+     - at least 0.3 mV/mV
+     - 0.3635, met
+     - 0.3279, met
+     - 0.4211, met
+   * - settle_master_offset
+     - at most 100 us
+     - 64.35, met
+     - 52.9, met
+     - 74.99, met
+   * - startup_master_offset
+     - at most 100 us
+     - 63.38, met
+     - 54.33, met
+     - 81.06, met
+   * - master_offset_removed
+     - at most 20 mV
+     - 0.7249, met
+     - 0.5372, met
+     - 1.408, met
 
-The two misses are the first-cut transconductor's headroom at 1.62 V and
-85 C, the same cause as the integrator rows missed at fast_hot_1v62, and they
-are listed with the crossings entry of signoff/pending. The whole-filter
-benches (tune_ac, im3, noise, settle and startup) have not been run at the
-crossings yet.
+What the misses are:
+
+- **IM3 at ss, 1.62 V, 85 C.** With high R and C the slave's triode devices
+  leave the triode region at the signal peaks (least gate-to-drain margin
+  -19 mV below the threshold) and the tail leaves saturation (21 mV short),
+  so IM3 reads -31.7 dBc, and -31.1 dBc with the input common mode 25 mV low.
+  With low R and C IM3 is met (-40.3 dBc) but not with the input common mode
+  25 mV low (-39.5 dBc). The project row im3_slow_hot (slow_cold at 85 C)
+  keeps the high-R-and-C case in CI. The low-R-and-C case has no corner that
+  an ``at`` can reach, so it is listed in signoff/pending.
+- **im3_slope at slow_hot_low_rc** (3.13 dB per dB) is a stretch row and gates
+  nothing.
+- **Power at fast_cold_high_rc** (6.79 mW at 1.98 V) is above the tt limit,
+  which does not apply there.

@@ -17,7 +17,7 @@ Transconductor (gm_cell)
   load_gate, so every CMFB output settles near vdp.
 - **0.5 degree of extra lag** from the triode devices at L = 2 um (Cgd
   feed-forward). Fix: W = 8 um, L = 1 um.
-- **A1 headroom at slow_cold.** A pfet_01v8 input pair (|Vt| about 1.15 V at
+- **A1 headroom at slow_cold.** A pfet_01v8 input pair (threshold magnitude about 1.15 V at
   -40 C) starved its tail, and an lvt input cannot sit above the lvt cascode
   gate. Fix: pfet_01v8 at L = 0.5 um in weak inversion.
 - **RGC phase margin 36 degrees.** The second pole sat at the source node of
@@ -280,16 +280,15 @@ one cell.
   capacitors were scaled together by 0.5% in side length, on the extracted
   core.
 
-Transconductor at 1.62 V (a stack not adopted yet)
---------------------------------------------------
+Transconductor at 1.62 V
+------------------------
 
-The first-cut transconductor fails IM3, DC gain and noise at the low-supply
-corners, and it is still the one in the design. A second stack was built and
-run on the schematic, with master and slave alike and with the first-cut
-tuning loop (``signoff sim`` of each bench at the five corners, no mismatch
-unless stated). It is not adopted, because the drawn master would have to be
-redrawn with it and it still misses one settling row. These runs are the
-recorded attempts behind the pending rows.
+The first-cut transconductor failed IM3, DC gain and noise at the low-supply
+corners. A second stack was built and run on the schematic, with master and
+slave alike and with the first-cut tuning loop (``signoff sim`` of each bench
+at the five corners, no mismatch unless stated). At first it was not adopted,
+because the drawn master had to be redrawn with it and it missed one settling
+row. The next section covers how it went into the design.
 
 - **What changed.** PMOS cascode 900/1.5 um, load 960/2 um and trim 288/2 um
   (the old cascode sat in triode at the 0.22 V output peaks at fast_hot_1v62),
@@ -355,3 +354,41 @@ mismatch unless stated), at the corner and variant named.
   larger cell capacitance on the ladder nodes. Fix: the ladder node capacitors
   1.3% smaller in side length, for 4.002 MHz. The extracted core will move
   the edge again, so this centring is approximate.
+
+Redrawn master and the extracted netlist
+----------------------------------------
+
+- **The master's outputs opened in LVS** after the wider transconductor: the
+  output risers ended at a fixed x inside each CMFB compensation capacitor's
+  top-plate ring, and the right one missed its capacitor. Fix: a met4 jog to
+  the capacitor's centre, computed from the C_m sizes.
+- **A1's body opened in LVS** with 50 um fingers, because the shorter pair
+  left its a1s spine outside the pair's ring. Fix: the spine moved inside.
+- **n-well spacing (nwell.2a)** between the PMOS row and the A1 well's ring,
+  0.93 um apart, from a row placed without the ring's own band. Fix: the band
+  was put back into the row's height.
+- **The whole-filter benches ran 2.5 times slower on the extraction than on
+  the schematic.** Magic writes every finger and shorted dummy as its own
+  transistor: 463 in the first drawn core against 92 distinct devices. Fix:
+  the redrawn transconductor uses taller fingers and no end dummies on its
+  unmatched strips (431 transistors), and ``make extracted`` merges the
+  parallel fingers of Magic's netlist into multi-finger devices
+  (``wiltune.fingers``: same nets, model, length and finger width; nf, width,
+  junction areas and perimeters summed; a transistor with one net on all four
+  terminals left out). Every wiring capacitor is kept. On the first drawn
+  core, tune_ac at tt read 4.00077 MHz on both netlists and 4.0124 against
+  4.01239 MHz at -40 C, and took 50 s per run against 128 s (``signoff sim
+  signoff/wiltune.toml tune_ac --corner tt``, one core). The drawn sign-off
+  (DRC, LVS and core_settle in signoff/tuning_core.toml) still reads Magic's
+  own netlist.
+- **The extracted core tuned the edge 0.96% high** with the new stack (tune_ac
+  at tt, 4.038 MHz on the extraction against 4.002 MHz on the schematic).
+  Fix: the ladder node capacitors 0.62% larger in side length, for
+  4.001 MHz on the extraction.
+- **A hold on a misspelt net holds nothing.** ngspice makes a new, floating
+  node for a name that is not in the netlist, so a renamed net in the
+  extraction would leave the servo free without an error. Fix: tune_ac and
+  integrator step each hold by 20 mV after lock and fail unless it moves what
+  it drives (vtune moved vctrl by 17.0 mV and the servo node the master's trim
+  difference by 3.1 mV in integrator at tt on the extraction).
+
