@@ -355,3 +355,66 @@ mismatch unless stated), at the corner and variant named.
   larger cell capacitance on the ladder nodes. Fix: the ladder node capacitors
   1.3% smaller in side length, for 4.002 MHz. The extracted core will move
   the edge again, so this centring is approximate.
+- **IM3 -32.1 dBc at the crossing slow_hot_high_rc** (ss, 1.62 V, 85 C,
+  high R and C, im3 of signoff/crossings/wiltune.toml with no mismatch). The
+  least triode margin was -15 mV and the tail sat 22 mV below its Vdsat. An
+  operating point of the same deck at the settled vtune shows the cause. The
+  high C and the low mobility tune the triode Vds to 0.32 V, and the tail,
+  held at 73 mV, gives 405 uA instead of the 540 uA of its 54 units. I/gm
+  then falls short of Vds/2 plus the 0.215 V trough of nodes 1 and 2. vcm and
+  the tail's Vdsat act on the triode margin through the tail current, at
+  about 0.6 mV of margin per mV of vcm. The same stack reads -42.7 dBc at
+  fast_hot_1v62, with 85 mV of triode margin and the PMOS cascode 0.24 V
+  above its Vdsat against a 0.22 V output peak.
+
+We made three attempts, each with the replica's quarter copies and the tail
+of rgc_loop scaled to match. None of them meets the row, so the design is
+unchanged and the row stays open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - IM3 at the crossing
+     - Triode margin, tail headroom
+     - Binding corners
+   * - 1: triode devices 7 to 8 um, tail fingers 16 to 24 um with XN_t
+       16 to 24 um
+     - -36.8 dBc
+     - +21 mV, -7 mV
+     - noise 203.2 uVrms at fast_cold_1v62 against 183.1 (A1 share 49 to
+       58%), missed.
+       IM3 -44.6 dBc at fast_hot_1v62
+   * - 2: triode devices 7.75 um, tail as in 1, vcm diode XN_cm
+       0.7/1.5 um with divider units of 19 um (top) and 4 um (bottom), in
+       place of 60/1.5 um, 12.5 um and 9 um
+     - -37.3 dBc
+     - +38 mV, +12 mV
+     - noise 197.9 uVrms at fast_cold_1v62, IM3 -40.6 dBc, DC gain
+       40.2 dB and excess phase 0.95 degree at fast_hot_1v62, power
+       5.99 mW at tt, all met
+   * - 3: as 2, with the cascode-bias diode XP_c 7.5 to 8.75 um
+     - -38.1 dBc
+     - +39 mV, +12 mV
+     - DC gain 38.1 dB (ota_2) and excess phase 1.03 degree (master) at
+       fast_hot_1v62, missed
+
+- **The triode width is bounded by noise.** The A1 noise gain at
+  fast_cold_1v62 follows gds/gm of the triode devices, which rose 20% in
+  attempt 1 and 15% in attempt 2 (operating points at the settled vtune).
+- **vcm cannot be raised at ss, 85 C alone.** In attempt 2 the diode runs in
+  moderate inversion with a tempco near zero, so vcm rose 48 mV at the
+  crossing and stayed within 2 mV at fast_cold_1v62. It also rose 44 mV at
+  fast_hot_1v62, because vcm differs by only 18 mV between ss and ff at
+  85 C. The PMOS cascode then leaves saturation at the output peaks. IM3 at
+  fast_hot_1v62 fell from -44.6 dBc (attempt 1) to -40.6 dBc although its
+  triode margin grew, and the crossing stayed at -37.3 dBc with 38 mV of
+  triode margin.
+- **The PMOS load has no room to give.** Moving 21 mV from the load to the
+  cascode (attempt 3) gained 0.8 dB at the crossing and lost 2.1 dB of DC gain
+  at fast_hot_1v62.
+
+From the operating points, the stack lacks about 25 mV at 1.62 V, ss, 85 C
+and high C, to be shared between the triode margin and the PMOS cascode.
+The remaining levers lie outside the bias: lower A1 noise, which would let
+the triode devices widen, or a smaller swing at nodes 1 and 2.
