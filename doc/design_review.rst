@@ -202,19 +202,23 @@ schematic.
        dBc, DC gain 34.4 dB) and the V-to-I static error is 18 nA.
      - breaks im3, integrator_dc_gain
      - Corners fast_hot_1v62 and fast_cold_1v62 in the lock. The V-to-I
-       mirrors carry little current now. A transconductor stack for the
-       low supply was run on the schematic but is not adopted yet (design
-       notes, second cut).
-     - Row vtoi_static_error met at every corner (0.5 to 2.8 nA, vtoi_sweep
-       at each corner on the schematic). Rows im3, im3_input_cm and
-       integrator_dc_gain are missed at fast_hot_1v62 in the CI run and
-       listed in signoff/pending: IM3 -31.8 dBc, IM3 with the input common mode 25 mV low -31.2 dBc and DC gain 34.4 dB, all at fast_hot_1v62.
+       mirrors carry little current. The low-supply transconductor stack
+       (PMOS load 960/2 um and cascode 900/1.5 um, vcm from a divider on an
+       lvt diode, degenerated A1 mirror) is in the design, and the master is
+       redrawn with it.
+     - Row vtoi_static_error met at every corner (0.5 to 2.8 nA). In the CI
+       run im3 is met at every corner (worst -42.3 dBc at fast_hot_1v62),
+       im3_input_cm too (-41.5 dBc) and integrator_dc_gain (41.6 dB at
+       worst). The crossing ss, 1.62 V, 85 C still misses IM3 (-31.7 dBc
+       with high R and C): project row im3_slow_hot, listed.
    * - V4
      - Noise is 228 uVrms at ff, 1.62 V, -40 C, where the loop tunes Vds
        down and A1's noise gain rises.
      - breaks noise
-     - Not fixed; it comes with the stack redesign.
-     - Row noise in the CI run: 219.9 uVrms at fast_cold_1v62 (141.0 to 219.9 over the corners), missed. Listed.
+     - Triode devices 7 um wide, an A1 pair of 400 um and a 36/8 um A1
+       mirror with 4 kohm degeneration in the low-supply stack.
+     - Row noise in the CI run: 179.2 uVrms at fast_cold_1v62 (126.1 to 179.2
+       over the corners), met.
    * - V5
      - CMRR is 36.6 to 64.7 dB over 20 mismatch samples, not the 234 dB of
        the symmetric schematic.
@@ -224,15 +228,16 @@ schematic.
    * - V6
      - With mismatch, IM3 at tt reads -36.5 dBc in one sample of five.
      - breaks im3 on real parts
-     - Project row im3_mismatch on 10 fixed-seed samples at tt. The margin
-       that holds under mismatch comes with the stack redesign.
-     - Row im3_mismatch in the CI run: -43.6 to -39.9 dBc over the 10 samples, one sample missed. Listed.
+     - Project row im3_mismatch on 10 fixed-seed samples at tt, and the
+       low-supply stack's margin.
+     - Row im3_mismatch in the CI run: -51.3 to -46.2 dBc over the 10
+       samples, met.
    * - V7
      - IM3 rises 3.1 dB per dB of tone, so fifth-order terms matter.
      - thin margin on im3
      - im3 can add windows 1 dB either side of the tones; the stretch row
        im3_slope prints the slope at tt.
-     - Stretch row im3_slope in the CI run: 3.29 dB per dB at tt, missed (stretch, gates nothing).
+     - Stretch row im3_slope in the CI run: 2.99 dB per dB at tt, met.
    * - V8
      - The noise sweep stopped at 3.98 MHz, and inoise_total is about 3%
        above the integral of the input density.
@@ -255,9 +260,10 @@ schematic.
        tuning_core and a net of the top level, and is labelled in the
        layout. The benches probe xdut.master_outp and the like.
      - tune_ac and integrator ran on the extracted core before its layout key
-       landed, and every whole-filter row of the CI run used it. No bench yet
-       checks that a hold moves its node; an unconnected hold would show as a
-       servo level near 0 V in the printed servo_settled.
+       landed, and every whole-filter row of the CI run used it. Both benches
+       step each hold by 20 mV after lock and fail unless vctrl and the
+       master's trim difference move (17.0 and 3.1 mV in integrator at tt),
+       with tests of that check on held nodes that move nothing.
    * - W2
      - The core's leaf cells carry ideal wire-load capacitors, which LVS
        refuses.
@@ -276,8 +282,10 @@ schematic.
    * - W4
      - 5.76 mW left 0.24 mW, too little for more A1 current.
      - breaks power or noise
-     - Power is kept (5.75 mW at tt); the noise fix is not done.
-     - Row power in the CI run: 5.75 mW at tt, met.
+     - The noise was cut by A1's noise gain and its mirror, not by current.
+       The wider load and cascode raise the power to 5.94 mW at tt.
+     - Row power in the CI run: 5.94 mW at tt, met, with noise 179.2 uVrms at
+       worst.
    * - W5
      - Five corners, the drawn core and more samples bring CI near 30
        minutes.
