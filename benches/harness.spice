@@ -29,7 +29,7 @@ rhold hold vtune 1e12
 * MASTER OFFSET
 * An input-referred offset enters as the output current it causes: the master
 * gives 255 uS per side for each volt of input difference at tt with vctrl at
-* its settled 0.374 V. The current rises with the supply.
+* its settled 0.327 V. The tuning loop holds that gm at every corner.
 .param master_offset=0
 iofsp 0 xdut.master_outp dc 0 pwl(0 0 2u {255u*master_offset})
 iofsn xdut.master_outn 0 dc 0 pwl(0 0 2u {255u*master_offset})

@@ -23,7 +23,7 @@ pseudo-differential one and no phase-tuning loop.
                                          [follower] --> vctrl --> every gm_cell
 
  inp/inn --> [ladder: ota_in, ota_1, ota_2, ota_3, C1, L2 (as C), C2, C3] --> outp/outn
- ibias --> [bias: vbn, vbp, vbc, vbt, vcm = 0.649 vdd]    [replica bias] --> vdp
+ ibias --> [bias: vbn, vbp, vbc, vbt, vcm]                [replica bias] --> vdp
 ```
 
 ## Pins
@@ -34,7 +34,7 @@ pseudo-differential one and no phase-tuning loop.
 | outp, outn | out | filtered output, common mode at vcm, for a load of 0.5 pF per side |
 | refp, refn | in | 1 MHz reference, 400 mVpp differential, AC-coupled inside (any common mode) |
 | ibias | in | 10 uA into the pin |
-| vcm | out | 0.649 vdd from a poly divider (about 20 kohm), the common-mode reference for the input source; drive MOS gates or a high-impedance source bias only |
+| vcm | out | common-mode reference for the input source, from a poly divider (about 20 kohm) between vdd and an lvt diode, so that it follows the triode threshold: 1.13 V at 1.8 V and 27 C (tt), 1.02 V at 1.62 V and 85 C; drive MOS gates or a high-impedance source bias only |
 | vtune, vctrl | out | loop capacitor node and control voltage, for observation (benches hold vtune through this pin) |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
