@@ -55,7 +55,7 @@ and name their own runs.
      - Damping resistor and a slow differential servo on the master's trim
        gates.
      - tune_ac prints the master's output DC difference and its peak during
-       power-up in every mismatch sample With the servo in, the DC difference after tuning is 0.04 to 3.6 mV over 20 samples and its filtered peak during power-up 47 to 487 mV. edge_mismatch is missed (3 sigma 3.40 to 4.76 MHz) and listed.
+       power-up in every mismatch sample. In the CI run the DC difference after tuning is 0.16 to 2.9 mV over 20 samples and its filtered peak during power-up 54 to 336 mV, and edge_mismatch is met (V1).
    * - R5
      - A V-to-I output far from its mirrors' balance point gives a static
        error current, and the antiphase 2 MHz ripple of the two rectifiers
@@ -147,7 +147,7 @@ and name their own runs.
      - breaks gain, IM3
      - vcm is a pin; the input common mode must be vcm within 25 mV; every
        bench biases its source from the pin.
-     - Rows ripple_input_cm and im3_input_cm at every corner: ripple met (0.36 to 0.38 dB); IM3 met at +25 mV but -38.1 dBc at slow_cold with -25 mV, missed and listed. The passband gain moves by about 0.02 dB per mV of input common-mode error.
+     - Rows ripple_input_cm and im3_input_cm at tt and the corner that binds: ripple 0.34 to 0.41 dB, IM3 -52.0 to -41.5 dBc (fast_hot_1v62, input common mode 25 mV low), met in the CI run. The passband gain moves by about 0.02 dB per mV of input common-mode error.
    * - S3
      - The settle row has no offset, so it cannot see a master that clips at
        power-up while a slow servo removes its offset.
@@ -186,7 +186,8 @@ schematic.
      - tune_ac prints vtoi_input_mv and the rectifier pair's share in every
        sample. 40 samples: V-to-I share 1.31 to 0.37 mV sigma, pair share
        0.81 to 0.38 mV, edge sigma 5.2% to 1.69% (3 sigma 3.80 to 4.20 MHz).
-       Row edge_mismatch in the CI run: mean 4.036 MHz, sigma 0.069 MHz (1.7%), 3 sigma 3.83 to 4.24 MHz, met.
+       Row edge_mismatch in the CI run: mean 3.993 MHz, sigma 0.064 MHz
+       (1.6%), 3 sigma 3.80 to 4.19 MHz, met.
    * - V2
      - The rectifier_pair bench read 0.35 mV sigma while the in-loop share
        was 0.72 to 0.86 mV.
@@ -290,13 +291,18 @@ schematic.
      - Five corners, the drawn core and more samples bring CI near 30
        minutes.
      - CI over 30 minutes
-     - ripple_input_cm, im3_input_cm and startup_master_offset run at tt and
-       the corner that binds, with the reason in the row.
-     - CI time per configuration in the README: 3222 s in all, over the 30-minute aim (about 6 minutes for the tuning core, 49 for wiltune).
+     - ripple_input_cm, im3_input_cm, settle_master_offset,
+       master_offset_removed and startup_master_offset run at tt and the
+       corner that binds, with the reason in the row. The whole-filter
+       benches simulate the extraction with its parallel fingers merged,
+       2.5 times faster than Magic's finger-by-finger netlist.
+     - CI time per configuration in the README: 1209 s in all (about 6
+       minutes for the tuning core, 15 for wiltune).
    * - W6
      - The loop benches swept vctrl over 0.2 to 0.55 V, but the loop tunes
        0.18 V at fast_cold_1v62.
      - misses a stability case
      - cmfb_loop, rgc_loop and replica_loop sweep 0.16 to 0.55 V.
-     - Rows in the CI run: CMFB 59.5 to 66.0, RGC 60.8 to 62.2 and replica 78.5 to 81.7 degrees over the five corners, met.
+     - Rows in the CI run: CMFB 49.8 to 61.9, RGC 64.4 to 65.0 and replica
+       48.2 to 57.2 degrees over the five corners, met.
 

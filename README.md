@@ -45,57 +45,57 @@ below), because the triode gm of ota_in follows its gate common mode.
 ## Results
 
 The table below is signoff's spec/table.md from the whole `signoff run
-signoff/wiltune.toml` of the clean-clone CI run of commit b4475fd (later
-commits change only documents). Every whole-filter bench in it simulates the
-tuning core extracted from its layout (capacitance only); the ladder, bias and
+signoff/wiltune.toml` of the clean-clone CI run of commit da8ce2f (later
+commits change only documents and the pending list). Every whole-filter bench
+in it simulates the tuning core extracted from its layout (capacitance only,
+with parallel fingers merged by `make extracted`); the ladder, bias and
 replica bias are schematic netlists with estimated wire loads, and the block
 benches (rectifier_pair, vtoi_sweep and the three loop benches) use the
 schematic cells. signoff marks a row "on the schematic" while any block in it
 is a schematic. In the same run `signoff run signoff/tuning_core.toml` signed
 off the drawn core alone with `SIGNOFF PASS`: zero DRC errors in the kit's
-KLayout deck and in Magic, an LVS match, core_settle on the extraction (30.7 to
-55.4 us from either rail over the five corners) and the planted layout fault
-caught.
+KLayout deck and in Magic, an LVS match, core_settle on Magic's extraction at
+the five corners and the planted layout fault caught.
 
-The edge is held at every corner and under mismatch (20 samples, sigma 1.7%).
-The transconductor is still the first cut, which runs out of headroom at
-1.62 V: IM3, its mismatch and input common-mode rows, the integrator's DC gain
-and excess phase, and noise are missed at the low-supply corners. Every row
-that is not met is listed with its reason in signoff/pending, and
-`SIGNOFF OPEN` is the expected verdict until the transconductor stack for the
-low supply and the model are done.
+Every row of the specification that the transistor netlists can show is met
+at the five corners, and the edge is held under mismatch (20 samples, mean
+3.993 MHz, sigma 1.6%). The project row im3_slow_hot (ss, 1.62 V, 85 C, which
+no sign-off corner reaches) is missed, and the model rows wait for the
+Verilog-A model. Both are listed with their reasons in signoff/pending, so
+`SIGNOFF OPEN` is the expected verdict.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB edge after power-up tuning, typical corner | at least 3.68, at most 4.32 | 4.0008 | MHz | tt | 4.0008 | 4.0008 | met on the schematic |
-| -3 dB edge after power-up tuning, every corner at both ends of the temperature range | at least 3.68, at most 4.32 | 3.9322 | MHz | fast_hot_1v62 temp=85 | 3.9322 | 4.0296 | met on the schematic |
-| -3 dB edge after power-up tuning, mean and 3 sigma of fixed-seed mismatch samples | at least 3.68, at most 4.32 | 4.2439 | MHz | tt, 3sigma of 20 samples | 3.8289 | 4.2439 | met on the schematic |
-| passband ripple | at most 1 | 0.41844 | dB | fast_cold_1v62 | 0.26766 | 0.41844 | met on the schematic |
-| attenuation from 12 to 100 MHz below the passband gain | at least 30 | 40.261 | dB | slow_cold | 40.261 | 40.557 | met on the schematic |
-| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each, loop running | at most -40 | -31.846 | dBc | fast_hot_1v62 | -42.106 | -31.846 | missed on the schematic |
-| input-referred noise of the filter, 10 kHz to 4 MHz, rms | at most 200 | 219.87 | uV | fast_cold_1v62 | 141.03 | 219.87 | missed on the schematic |
-| total power, filter and tuning | at most 6 | 5.7518 | mW | tt | 5.7518 | 5.7518 | met on the schematic |
-| vctrl within 2 mV of its final mean, averaged over one reference period, from either rail | at most 100 | 55.363 | us | fast_hot start_level=0 | 30.717 | 55.363 | met on the schematic |
-| vctrl within 2 mV of its final mean, averaged over one reference period, from a supply ramp | at most 100 | 50.013 | us | slow_cold | 32.113 | 50.013 | met on the schematic |
-| phase margin of the common-mode feedback loop | at least 45 | 59.499 | deg | fast_cold_1v62 | 59.499 | 65.967 | met on the schematic |
-| phase margin of the regulated-gate cascode loops | at least 45 | 60.827 | deg | slow_cold | 60.827 | 62.245 | met on the schematic |
-| phase margin of the replica bias loop | at least 45 | 78.481 | deg | fast_cold_1v62 | 78.481 | 81.69 | met on the schematic |
-| DC gain of every integrator, the lowest | at least 40 | 34.379 | dB | fast_hot_1v62 | 34.379 | 44.998 | missed on the schematic |
-| magnitude of the excess phase of every integrator at its unity-gain frequency, the largest | at most 1 | 1.2224 | deg | fast_hot_1v62 | 0.51634 | 1.2224 | missed on the schematic |
+| -3 dB edge after power-up tuning, typical corner | at least 3.68, at most 4.32 | 4.001 | MHz | tt | 4.001 | 4.001 | met on the schematic |
+| -3 dB edge after power-up tuning, every corner at both ends of the temperature range | at least 3.68, at most 4.32 | 4.0251 | MHz | fast_hot_1v62 temp=-40 | 3.988 | 4.0251 | met on the schematic |
+| -3 dB edge after power-up tuning, mean and 3 sigma of fixed-seed mismatch samples | at least 3.68, at most 4.32 | 3.8 | MHz | tt, 3sigma of 20 samples | 3.8 | 4.185 | met on the schematic |
+| passband ripple | at most 1 | 0.40617 | dB | fast_cold_1v62 | 0.34037 | 0.40617 | met on the schematic |
+| attenuation from 12 to 100 MHz below the passband gain | at least 30 | 40.396 | dB | slow_cold | 40.396 | 40.829 | met on the schematic |
+| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each, loop running | at most -40 | -42.271 | dBc | fast_hot_1v62 | -53.158 | -42.271 | met on the schematic |
+| input-referred noise of the filter, 10 kHz to 4 MHz, rms | at most 200 | 179.19 | uV | fast_cold_1v62 | 126.14 | 179.19 | met on the schematic |
+| total power, filter and tuning | at most 6 | 5.9368 | mW | tt | 5.9368 | 5.9368 | met on the schematic |
+| vctrl within 2 mV of its final mean, averaged over one reference period, from either rail | at most 100 | 46.898 | us | fast_hot start_level=0 | 30.771 | 46.898 | met on the schematic |
+| vctrl within 2 mV of its final mean, averaged over one reference period, from a supply ramp | at most 100 | 47.919 | us | slow_cold | 38.398 | 47.919 | met on the schematic |
+| phase margin of the common-mode feedback loop | at least 45 | 49.752 | deg | fast_hot_1v62 | 49.752 | 61.87 | met on the schematic |
+| phase margin of the regulated-gate cascode loops | at least 45 | 64.362 | deg | fast_cold_1v62 | 64.362 | 64.967 | met on the schematic |
+| phase margin of the replica bias loop | at least 45 | 48.197 | deg | fast_hot_1v62 | 48.197 | 57.221 | met on the schematic |
+| DC gain of every integrator, the lowest | at least 40 | 41.636 | dB | fast_hot | 41.636 | 44.212 | met on the schematic |
+| magnitude of the excess phase of every integrator at its unity-gain frequency, the largest | at most 1 | 0.88318 | deg | fast_hot | 0.62749 | 0.88318 | met on the schematic |
 | magnitude of the model edge error against the transistor edge at the same corner | at most 2 |  | % |  |  |  | not measured |
 | one tone's rms at -40 dBc IM3 against integrated noise, from the model | at least 60 |  | dB |  |  |  | not measured (stretch) |
-| common-mode rejection at the edge, every one of the fixed-seed mismatch samples | at least 40 | 41.364 | dB | tt sample 20 | 41.364 | 63.481 | met on the schematic (stretch) |
-| passband ripple with the input common mode 25 mV either side of the vcm pin | at most 1 | 0.41862 | dB | fast_cold_1v62 input_cm_offset=0.025 | 0.36365 | 0.41862 | met on the schematic |
-| IM3 with the input common mode 25 mV either side of the vcm pin | at most -40 | -31.184 | dBc | fast_hot_1v62 input_cm_offset=-0.025 | -43.897 | -31.184 | missed on the schematic |
-| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each, every one of the fixed-seed mismatch samples | at most -40 | -39.854 | dBc | tt sample 8 | -43.642 | -39.854 | missed on the schematic |
-| rise of IM3 in dBc per dB of tone, from tones 1 dB either side of 300 mVpp | at most 3 | 3.2873 | dB/dB | tt im3_slope=1 | 3.2873 | 3.2873 | missed on the schematic (stretch) |
-| -3 dB edge with the reference common mode 50 mV either side of vcm | at least 3.68, at most 4.32 | 4.0008 | MHz | tt ref_cm_offset=-0.05 | 4.0008 | 4.0008 | met on the schematic |
+| common-mode rejection at the edge, every one of the fixed-seed mismatch samples | at least 40 | 41.617 | dB | tt sample 9 | 41.617 | 57.202 | met on the schematic (stretch) |
+| passband ripple with the input common mode 25 mV either side of the vcm pin | at most 1 | 0.4065 | dB | fast_cold_1v62 input_cm_offset=0.025 | 0.3442 | 0.4065 | met on the schematic |
+| IM3 with the input common mode 25 mV either side of the vcm pin | at most -40 | -41.493 | dBc | fast_hot_1v62 input_cm_offset=-0.025 | -52.042 | -41.493 | met on the schematic |
+| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each, every one of the fixed-seed mismatch samples | at most -40 | -46.249 | dBc | tt sample 1 | -51.317 | -46.249 | met on the schematic |
+| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each at ss, 1.62 V and 85 C with high R and C | at most -40 | -31.672 | dBc | slow_cold temp=85 | -31.672 | -31.672 | missed on the schematic |
+| rise of IM3 in dBc per dB of tone, from tones 1 dB either side of 300 mVpp | at most 3 | 2.9891 | dB/dB | tt im3_slope=1 | 2.9891 | 2.9891 | met on the schematic (stretch) |
+| -3 dB edge with the reference common mode 50 mV either side of vcm | at least 3.68, at most 4.32 | 4.001 | MHz | tt ref_cm_offset=-0.05 | 4.001 | 4.001 | met on the schematic |
 | V-to-I output current at zero input, vtune 0.7 to 1.1 V, largest magnitude | at most 10 | 2.7862 | nA | fast_hot_1v62 | 0.50726 | 2.7862 | met on the schematic |
 | rectified mean per peak amplitude around 100 mV, the slope the loop gain is sized on | at least 0.3 | 0.32269 | mV/mV | fast_hot | 0.32269 | 0.42857 | met on the schematic |
 | difference of the two rectifiers' means at equal amplitude, sigma of fixed-seed mismatch samples | at most 0.6 | 0.40932 | mV | tt, sigma of 20 samples | 0.40932 | 0.40932 | met on the schematic |
-| vctrl settling from either rail with a 20 mV master input offset of either sign | at most 100 | 62.762 | us | slow_cold master_offset=0.02 start_level=0 | 27.633 | 62.762 | met on the schematic |
-| vctrl settling from a supply ramp with a 20 mV master input offset of either sign | at most 100 | 80.308 | us | slow_cold master_offset=0.02 | 53.513 | 80.308 | met on the schematic |
-| master output DC difference after settling, with a 20 mV master input offset of either sign | at most 20 | 11.21 | mV | fast_hot_1v62 master_offset=-0.02 start_level=1 | 0.086191 | 11.21 | met on the schematic |
+| vctrl settling from either rail with a 20 mV master input offset of either sign | at most 100 | 72.651 | us | slow_cold master_offset=-0.02 start_level=0 | 38.35 | 72.651 | met on the schematic |
+| vctrl settling from a supply ramp with a 20 mV master input offset of either sign | at most 100 | 80.38 | us | slow_cold master_offset=-0.02 | 63.469 | 80.38 | met on the schematic |
+| master output DC difference after settling, with a 20 mV master input offset of either sign | at most 20 | 2.0543 | mV | slow_cold master_offset=-0.02 start_level=0 | 0.16575 | 2.0543 | met on the schematic |
 
 ![Response after power-up tuning at tt](doc/response.png)
 
@@ -135,17 +135,18 @@ The view is written by `make layout-plot`.
 | `make test` | pytest on the measurement code, then `signoff run` on every configuration in signoff/ |
 | `make sim BENCH=settle CORNER=tt` | one bench at one corner while designing |
 | `make layout` | draws the tuning core into build/layout/tuning_core.gds (doc/layout.md) |
+| `make extracted` | draws and extracts the core, and writes build/extracted/tuning_core.merged.spice, which the whole-filter benches simulate |
 | `make layout-plot` | draws the tuning core and writes doc/layout.png |
 | `make crossings` | every bench once at the crossing corners of signoff/crossings/wiltune.toml, outside CI |
 
 CI (`.ci/run`) installs what it uses, runs `make test` and prints
-signoff/pending. The clean-clone run of commit b4475fd took 3222 s (54
-minutes) on 8 cores, over the 30 minutes that CI aims at: about 6 minutes for
-signoff/tuning_core.toml (DRC, LVS, extraction, ten core_settle runs and the
-layout fault) and 49 minutes for signoff/wiltune.toml, almost all of it the
-spec check (2879 s). The whole-filter benches run about three times slower on
-the extracted core than on the schematic, mostly from its 319 transistor
-fingers.
+signoff/pending. The clean-clone run of commit da8ce2f took 1209 s (20
+minutes) on 8 cores: about 6 minutes for signoff/tuning_core.toml (DRC, LVS,
+extraction, ten core_settle runs and the layout fault) and 15 minutes for
+signoff/wiltune.toml (spec check 885 s, fault 42 s), after drawing and
+extracting the core. The whole-filter benches simulate the extraction with its
+parallel fingers merged into multi-finger devices, which gave the same edge to
+five digits and ran 2.5 times faster than Magic's finger-by-finger netlist.
 
 ## Layout of the repository
 
@@ -153,7 +154,7 @@ fingers.
 |---|---|
 | design/ | one SPICE subcircuit per block; ladder, master_integrator, tuning_core and wiltune are the levels above |
 | benches/ | ngspice testbench decks; harness.spice is the shared supply, reference and load |
-| wiltune/ | measurement code used by the benches' post scripts (edge, ripple, attenuation, IM3, settling, integrators, noise shares) |
+| wiltune/ | measurement code used by the benches' post scripts (edge, ripple, attenuation, IM3, settling, integrators, noise shares, hold check), and the finger merge of the extracted core |
 | tests/ | pytest tests, their input decks in tests/cases/ and the planted fault in tests/faults/ |
 | signoff/ | the sign-off configurations (wiltune, and tuning_core for the drawn core), the copies of the locked limits, the pending list and the crossing corners |
 | doc/ | design review table, design notes, crossings table, layout notes and plots |
