@@ -46,7 +46,7 @@ below), because the triode gm of ota_in follows its gate common mode.
 
 The table below is signoff's spec/table.md from the whole `signoff run
 signoff/wiltune.toml` of the clean-clone CI run of commit da8ce2f (later
-commits change only documents and the pending list). Every whole-filter bench
+commits change only documents, one bench comment and the pending list). Every whole-filter bench
 in it simulates the tuning core extracted from its layout (capacitance only,
 with parallel fingers merged by `make extracted`); the ladder, bias and
 replica bias are schematic netlists with estimated wire loads, and the block

@@ -64,14 +64,15 @@ Each cell passes the kit's KLayout deck and Magic's full rules with no error. Th
 
 The planted fault tests/faults/quad_crossed_gates.patch swaps the first two gates of the triode quad, so each drain of the quad gets one finger from each input. The patched layout still passes DRC and fails LVS, and `signoff run signoff/tuning_core.toml --only drc,lvs,faults` shows both.
 
-The extracted core (parasitics "c") settles in core_settle like the schematic. The figures below are single runs of `signoff sim signoff/tuning_core.toml core_settle` with no mismatch samples, on the extraction of the present layout or, with `--schematic`, on the schematic.
+The extracted core (parasitics "c") settles in core_settle like the schematic. The figures below come from `signoff run signoff/tuning_core.toml` in the clean-clone CI run of commit da8ce2f, on Magic's extraction of the present layout, with no mismatch samples. A single run on the schematic (`signoff sim signoff/tuning_core.toml core_settle --corner tt --schematic`) settled in 37.5 and 29.6 us.
 
-| Run | Corner | start_level | settle_us | vfinal_v |
-|---|---|---|---|---|
-| core_settle, extracted | tt | 0, 1 | 39.381, 30.763 | 0.3271 |
-| core_settle, schematic | tt | 0, 1 | 37.477, 29.632 | 0.3234 |
-
-At tt the extracted vctrl settles 3.7 mV above the schematic's, as expected when the loop raises gm to meet the extracted capacitance on the master outputs.
+| Corner | settle_us from vctrl at 0 | settle_us from vctrl at vdd |
+|---|---|---|
+| tt | 39.39 | 30.77 |
+| slow_cold | 40.09 | 38.87 |
+| fast_hot | 46.73 | 38.47 |
+| fast_hot_1v62 | 40.74 | 31.29 |
+| fast_cold_1v62 | 32.44 | 31.21 |
 
 ## Extraction cost
 
@@ -86,7 +87,7 @@ Magic writes every resistor piece and every transistor finger as a device of its
 
 The resistor pieces were the larger part. Each piece carries the kit's head resistor, body and two substrate capacitors and an inner node, and every joint between pieces had its own wiring capacitances (3995 capacitors against 567 now). Bending each resistor into one body halved the run time.
 
-What remains is the transistor fingers, 322 active ones and 126 dummies in that layout. The last row is not a layout but Magic's netlist with the fingers of each device summed into one instance, and it shows that about one device per schematic transistor would bring the core within 1.4 times the schematic. Each active finger costs about 0.1 s of device load per run. The dummies cost almost nothing: drawing 64 of them as poly on the field left the device load at 44.9 s, and the changed pivot order made the factorization slower (29.2 s), so that change was not kept. gm_cell holds 188 of the 322 active fingers (the tail 48, the A1 pairs 40, the load cascodes 36 and the loads 24). Reaching twice the schematic's time by wider fingers alone would take about 200 fewer fingers, with strips 50 to 75 um tall in gm_half and a larger core.
+What remained was the transistor fingers, 322 active ones and 126 dummies in that layout. The last row is not a layout but Magic's netlist with the fingers of each device summed into one instance, and it shows that about one device per schematic transistor would bring the core within 1.4 times the schematic. Each active finger costs about 0.1 s of device load per run. The dummies cost almost nothing: drawing 64 of them as poly on the field left the device load at 44.9 s, and the changed pivot order made the factorization slower (29.2 s), so that change was not kept. gm_cell holds 188 of the 322 active fingers (the tail 48, the A1 pairs 40, the load cascodes 36 and the loads 24). Reaching twice the schematic's time by wider fingers alone would take about 200 fewer fingers, with strips 50 to 75 um tall in gm_half and a larger core.
 
 The present layout has 309 active fingers and 122 dummies, 431 transistors in the extraction (build/extracted/tuning_core.spice from `signoff extract signoff/tuning_core.toml tuning_core`). The layout before the transconductor was resized had 319 and 144, 463 in all. The transconductor devices grew two to four times in width, and they were taken with taller fingers rather than more of them:
 
@@ -103,3 +104,5 @@ The present layout has 309 active fingers and 122 dummies, 431 transistors in th
 | XM_d, XM_o (cmfb_amp) | 80/4 each | 2 of 40 um each |
 
 gm_cell now holds 178 active fingers and 10 dummies (188 and 32 before). The loads, cascodes, trims and tails have no dummies, which took 22 away. The V-to-I converter keeps 54 active fingers, each rectifier 25, the CMFB amplifier 10 and the servo 17.
+
+The whole-filter benches of signoff/wiltune.toml now simulate such a folded netlist. `make extracted` runs `signoff extract` and writes build/extracted/tuning_core.merged.spice, in which the parallel fingers of each device (same nets, model, length and finger width) are one multi-finger instance with the summed width, junction areas and perimeters, and transistors with one net on all four terminals are left out. Every wiring capacitor of Magic's netlist is kept. The present core folds from 431 transistors to 153. signoff/tuning_core.toml, with DRC, LVS and core_settle, still reads Magic's own netlist.
