@@ -1,13 +1,3 @@
-"""Merge the parallel fingers of an extracted netlist into multi-finger devices.
-
-Magic writes every finger and dummy of the drawn core as a transistor of its own.
-Fingers in parallel (same drain and source in either order, gate, bulk, model,
-length and finger width) become one instance with nf fingers, the total width and
-the summed junction areas and perimeters, which is how the kit's models describe a
-multi-finger device. A transistor whose four terminals are one net does nothing
-and is left out. Every other line is kept as it is.
-"""
-
 import sys
 
 MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt",
@@ -54,7 +44,13 @@ def number(value):
 
 
 def merge(lines):
-    """Merged lines and the counts (transistors read, dropped, written)."""
+    """Merged lines and the counts (transistors read, dropped, written).
+
+    Fingers in parallel (same drain and source in either order, gate, bulk, model,
+    length and finger width) become one instance with nf fingers and summed width,
+    junction areas and perimeters. A transistor with one net on all four terminals
+    does nothing and is left out. Every other line is kept as it is.
+    """
     out, groups, order, done = [], {}, [], {}
     read = dropped = 0
     for line in lines:

@@ -8,7 +8,7 @@ import numpy as np
 
 from wiltune import measure
 from wiltune.measure import MeasurementError
-from wiltune.spicedata import read_ac, read_noise_sources, read_spectrum, read_tran
+from wiltune.spicedata import read_ac, read_noise_sources, read_spectrum, read_tran, read_values
 
 AC_POINTS = 20
 TRAN_POINTS = 100
@@ -24,21 +24,7 @@ def _prefixed(name, error):
 
 def holds(folder):
     """Figures of hold.txt; a hold that moved what it drives by less than HOLD_MIN_MV fails."""
-    path = folder / "hold.txt"
-    if not path.is_file():
-        raise MeasurementError("hold.txt: missing")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        match = re.fullmatch(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise MeasurementError(f"hold.txt: line {number}: not 'name = number'")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise MeasurementError(f"hold.txt: line {number}: {match.group(2)!r} is not a number")
-        if not np.isfinite(value):
-            raise MeasurementError(f"hold.txt: line {number}: value is not finite")
-        values[match.group(1)] = value
+    values = read_values(folder / "hold.txt")
     figures = []
     for name in HOLDS:
         if name not in values:

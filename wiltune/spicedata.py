@@ -96,6 +96,27 @@ def read_wrdata(path, min_points=2):
     return WrData(path=path, scale_name=names[0], scale=table[:, 0], vectors=vectors, values=values)
 
 
+def read_values(path):
+    """Read a file of 'name = number' lines, as a deck's echo writes them."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path.name}: missing")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
+        assignment = _ASSIGNMENT.match(line)
+        if not assignment:
+            raise MeasurementError(f"{path.name}: line {number}: not 'name = number'")
+        value = _number(assignment.group(2))
+        if value is None:
+            raise MeasurementError(f"{path.name}: line {number}: '{assignment.group(2)}' is not a number")
+        if not np.isfinite(value):
+            raise MeasurementError(f"{path.name}: line {number}: value is not finite")
+        values[assignment.group(1)] = value
+    return values
+
+
 def _one_vector(data, name, scale_name):
     if data.scale_name != scale_name:
         raise MeasurementError(f"{data.path.name}: scale is '{data.scale_name}', expected '{scale_name}'")
