@@ -296,8 +296,8 @@ schematic.
        corner that binds, with the reason in the row. The whole-filter
        benches simulate the extraction with its parallel fingers merged,
        2.5 times faster than Magic's finger-by-finger netlist.
-     - CI time per configuration in the README: 1209 s in all (about 6
-       minutes for the tuning core, 15 for wiltune).
+     - CI time per configuration in the README: 1051 s in all (about 5
+       minutes for the tuning core, 14 for wiltune).
    * - W6
      - The loop benches swept vctrl over 0.2 to 0.55 V, but the loop tunes
        0.18 V at fast_cold_1v62.

@@ -45,8 +45,8 @@ below), because the triode gm of ota_in follows its gate common mode.
 ## Results
 
 The table below is signoff's spec/table.md from the whole `signoff run
-signoff/wiltune.toml` of the clean-clone CI run of commit da8ce2f (later
-commits change only documents, one bench comment and the pending list). Every whole-filter bench
+signoff/wiltune.toml` of the clean-clone CI run of commit b5c2128 (the
+same table as the run of da8ce2f before it). Every whole-filter bench
 in it simulates the tuning core extracted from its layout (capacitance only,
 with parallel fingers merged by `make extracted`); the ladder, bias and
 replica bias are schematic netlists with estimated wire loads, and the block
@@ -140,10 +140,10 @@ The view is written by `make layout-plot`.
 | `make crossings` | every bench once at the crossing corners of signoff/crossings/wiltune.toml, outside CI |
 
 CI (`.ci/run`) installs what it uses, runs `make test` and prints
-signoff/pending. The clean-clone run of commit da8ce2f took 1209 s (20
-minutes) on 8 cores: about 6 minutes for signoff/tuning_core.toml (DRC, LVS,
-extraction, ten core_settle runs and the layout fault) and 15 minutes for
-signoff/wiltune.toml (spec check 885 s, fault 42 s), after drawing and
+signoff/pending. The clean-clone run of commit b5c2128 took 1051 s (18
+minutes) on 8 cores: about 5 minutes for signoff/tuning_core.toml (DRC, LVS,
+extraction, ten core_settle runs and the layout fault) and 14 minutes for
+signoff/wiltune.toml (spec check 788 s, fault 42 s), after drawing and
 extracting the core. The whole-filter benches simulate the extraction with its
 parallel fingers merged into multi-finger devices, which gave the same edge to
 five digits and ran 2.5 times faster than Magic's finger-by-finger netlist.

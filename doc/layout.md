@@ -64,7 +64,7 @@ Each cell passes the kit's KLayout deck and Magic's full rules with no error. Th
 
 The planted fault tests/faults/quad_crossed_gates.patch swaps the first two gates of the triode quad, so each drain of the quad gets one finger from each input. The patched layout still passes DRC and fails LVS, and `signoff run signoff/tuning_core.toml --only drc,lvs,faults` shows both.
 
-The extracted core (parasitics "c") settles in core_settle like the schematic. The figures below come from `signoff run signoff/tuning_core.toml` in the clean-clone CI run of commit da8ce2f, on Magic's extraction of the present layout, with no mismatch samples. A single run on the schematic (`signoff sim signoff/tuning_core.toml core_settle --corner tt --schematic`) settled in 37.5 and 29.6 us.
+The extracted core (parasitics "c") settles in core_settle like the schematic. The figures below come from `signoff run signoff/tuning_core.toml` in the clean-clone CI runs of commits da8ce2f and b5c2128 (the same figures), on Magic's extraction of the present layout, with no mismatch samples. A single run on the schematic (`signoff sim signoff/tuning_core.toml core_settle --corner tt --schematic`) settled in 37.5 and 29.6 us.
 
 | Corner | settle_us from vctrl at 0 | settle_us from vctrl at vdd |
 |---|---|---|
