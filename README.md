@@ -34,7 +34,7 @@ pseudo-differential one and no phase-tuning loop.
 | outp, outn | out | filtered output, common mode at vcm, for a load of 0.5 pF per side |
 | refp, refn | in | 1 MHz reference, 400 mVpp differential, AC-coupled inside (any common mode) |
 | ibias | in | 10 uA into the pin |
-| vcm | out | common-mode reference for the input source, from a poly divider (about 20 kohm) between vdd and an lvt diode, so that it follows the triode threshold: 1.13 V at 1.8 V and 27 C (tt), 1.02 V at 1.62 V and 85 C; drive MOS gates or a high-impedance source bias only |
+| vcm | out | common-mode reference for the input source, from a poly divider (about 20 kohm) between vdd and an lvt diode, so that it follows the triode threshold: 1.13 V at 1.8 V and 27 C, 1.02 V at 1.62 V and 85 C (tt models, an operating point of the bias schematic alone); drive MOS gates or a high-impedance source bias only |
 | vtune, vctrl | out | loop capacitor node and control voltage, for observation (benches hold vtune through this pin) |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
