@@ -454,3 +454,39 @@ Redrawn master and the extracted netlist
   integrator step each hold by 20 mV after lock and fail unless it moves what
   it drives (vtune moved vctrl by 17.0 mV and the servo node the master's trim
   difference by 3.1 mV in integrator at tt on the extraction).
+
+Model and its bench
+-------------------
+
+The runs named here are ``signoff sim signoff/wiltune.toml model`` at the five
+corners on the extracted tuning core, while the bench was being written.
+
+- **Every low-supply figure equal to its 1.98 V twin.** The first five-corner
+  run gave fast_hot and fast_hot_1v62 the same figures to every digit. The
+  bench deck's own ``.param vdd=1.8`` came after the sign-off header and
+  overrode the corner's supply. Fix: the session composer drops a deck
+  parameter that the header sets, with a test.
+- **The -40 dBc level not found at slow_cold and fast_cold_1v62.** The first
+  level search assumed IM3 rises 2 dB per dB and ended 2.2 and 7.5 dB from
+  the target after three runs. The model's IM3 is not monotonic there
+  (-50.7, -48.0, -47.6 and -45.9 dBc at 300 to 600 mVpp at fast_cold_1v62),
+  because the fitted cubic and quintic terms have opposite signs. Fix: 1 dB
+  steps up from 100 mVpp to the first level at or above -40 dBc, then eight
+  bisections. The model's two-tone runs take about 0.2 s each, so the 20 to
+  25 runs cost a few seconds.
+- **A quintic over 0.5 V could not reach the -40 dBc level.** At
+  fast_cold_1v62 that level lies near 690 mVpp per tone, beyond the static
+  sweep. Fix: the one-pair and two-pair sweeps span 0.8 V of input
+  difference and the fit is of seventh order (largest residual 16 nA at tt).
+- **A model fault in gm_cell cannot run.** The master integrator is built from
+  the same gm_half_devices and gm_cell_devices, and its drawn copy does not
+  follow a patch of the schematic, so signoff refused the extraction for a
+  narrow cascode (W = 8 um), a narrow A1 pair (W = 40 um) and a short triode
+  device. A triode width halved in both the schematic and the layout script
+  moved the edge to 4.53 MHz on transistors and gave model IM3 of only
+  -39.3 dBc. In the bias block, a tail reference half as wide left IM3 at
+  -46.7 dBc and a cascode-bias device four times as wide moved the edge to
+  3.53 MHz with IM3 better. The tail reference drawn two units wide gave
+  -25.7 dBc at fast_hot_1v62 with the edge still 4.00 MHz, and is the planted
+  model fault (tests/faults/tail_reference_width.patch). These five were
+  single runs at fast_hot_1v62 on patched copies of the project.

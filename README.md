@@ -104,6 +104,39 @@ Verilog-A model. Both are listed with their reasons in signoff/pending, so
 Both plots are written by `make plots` (tune_ac at tt, with the tuning core
 extracted from its layout).
 
+## Verilog-A model
+
+model/wiltune_ladder.va is the ladder in differential-mode quantities, for
+system simulation and for records too long to run on transistors. Each
+integrator is a transconductance with odd terms to the seventh order, a cross
+term for the two input pairs that share a tail, an output conductance, an
+excess phase (gm times tau on the derivative of the input) and white and
+flicker input noise. The node capacitances of the ladder are parameters.
+OpenVAF compiles it, and it uses continuous-time operators only.
+
+The parameters are never taken from a table. The command bench `model`
+(wiltune/model.py, deck benches/model.sp) runs one ngspice session per corner
+through signoff's header and netlist: a 100 us power-up tuning transient, then
+with vtune and the servo held, the filter's AC response and copies of gm_cell
+and cmfb_amp on the tuned bias nets (y21, y11 and the output admittance at
+4 MHz, the static transfer of one pair and of both pairs, and the cell's input
+noise). wiltune/fit.py fits the parameters, wiltune/ladder.py adds up the
+ladder's MIM values at the corner and the cells' port capacitances node by
+node, and the bench then runs the model for its response, input noise and
+two-tone IM3. It prints:
+
+| Figure | Row | What it is |
+|---|---|---|
+| edge_error_pct | model_agreement, at most 2% at every corner | the model's -3 dB edge against the transistor edge of the same session |
+| im3_dbc | model_im3 (project row), at most -40 dBc at every corner | the model's IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each |
+| dr_db | dynamic_range (stretch), at least 60 dB | one tone's rms at the lowest level where the model's IM3 reaches -40 dBc, against the model's input noise from 10 kHz to 4 MHz |
+| gm_us, gm3_ua_per_v3 ... c_13_pf | none | every fitted parameter, in the unit its name gives |
+
+Every figure of this bench that is not a transistor edge comes from the
+model, not from the transistors. The planted fault
+tests/faults/tail_reference_width.patch (the tail bias reference drawn two
+units wide) must fail model_im3.
+
 ## Tuning-core layout
 
 The tuning core (master integrator with its servo, rectifier pair, V-to-I
