@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN_DIR := build/signoff/wiltune.sim.tune_ac/spec/tune_ac/tt
 
-.PHONY: run plots test pytest signoff sim crossings layout extracted layout-plot clean
+.PHONY: run plots test pytest signoff sim crossings layout extracted layout-plot datasheet-plots datasheet-table sweeps clean
 
 # Python packages, installed once per build folder
 DEPS := build/.deps
@@ -68,6 +68,46 @@ extracted: layout $(DEPS)
 # doc/layout.png, a view of the drawn tuning core with its blocks named
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/tuning_core.gds doc/layout.png
+
+# Datasheet curves in doc/plots, from signoff sim runs in build/sheet. The tt run with its
+# mismatch samples also holds the plain tt run, so tt is not simulated a second time.
+# signoff sim exits 1 when a row misses its limit as well as when a simulation fails, and
+# with --corner the power row is judged at fast_hot too, where its limit does not apply.
+# So each run is judged by its row lines: a row that was not measured means a failed run.
+SHEET_DIR := build/sheet
+SHEET_RUNS := tune_ac:tt:20 tune_ac:slow_cold:0 tune_ac:fast_hot:0 tune_ac:fast_hot_1v62:0 \
+	tune_ac:fast_cold_1v62:0 noise:tt:0 settle:tt:0
+datasheet-plots: extracted
+	rm -rf $(SHEET_DIR)
+	mkdir -p $(SHEET_DIR)
+	@status=0; for run in $(SHEET_RUNS); do \
+		bench=$${run%%:*}; rest=$${run#*:}; corner=$${rest%%:*}; samples=$${rest#*:}; \
+		log=$(SHEET_DIR)/$${bench}_$$corner.log; \
+		echo "== $$bench at $$corner"; \
+		signoff sim signoff/wiltune.toml $$bench --corner $$corner --samples $$samples \
+			--out $(SHEET_DIR)/$${bench}_$$corner > $$log 2>&1; \
+		grep -E "^row " $$log; \
+		if ! grep -q "^row " $$log || grep -q "^row [^,]*, not measured" $$log; then \
+			echo "$$bench at $$corner did not run, see $$log"; status=1; \
+		fi; \
+	done; exit $$status
+	$(PYTHON) -m wiltune.sheet plots $(SHEET_DIR) doc/plots
+
+# doc/characteristics.rst from the report of the last make signoff
+datasheet-table: $(DEPS)
+	$(PYTHON) -m wiltune.sheet table build/signoff/wiltune/report.json doc/characteristics.rst
+
+# Long two-tone records in doc/sweeps, outside CI: the model bench at every corner
+# gives each corner's fitted model, the im3 bench one transistor point per corner,
+# and a 100 us transistor record at tt the output spectrum.
+SWEEP_DIR := build/sweeps
+FIVE_CORNERS := tt,slow_cold,fast_hot,fast_hot_1v62,fast_cold_1v62
+sweeps: extracted $(DEPS)
+	rm -rf $(SWEEP_DIR)
+	signoff sim signoff/wiltune.toml model --corner $(FIVE_CORNERS) --out $(SWEEP_DIR)/model
+	signoff sim signoff/sweeps/wiltune.toml im3_point --corner $(FIVE_CORNERS) --out $(SWEEP_DIR)/im3
+	signoff sim signoff/sweeps/wiltune.toml spectrum --corner tt --out $(SWEEP_DIR)/spectrum
+	$(PYTHON) -m wiltune.sweeps $(SWEEP_DIR) doc/sweeps
 
 clean:
 	rm -rf build
