@@ -55,7 +55,7 @@ def transistor_points(im3_root):
     for corner in CORNERS:
         folder = _folder(im3_root, "im3_point", corner, "im3_on.txt")
         time, v, _ = read_tran(folder / "im3_on.txt", min_points=100)
-        rows.append((corner, 300, measure.two_tone(time, v).im3_dbc, "transistor, extracted tuning core"))
+        rows.append((corner, 300, measure.two_tone(time, v).im3_dbc, "transistor (extracted tuning core)"))
     return rows
 
 
