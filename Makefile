@@ -69,31 +69,11 @@ extracted: layout $(DEPS)
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/tuning_core.gds doc/layout.png
 
-# Datasheet curves in doc/plots, from signoff sim runs in build/sheet. The tt run with its
-# mismatch samples also holds the plain tt run, so tt is not simulated a second time.
-# signoff sim exits 1 when a row misses its limit as well as when a simulation fails, and
-# with --corner the power row is judged at fast_hot too, where its limit does not apply.
-# So each run is judged by its row lines: a row that was not measured means a failed run.
-SHEET_DIR := build/sheet
-SHEET_RUNS := tune_ac:tt:20 tune_ac:slow_cold:0 tune_ac:fast_hot:0 tune_ac:fast_hot_1v62:0 \
-	tune_ac:fast_cold_1v62:0 noise:tt:0 settle:tt:0
-datasheet-plots: extracted
-	rm -rf $(SHEET_DIR)
-	mkdir -p $(SHEET_DIR)
-	@status=0; for run in $(SHEET_RUNS); do \
-		bench=$${run%%:*}; rest=$${run#*:}; corner=$${rest%%:*}; samples=$${rest#*:}; \
-		log=$(SHEET_DIR)/$${bench}_$$corner.log; \
-		echo "== $$bench at $$corner"; \
-		signoff sim signoff/wiltune.toml $$bench --corner $$corner --samples $$samples \
-			--out $(SHEET_DIR)/$${bench}_$$corner > $$log 2>&1; \
-		grep -E "^row " $$log; \
-		if ! grep -q "^row " $$log || grep -q "^row [^,]*, not measured" $$log; then \
-			echo "$$bench at $$corner did not run, see $$log"; status=1; \
-		fi; \
-	done; exit $$status
-	$(PYTHON) -m wiltune.sheet plots $(SHEET_DIR) doc/plots
+# The datasheet's curves in doc/plots and its table in doc/characteristics.rst, from
+# the run folders and report of the last make signoff
+datasheet-plots: $(DEPS)
+	$(PYTHON) -m wiltune.sheet plots build/signoff/wiltune doc/plots
 
-# doc/characteristics.rst from the report of the last make signoff
 datasheet-table: $(DEPS)
 	$(PYTHON) -m wiltune.sheet table build/signoff/wiltune/report.json doc/characteristics.rst
 

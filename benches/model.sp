@@ -80,11 +80,13 @@ set wr_singlescale
 set wr_vecnames
 
 * POWER-UP TUNING
+* 80 us, as in the noise bench: the slowest power-up settling in the sign-off
+* runs is under 50 us
 save v(vtune) v(vctrl) v(xdut.servo_integ)
-tran 5n 100u 0 10n
-meas tran vtune_settled avg v(vtune) from=95u to=100u
-meas tran vctrl_settled avg v(vctrl) from=95u to=100u
-meas tran servo_settled avg v(xdut.servo_integ) from=95u to=100u
+tran 5n 80u 0 10n
+meas tran vtune_settled avg v(vtune) from=75u to=80u
+meas tran vctrl_settled avg v(vctrl) from=75u to=80u
+meas tran servo_settled avg v(xdut.servo_integ) from=75u to=80u
 echo "vctrl_v = $&vctrl_settled"
 set tran_plot = "$curplot"
 delete all

@@ -490,3 +490,17 @@ corners on the extracted tuning core, while the bench was being written.
   -25.7 dBc at fast_hot_1v62 with the edge still 4.00 MHz, and is the planted
   model fault (tests/faults/tail_reference_width.patch). These five were
   single runs at fast_hot_1v62 on patched copies of the project.
+- **Model IM3 3.9 to 6.6 dB below the transistors** at 300 mVpp (doc/sweeps,
+  from ``make sweeps``). Trial runs at tt, made from the model bench's
+  session with two tones of 150 mV each added on one block after the holds
+  and read over 40 to 60 us: the cell with its outputs held gave products
+  of 6.6 nA on tones of 19.4 uA (-69.4 dBc), where the seventh-order static
+  fit gives -72.9 dBc. The same tones on the outputs, inputs held, gave
+  products of 1.7 nA. The cell's tone current also fell by 4% over the
+  first 30 us after the tones started, so shorter reads of the block are
+  not usable. Fitting the dynamic terms would add about a minute of
+  transient per corner to the bench and to its fault, which the 30-minute
+  CI budget (26 minutes now) cannot take, so the gap stays and is stated
+  with the model's IM3 and dynamic range. The filter's own IM3 is read well
+  after its tones settle: the 100 us spectrum at tt, 24 us after the tones
+  start, gives -50.1 dBc, as the im3 bench does.

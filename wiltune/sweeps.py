@@ -89,38 +89,34 @@ def write_csv(path, header, columns, rows):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def _corner_lines(plt, path, curves, marks, xlabel, title):
+    figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
+    for corner in CORNERS:
+        line, = axes.plot(*zip(*curves[corner]), marker=".", label=corner)
+        if marks.get(corner):
+            axes.plot(*zip(*marks[corner]), marker="x", linestyle="none", color=line.get_color())
+    axes.axhline(-40, color="black", linewidth=0.8, linestyle="--")
+    axes.set(xlabel=xlabel, ylabel="IM3 (dBc)", title=title)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def plot(out, level_rows, transistor_rows, frequency_rows, spectrum_record):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
-    for corner in CORNERS:
-        points = [(mvpp, dbc) for c, mvpp, dbc, _ in level_rows if c == corner]
-        line, = axes.plot(*zip(*points), marker=".", label=corner)
-        measured = [dbc for c, _, dbc, _ in transistor_rows if c == corner]
-        axes.plot([300], measured, marker="x", linestyle="none", color=line.get_color())
-    axes.axhline(-40, color="black", linewidth=0.8, linestyle="--")
-    axes.set(xlabel="tone level (mVpp differential, each)", ylabel="IM3 (dBc)",
-             title="IM3 at 3.8 and 3.9 MHz, model (x: transistors)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "im3_level.png")
-    plt.close(figure)
-
-    figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
-    for corner in CORNERS:
-        points = [(low, dbc) for c, low, _, dbc, _ in frequency_rows if c == corner]
-        axes.plot(*zip(*points), marker=".", label=corner)
-    axes.axhline(-40, color="black", linewidth=0.8, linestyle="--")
-    axes.set(xlabel="lower tone (MHz), upper tone 0.1 MHz above", ylabel="IM3 (dBc)",
-             title="IM3 at 300 mVpp each across the passband, model")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "im3_frequency.png")
-    plt.close(figure)
+    levels = {corner: [(mvpp, dbc) for c, mvpp, dbc, _ in level_rows if c == corner] for corner in CORNERS}
+    measured = {corner: [(mvpp, dbc) for c, mvpp, dbc, _ in transistor_rows if c == corner]
+                for corner in CORNERS}
+    _corner_lines(plt, out / "im3_level.png", levels, measured, "tone level (mVpp differential, each)",
+                  "IM3 at 3.8 and 3.9 MHz, model (x: transistors)")
+    tones = {corner: [(low, dbc) for c, low, _, dbc, _ in frequency_rows if c == corner] for corner in CORNERS}
+    _corner_lines(plt, out / "im3_frequency.png", tones, {}, "lower tone (MHz), upper tone 0.1 MHz above",
+                  "IM3 at 300 mVpp each across the passband, model")
 
     freq, dbc, _ = spectrum_record
     figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)

@@ -116,7 +116,7 @@ OpenVAF compiles it, and it uses continuous-time operators only.
 
 The parameters are never taken from a table. The command bench `model`
 (wiltune/model.py, deck benches/model.sp) runs one ngspice session per corner
-through signoff's header and netlist: a 100 us power-up tuning transient, then
+through signoff's header and netlist: an 80 us power-up tuning transient, then
 with vtune and the servo held, the filter's AC response and copies of gm_cell
 and cmfb_amp on the tuned bias nets (y21, y11 and the output admittance at
 4 MHz, the static transfer of one pair and of both pairs, and the cell's input
@@ -171,6 +171,9 @@ The view is written by `make layout-plot`.
 | `make extracted` | draws and extracts the core, and writes build/extracted/tuning_core.merged.spice, which the whole-filter benches simulate |
 | `make layout-plot` | draws the tuning core and writes doc/layout.png |
 | `make crossings` | every bench once at the crossing corners of signoff/crossings/wiltune.toml, outside CI |
+| `make sweeps` | the long IM3 records in doc/sweeps, outside CI: the model bench at the five corners, the model's IM3 against tone level and tone frequency, one transistor IM3 point per corner and a 100 us transistor spectrum at tt (signoff/sweeps/wiltune.toml) |
+| `make datasheet-plots` | the datasheet curves in doc/plots (response at the corners, edge over mismatch, noise density, vctrl settling), from the run folders of the last `make signoff` |
+| `make datasheet-table` | doc/characteristics.rst, the datasheet's table, from the report of the last `make signoff` |
 
 CI (`.ci/run`) installs what it uses, runs `make test` and prints
 signoff/pending. The clean-clone run of commit b5c2128 took 1051 s (18
@@ -187,8 +190,9 @@ five digits and ran 2.5 times faster than Magic's finger-by-finger netlist.
 |---|---|
 | design/ | one SPICE subcircuit per block; ladder, master_integrator, tuning_core and wiltune are the levels above |
 | benches/ | ngspice testbench decks; harness.spice is the shared supply, reference and load |
-| wiltune/ | measurement code used by the benches' post scripts (edge, ripple, attenuation, IM3, settling, integrators, noise shares, hold check), and the finger merge of the extracted core |
-| tests/ | pytest tests, their input decks in tests/cases/ and the planted fault in tests/faults/ |
+| wiltune/ | measurement code used by the benches' post scripts (edge, ripple, attenuation, IM3, settling, integrators, noise shares, hold check), the finger merge of the extracted core, the model bench with its fits, and the sweep and datasheet writers |
+| model/ | the Verilog-A model of the ladder |
+| tests/ | pytest tests, their input decks in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (wiltune, and tuning_core for the drawn core), the copies of the locked limits, the pending list and the crossing corners |
-| doc/ | design review table, design notes, crossings table, layout notes and plots |
+| doc/ | datasheet, design review table, design notes, crossings table, layout notes, plots and the sweep records |
 | layout/ | the klayout.db script that draws the tuning core, and the script of its view in doc/layout.png |
