@@ -278,8 +278,13 @@ schematic.
      - model_agreement cannot catch a slip that moves model and transistors
        alike.
      - model fault uncatchable
-     - A project row on the model's IM3 comes with the model.
-     - Not built yet; the model is listed in signoff/pending.
+     - The project row model_im3 holds the model's IM3 for the 3.8 and
+       3.9 MHz tones at 300 mVpp to at most -40 dBc at every corner, and
+       the planted fault tests/faults/tail_reference_width.patch (the tail
+       bias reference drawn two units wide) aims at it.
+     - CI run of commit 27e61e5: model_agreement 0.006 to 0.074% and
+       model_im3 -58.7 to -46.5 dBc over the five corners, both met. The
+       fault was caught by model_im3 at every corner (-28.4 to -18.2 dBc).
    * - W4
      - 5.76 mW left 0.24 mW, too little for more A1 current.
      - breaks power or noise
@@ -296,8 +301,9 @@ schematic.
        corner that binds, with the reason in the row. The whole-filter
        benches simulate the extraction with its parallel fingers merged,
        2.5 times faster than Magic's finger-by-finger netlist.
-     - CI time per configuration in the README: 1051 s in all (about 5
-       minutes for the tuning core, 14 for wiltune).
+     - CI time per configuration in the README: 1432 s in all for commit
+       27e61e5 (about 5 minutes for the tuning core, 20 for wiltune with the
+       model bench at five corners and its fault).
    * - W6
      - The loop benches swept vctrl over 0.2 to 0.55 V, but the loop tunes
        0.18 V at fast_cold_1v62.

@@ -5,7 +5,7 @@
 module wiltune_ladder(inp, inn, outp, outn, cm);
     inout inp, inn, outp, outn, cm;
     electrical inp, inn, outp, outn, cm;
-    electrical n1, n2;
+    electrical n1, n2;   // a node's difference voltage; currents are half the difference of the two sides'
 
     // TRANSCONDUCTOR
     // One pair gives i = gm v + gm3 v^3 + gm5 v^5 + gm7 v^7. The two pairs of a cell share

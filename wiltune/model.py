@@ -149,6 +149,8 @@ def fit_parameters(folder, parsed):
         load = count[node]
         return load["inputs"] * g_input + load["amplifiers"] * g_amp
 
+    # A node's loads can read slightly negative at 4 MHz (gate-drain feedback in
+    # the cells); the model's node conductances are held at zero or above.
     return Parameters(
         gm=gm, gm3=single[1], gm5=single[2], gm7=single[3],
         gx3=cross[1], gx5=cross[2], gx7=cross[3], tau=tau, go=go,

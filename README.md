@@ -45,24 +45,29 @@ below), because the triode gm of ota_in follows its gate common mode.
 ## Results
 
 The table below is signoff's spec/table.md from the whole `signoff run
-signoff/wiltune.toml` of the clean-clone CI run of commit b5c2128 (the
-same table as the run of da8ce2f before it). Every whole-filter bench
-in it simulates the tuning core extracted from its layout (capacitance only,
-with parallel fingers merged by `make extracted`); the ladder, bias and
-replica bias are schematic netlists with estimated wire loads, and the block
-benches (rectifier_pair, vtoi_sweep and the three loop benches) use the
-schematic cells. signoff marks a row "on the schematic" while any block in it
-is a schematic. In the same run `signoff run signoff/tuning_core.toml` signed
-off the drawn core alone with `SIGNOFF PASS`: zero DRC errors in the kit's
-KLayout deck and in Magic, an LVS match, core_settle on Magic's extraction at
-the five corners and the planted layout fault caught.
+signoff/wiltune.toml` of the clean-clone CI run of commit 27e61e5. Every
+whole-filter bench in it simulates the tuning core extracted from its layout
+(capacitance only, with parallel fingers merged by `make extracted`); the
+ladder, bias and replica bias are schematic netlists with estimated wire
+loads, and the block benches (rectifier_pair, vtoi_sweep and the three loop
+benches) use the schematic cells. signoff marks a row "on the schematic" while
+any block in it is a schematic. The model rows (model_agreement, model_im3,
+dynamic_range) are figures of the Verilog-A model, fitted at each corner by
+the model bench of the same run. In the same run `signoff run
+signoff/tuning_core.toml` signed off the drawn core alone with `SIGNOFF
+PASS`: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match,
+core_settle on Magic's extraction at the five corners and the planted layout
+fault caught.
 
 Every row of the specification that the transistor netlists can show is met
 at the five corners, and the edge is held under mismatch (20 samples, mean
-3.993 MHz, sigma 1.6%). The project row im3_slow_hot (ss, 1.62 V, 85 C, which
-no sign-off corner reaches) is missed, and the model rows wait for the
-Verilog-A model. Both are listed with their reasons in signoff/pending, so
-`SIGNOFF OPEN` is the expected verdict.
+3.993 MHz, sigma 1.6%). The model agrees with the transistor edge to within
+0.08% at every corner. The project row im3_slow_hot (ss, 1.62 V, 85 C, which
+no sign-off corner reaches) is missed and listed with its reason in
+signoff/pending, so `SIGNOFF OPEN` is the expected verdict. The stretch row
+dynamic_range, which gates nothing, is below 60 dB at the two low-supply fast
+corners, and the model it comes from reads IM3 4 to 7 dB better than the
+transistors (doc/sweeps); signoff/pending lists it too.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -81,8 +86,8 @@ Verilog-A model. Both are listed with their reasons in signoff/pending, so
 | phase margin of the replica bias loop | at least 45 | 48.197 | deg | fast_hot_1v62 | 48.197 | 57.221 | met on the schematic |
 | DC gain of every integrator, the lowest | at least 40 | 41.636 | dB | fast_hot | 41.636 | 44.212 | met on the schematic |
 | magnitude of the excess phase of every integrator at its unity-gain frequency, the largest | at most 1 | 0.88318 | deg | fast_hot | 0.62749 | 0.88318 | met on the schematic |
-| magnitude of the model edge error against the transistor edge at the same corner | at most 2 |  | % |  |  |  | not measured |
-| one tone's rms at -40 dBc IM3 against integrated noise, from the model | at least 60 |  | dB |  |  |  | not measured (stretch) |
+| magnitude of the model edge error against the transistor edge at the same corner | at most 2 | 0.074383 | % | fast_cold_1v62 | 0.0063429 | 0.074383 | met on the schematic |
+| one tone's rms at -40 dBc IM3 against integrated noise, from the model | at least 60 | 58.72 | dB | fast_cold_1v62 | 58.72 | 61.648 | missed on the schematic (stretch) |
 | common-mode rejection at the edge, every one of the fixed-seed mismatch samples | at least 40 | 41.617 | dB | tt sample 9 | 41.617 | 57.202 | met on the schematic (stretch) |
 | passband ripple with the input common mode 25 mV either side of the vcm pin | at most 1 | 0.4065 | dB | fast_cold_1v62 input_cm_offset=0.025 | 0.3442 | 0.4065 | met on the schematic |
 | IM3 with the input common mode 25 mV either side of the vcm pin | at most -40 | -41.493 | dBc | fast_hot_1v62 input_cm_offset=-0.025 | -52.042 | -41.493 | met on the schematic |
@@ -90,6 +95,7 @@ Verilog-A model. Both are listed with their reasons in signoff/pending, so
 | IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each at ss, 1.62 V and 85 C with high R and C | at most -40 | -31.672 | dBc | slow_cold temp=85 | -31.672 | -31.672 | missed on the schematic |
 | rise of IM3 in dBc per dB of tone, from tones 1 dB either side of 300 mVpp | at most 3 | 2.9891 | dB/dB | tt im3_slope=1 | 2.9891 | 2.9891 | met on the schematic (stretch) |
 | -3 dB edge with the reference common mode 50 mV either side of vcm | at least 3.68, at most 4.32 | 4.001 | MHz | tt ref_cm_offset=-0.05 | 4.001 | 4.001 | met on the schematic |
+| IM3 of the Verilog-A model for 3.8 and 3.9 MHz tones of 300 mVpp each, parameters fitted at the same corner | at most -40 | -46.531 | dBc | fast_hot_1v62 | -58.687 | -46.531 | met on the schematic |
 | V-to-I output current at zero input, vtune 0.7 to 1.1 V, largest magnitude | at most 10 | 2.7862 | nA | fast_hot_1v62 | 0.50726 | 2.7862 | met on the schematic |
 | rectified mean per peak amplitude around 100 mV, the slope the loop gain is sized on | at least 0.3 | 0.32269 | mV/mV | fast_hot | 0.32269 | 0.42857 | met on the schematic |
 | difference of the two rectifiers' means at equal amplitude, sigma of fixed-seed mismatch samples | at most 0.6 | 0.40932 | mV | tt, sigma of 20 samples | 0.40932 | 0.40932 | met on the schematic |
@@ -137,6 +143,23 @@ model, not from the transistors. The planted fault
 tests/faults/tail_reference_width.patch (the tail bias reference drawn two
 units wide) must fail model_im3.
 
+## Two-tone records and datasheet
+
+`make sweeps` writes the long IM3 records in doc/sweeps, outside CI: the
+model's IM3 against tone level (100 to 600 mVpp per tone) and against tone
+frequency across the passband at 300 mVpp, at every corner, with one
+transistor point per corner from the im3 deck and a 100 us output spectrum on
+transistors at tt. Each CSV names the command and the date of its run. The
+records in the repository are from `make sweeps` on a clean clone of commit
+SWEEP_COMMIT.
+
+![IM3 against tone level, model, with the transistor points](doc/sweeps/im3_level.png)
+
+doc/datasheet.rst is the datasheet for a chip team integrating the IP. Its
+table (doc/characteristics.rst) and curves (doc/plots) are written by `make
+datasheet-table` and `make datasheet-plots` from the sign-off run named
+above.
+
 ## Tuning-core layout
 
 The tuning core (master integrator with its servo, rectifier pair, V-to-I
@@ -154,6 +177,7 @@ The view is written by `make layout-plot`.
   last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF
   OPEN` means that everything that failed is listed in signoff/pending.
 - ngspice 45 and the SKY130 PDK under `$PDK_ROOT`.
+- OpenVAF, which the model bench runs to compile model/wiltune_ladder.va.
 - KLayout's Python module (`$PYTHON_EXE`, else python3) for `make layout`,
   and Magic and Netgen, which signoff runs for DRC, LVS and extraction.
 - Python 3 and make. `make run` and `make test` install the Python packages
@@ -176,11 +200,12 @@ The view is written by `make layout-plot`.
 | `make datasheet-table` | doc/characteristics.rst, the datasheet's table, from the report of the last `make signoff` |
 
 CI (`.ci/run`) installs what it uses, runs `make test` and prints
-signoff/pending. The clean-clone run of commit b5c2128 took 1051 s (18
-minutes) on 8 cores: about 5 minutes for signoff/tuning_core.toml (DRC, LVS,
-extraction, ten core_settle runs and the layout fault) and 14 minutes for
-signoff/wiltune.toml (spec check 788 s, fault 42 s), after drawing and
-extracting the core. The whole-filter benches simulate the extraction with its
+signoff/pending. The clean-clone run of commit 27e61e5 took 1432 s (24 minutes) on
+8 cores: about 5 minutes for signoff/tuning_core.toml (DRC, LVS, extraction,
+ten core_settle runs and the layout fault) and 20 minutes for
+signoff/wiltune.toml (spec check 926 s, with the model bench at the five
+corners, and faults 266 s, most of it the model fault's five model runs),
+after drawing and extracting the core. The whole-filter benches simulate the extraction with its
 parallel fingers merged into multi-finger devices, which gave the same edge to
 five digits and ran 2.5 times faster than Magic's finger-by-finger netlist.
 
