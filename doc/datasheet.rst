@@ -206,9 +206,10 @@ from ``make layout-plot``.
 The IM3 records in doc/sweeps (CSV and PNG) hold the model's IM3 against
 tone level from 100 to 600 mVpp and against tone frequency across the
 passband at 300 mVpp, for every corner, with one transistor point per corner
-and a 100 us output spectrum on transistors at tt. The model reads 3.9 to
-6.6 dB below the transistor im3 bench at 300 mVpp, so its IM3 and dynamic
-range are optimistic by that much. Its nonlinearity is fitted to the cells'
+and a 100 us output spectrum on transistors at tt. The model reads 2.7 to
+6.6 dB below the transistor im3 bench at 300 mVpp, so its IM3 is optimistic
+by that much and its dynamic range by part of it, since IM3 rises 2 to 4 dB
+per dB of tone. Its nonlinearity is fitted to the cells'
 static transfer with their outputs held. Trial runs at tt put most of the
 gap in what that leaves out: the cell's own IM3 at 3.8 and 3.9 MHz is 3.5 dB
 above the static fit, and the outputs' swing adds products about a quarter

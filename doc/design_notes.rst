@@ -490,7 +490,7 @@ corners on the extracted tuning core, while the bench was being written.
   -25.7 dBc at fast_hot_1v62 with the edge still 4.00 MHz, and is the planted
   model fault (tests/faults/tail_reference_width.patch). These five were
   single runs at fast_hot_1v62 on patched copies of the project.
-- **Model IM3 3.9 to 6.6 dB below the transistors** at 300 mVpp (doc/sweeps,
+- **Model IM3 2.7 to 6.6 dB below the transistors** at 300 mVpp (doc/sweeps,
   from ``make sweeps``). Trial runs at tt, made from the model bench's
   session with two tones of 150 mV each added on one block after the holds
   and read over 40 to 60 us: the cell with its outputs held gave products

@@ -66,7 +66,7 @@ at the five corners, and the edge is held under mismatch (20 samples, mean
 no sign-off corner reaches) is missed and listed with its reason in
 signoff/pending, so `SIGNOFF OPEN` is the expected verdict. The stretch row
 dynamic_range, which gates nothing, is below 60 dB at the two low-supply fast
-corners, and the model it comes from reads IM3 4 to 7 dB better than the
+corners, and the model it comes from reads IM3 2.7 to 6.6 dB better than the
 transistors (doc/sweeps); signoff/pending lists it too.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -151,7 +151,7 @@ frequency across the passband at 300 mVpp, at every corner, with one
 transistor point per corner from the im3 deck and a 100 us output spectrum on
 transistors at tt. Each CSV names the command and the date of its run. The
 records in the repository are from `make sweeps` on a clean clone of commit
-SWEEP_COMMIT.
+27e61e5, run on 2026-12-22.
 
 ![IM3 against tone level, model, with the transistor points](doc/sweeps/im3_level.png)
 
