@@ -208,8 +208,8 @@ tone level from 100 to 600 mVpp and against tone frequency across the
 passband at 300 mVpp, for every corner, with one transistor point per corner
 and a 100 us output spectrum on transistors at tt. The model reads 2.7 to
 6.6 dB below the transistor im3 bench at 300 mVpp, so its IM3 is optimistic
-by that much and its dynamic range by part of it, since IM3 rises 2 to 4 dB
-per dB of tone. Its nonlinearity is fitted to the cells'
+by that much and its dynamic range by part of it, since the model's IM3
+rises by several dB per dB of tone there (doc/sweeps/im3_level.csv). Its nonlinearity is fitted to the cells'
 static transfer with their outputs held. Trial runs at tt put most of the
 gap in what that leaves out: the cell's own IM3 at 3.8 and 3.9 MHz is 3.5 dB
 above the static fit, and the outputs' swing adds products about a quarter
