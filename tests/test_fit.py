@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -285,55 +287,33 @@ def test_white_and_flicker_bad_input_fails(freq, density, band, message):
 
 # LEVEL SEARCH
 
-def test_level_from_one_point():
-    level = fit.level_for([0.1], [-60.0], -40.0)
-    assert level == close(10 ** ((-20 + 20 / 2) / 20))
-    assert fit.level_for([0.1], [-60.0], -40.0, slope=3.0) == close(10 ** ((-20 + 20 / 3) / 20))
+def rising(crossing, slope=2.0):
+    """IM3 in dBc rising slope dB per dB of level, at -40 dBc at the crossing level."""
+    return lambda level: -40 + slope * 20 * math.log10(level / crossing)
 
 
-def test_level_from_two_points_uses_measured_slope():
-    levels = np.array([0.05, 0.1])
-    im3 = -60 + 3 * 20 * np.log10(levels / 0.1)
-    assert fit.level_for(levels, im3, -40.0) == close(10 ** ((-20 + 20 / 3) / 20))
+@pytest.mark.parametrize("start", [0.01, 0.025, 0.2, 0.5])
+def test_level_search_finds_the_crossing_from_either_side(start):
+    level, runs, bounded = fit.level_search(rising(0.1), start, 1.0, -40.0)
+    assert not bounded
+    assert level == pytest.approx(0.1, rel=2e-3, abs=0)
+    assert runs <= 40 + 8 + 1
 
 
-def test_level_uses_the_two_points_nearest_the_target():
-    levels = np.array([0.01, 0.05, 0.1, 0.2])
-    im3 = np.array([-100.0, -60 + 3 * 20 * np.log10(0.5), -60.0, -30.0])
-    assert fit.level_for(levels, im3, -62.0) == close(10 ** ((-20 - 2 / 3) / 20))
+def test_level_search_takes_the_lowest_of_two_crossings():
+    def notch(level):
+        return max(rising(0.1, 3)(level), -60) if level < 0.2 else rising(0.3)(level)
+    level, _, _ = fit.level_search(notch, 0.025, 1.0, -40.0)
+    assert level == pytest.approx(0.1, rel=2e-3, abs=0)
 
 
-def test_level_replaces_a_shallow_slope():
-    levels = np.array([0.05, 0.1])
-    im3 = -60 + 0.5 * 20 * np.log10(levels / 0.1)
-    assert fit.level_for(levels, im3, -40.0) == close(10 ** ((-20 + 20 / 2) / 20))
-
-    # Falling IM3 puts the lower level nearest the target
-    falling = -60 - 2 * 20 * np.log10(levels / 0.1)
-    start_db = 20 * np.log10(0.05)
-    expected = 10 ** ((start_db + (-40 - falling[0]) / 3) / 20)
-    assert fit.level_for(levels, falling, -40.0, slope=3.0) == close(expected)
+def test_level_search_stops_at_the_limit_as_a_bound():
+    level, _, bounded = fit.level_search(rising(1.0), 0.025, 0.2, -40.0)
+    assert bounded
+    assert level <= 0.2
 
 
-def test_level_takes_descending_levels():
-    levels = np.array([0.02, 0.05, 0.1, 0.2])
-    im3 = -60 + 2.5 * 20 * np.log10(levels / 0.1)
-    expected = fit.level_for(levels, im3, -45.0)
-    assert expected == close(10 ** ((-20 + 15 / 2.5) / 20))
-    assert fit.level_for(levels[::-1], im3[::-1], -45.0) == close(expected)
+def test_level_search_fails_when_every_level_is_above_target():
+    with pytest.raises(FitError, match="at or above"):
+        fit.level_search(lambda level: -10.0, 0.025, 1.0, -40.0)
 
-
-@pytest.mark.parametrize("levels, im3, message", [
-    ([], [], "0 points"),
-    ([0.05, 0.1], [-70.0], "2 abscissae against 1 values"),
-    ([0.05, 0.1], [-70.0, np.nan], "not finite"),
-    ([0.05, np.inf], [-70.0, -60.0], "not finite"),
-    ([0.05, 0.1], ["-70", "quiet"], "could not convert"),
-    (["small", "0.1"], [-70.0, -60.0], "could not convert"),
-    ([0.1, 0.1], [-70.0, -60.0], "repeated"),
-    ([0.0, 0.1], [-70.0, -60.0], "not positive"),
-    ([-0.05, 0.1], [-70.0, -60.0], "not positive"),
-])
-def test_level_bad_input_fails(levels, im3, message):
-    with pytest.raises(FitError, match=message):
-        fit.level_for(levels, im3, -40.0)

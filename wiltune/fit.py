@@ -102,20 +102,43 @@ def white_and_flicker(freq, density, band):
 
 # LEVEL SEARCH
 
-def level_for(levels, im3_dbc, target_dbc, slope=2.0):
-    """Tone level at which IM3 reaches target_dbc, from the two points nearest to it.
+def level_search(im3_at, start, limit, target, step_db=1.0, steps=40, bisections=8):
+    """Lowest tone level at which im3_at(level) reaches target, to within the last bisection.
 
-    With one point the slope is the given one, 2 dB/dB for a cubic. A measured
-    slope below 1 dB/dB is not trusted, and the given one is used instead."""
-    levels, im3_dbc = _pairs(levels, im3_dbc, "level search", 1)
-    if np.any(levels <= 0):
-        raise FitError("level search: a level is not positive")
-    level_db = 20 * np.log10(levels)
-    nearest = np.argsort(np.abs(im3_dbc - target_dbc), kind="stable")[:2]
-    if nearest.size == 2:
-        a, b = sorted(nearest)
-        measured = (im3_dbc[b] - im3_dbc[a]) / (level_db[b] - level_db[a])
-        if measured >= 1:
-            slope = measured
-    start = nearest[0]
-    return float(10 ** ((level_db[start] + (target_dbc - im3_dbc[start]) / slope) / 20))
+    The level steps up by step_db from start, or down when start is already at or
+    above the target, then the last step is bisected. Going up, the search stops
+    at limit, and the level returned is then a lower bound. Returns the level,
+    the number of runs and whether the level is only a bound."""
+    factor = 10 ** (step_db / 20)
+    runs = 1
+    if im3_at(start) >= target:
+        above, below = start, None
+        for _ in range(steps):
+            runs += 1
+            level = above / factor
+            if im3_at(level) < target:
+                below = level
+                break
+            above = level
+        if below is None:
+            raise FitError(f"level search: IM3 is at or above {target:g} dBc down to {4 * above * 1e3:.3g} mVpp")
+    else:
+        below, above = start, None
+        level = start * factor
+        while level <= limit and runs < steps:
+            runs += 1
+            if im3_at(level) >= target:
+                above = level
+                break
+            below = level
+            level *= factor
+        if above is None:
+            return below, runs, True
+    for _ in range(bisections):
+        runs += 1
+        middle = np.sqrt(below * above)
+        if im3_at(middle) >= target:
+            above = middle
+        else:
+            below = middle
+    return float(np.sqrt(below * above)), runs, False

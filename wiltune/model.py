@@ -249,49 +249,6 @@ def model_two_tone(folder, parameters, tone_v, name, tones=measure.TONES, settle
     return measure.two_tone(time, v, tones=tones)
 
 
-def level_search(im3_at, start, limit, target=TARGET_IM3_DBC, step_db=LEVEL_STEP_DB, steps=LEVEL_STEPS,
-                 bisections=LEVEL_BISECTIONS):
-    """Lowest tone level at which im3_at(level) reaches target, to within the last bisection.
-
-    The level steps up by step_db from start, or down when start is already at or
-    above the target, then the last step is bisected. Going up, the search stops
-    at limit, and the level returned is then a lower bound. Returns the level,
-    the number of runs and whether the level is only a bound."""
-    factor = 10 ** (step_db / 20)
-    runs = 1
-    if im3_at(start) >= target:
-        above, below = start, None
-        for _ in range(steps):
-            runs += 1
-            level = above / factor
-            if im3_at(level) < target:
-                below = level
-                break
-            above = level
-        if below is None:
-            raise ModelError(f"IM3 is at or above {target:g} dBc down to {4 * above * 1e3:.3g} mVpp")
-    else:
-        below, above = start, None
-        level = start * factor
-        while level <= limit and runs < steps:
-            runs += 1
-            if im3_at(level) >= target:
-                above = level
-                break
-            below = level
-            level *= factor
-        if above is None:
-            return below, runs, True
-    for _ in range(bisections):
-        runs += 1
-        middle = math.sqrt(below * above)
-        if im3_at(middle) >= target:
-            above = middle
-        else:
-            below = middle
-    return math.sqrt(below * above), runs, False
-
-
 def dynamic_range(folder, parameters, noise_rms, limit_v):
     """Tone rms at the lowest level where IM3 reaches the target, over the input noise rms, in dB.
 
@@ -301,7 +258,8 @@ def dynamic_range(folder, parameters, noise_rms, limit_v):
     def im3_at(level):
         return model_two_tone(folder, parameters, level, "model_level").im3_dbc
 
-    level, runs, bounded = level_search(im3_at, LEVEL_START_V, limit_v)
+    level, runs, bounded = fit.level_search(im3_at, LEVEL_START_V, limit_v, TARGET_IM3_DBC, LEVEL_STEP_DB,
+                                            LEVEL_STEPS, LEVEL_BISECTIONS)
     tone_rms = 2 * level / math.sqrt(2)
     return 20 * math.log10(tone_rms / noise_rms), level, runs, bounded
 

@@ -22,7 +22,6 @@ EDGE_LIMITS_MHZ = (3.68, 4.32)
 RESPONSE_BAND = (10e3, 200e6)
 FIGURE_SIZE = (5, 3.5)
 DPI = 100
-REFERENCE_PERIOD = 1e-6
 NOT_RUN = "not run"
 
 # Whole-filter benches simulate the tuning core from its extraction, and core_settle
@@ -139,7 +138,7 @@ def settle_records(root, corner=TYPICAL):
     records = []
     for level, folder in settle_folders(root, corner).items():
         time, vctrl, _ = _read(read_tran, folder, folder / "settle.txt", "vctrl")
-        result = _measured(measure.settling, folder, "settle.txt", time, vctrl, REFERENCE_PERIOD)
+        result = _measured(measure.settling, folder, "settle.txt", time, vctrl, measure.REFERENCE_PERIOD)
         records.append((level, time, vctrl, result))
     return records
 
