@@ -43,7 +43,7 @@ sim: extracted
 
 # Every bench once at the crossings that the five corners leave out, outside CI
 CROSSINGS := slow_hot_high_rc slow_hot_low_rc fast_cold_high_rc
-CROSSING_BENCHES := tune_ac im3 noise integrator settle startup cmfb_loop rgc_loop replica_loop rectifier_pair vtoi_sweep
+CROSSING_BENCHES := tune_ac im3 noise integrator settle startup cmfb_loop ladder_cmfb_loop rgc_loop replica_loop rectifier_pair vtoi_sweep
 crossings: extracted
 	@mkdir -p build/crossings; status=0; \
 	for corner in $(CROSSINGS); do \

@@ -7,6 +7,10 @@
 
 .param cg=0.5p
 
+* Every cell input here sits at vcm, so the common-mode path through the
+* neighbouring cells, which only the ladder closes, is absent; ladder_cmfb_loop
+* measures the ladder's own loops in the tuned filter.
+
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u

@@ -38,7 +38,7 @@ xcore refp refn vtune vctrl vcm vdp vbn vbp vbc vbt vdd 0
 * the slave ladder loads vctrl, vdp and the biases, quiet at the common mode
 rsigp vcm inp 1k
 rsign vcm inn 1k
-xladder inp inn outp outn vctrl vdp vcm vbn vbp vbc vbt vdd 0 ladder
+xladder inp inn outp outn vctrl vdp vcm vbn vbp vbc vbt vdd 0 vcmfb1 vcmfb2 vcmfb3 vcmfb1 vcmfb2 vcmfb3 ladder
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 

@@ -35,7 +35,7 @@ eb_vbn b_vbn 0 xdut.vbn 0 1
 eb_vbp b_vbp 0 xdut.vbp 0 1
 eb_vbc b_vbc 0 xdut.vbc 0 1
 eb_vbt b_vbt 0 xdut.vbt 0 1
-eb_trim b_trim 0 xdut.xladder.vcmfb2 0 1
+eb_trim b_trim 0 xdut.vcmfb2 0 1
 eb_cm b_cm 0 vcm 0 1
 
 * BLOCK A

@@ -40,7 +40,7 @@ set wr_vecnames
 * 150 us leaves margin over the slowest settling seen with a master offset (85 us)
 save v(vtune) v(vctrl) v(outp) v(outn) v(vdd) i(vsupply) v(mdc) v(xdut.master_outp) v(xdut.master_outn)
 save v(xdut.master_gatep) v(xdut.master_gaten) v(xdut.vdp) v(xdut.master_vcmfb)
-save v(xdut.xladder.vcmfb1) v(xdut.xladder.vcmfb2) v(xdut.xladder.vcmfb3)
+save v(xdut.vcmfb1) v(xdut.vcmfb2) v(xdut.vcmfb3)
 save v(xdut.rect_a_out) v(xdut.rect_a_ref) v(xdut.rect_b_out) v(xdut.rect_b_ref)
 save v(xdut.servo_integ) v(xdut.master_trimp) v(xdut.master_trimn)
 tran 5n 150u 0 10n
@@ -96,9 +96,9 @@ op
 let gd_us = @m.xdut.xladder.xota_2.xdevices.xt_an.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
 let vds_v = @m.xdut.xladder.xota_2.xdevices.xt_an.msky130_fd_pr__nfet_01v8_lvt[vds]
 let triode_margin_v = @m.xdut.xladder.xota_2.xdevices.xt_an.msky130_fd_pr__nfet_01v8_lvt[vgs]-@m.xdut.xladder.xota_2.xdevices.xt_an.msky130_fd_pr__nfet_01v8_lvt[vth]-vds_v
-let trim_1_mv = (v(xdut.xladder.vcmfb1)-v(xdut.vdp))*1e3
-let trim_2_mv = (v(xdut.xladder.vcmfb2)-v(xdut.vdp))*1e3
-let trim_3_mv = (v(xdut.xladder.vcmfb3)-v(xdut.vdp))*1e3
+let trim_1_mv = (v(xdut.vcmfb1)-v(xdut.vdp))*1e3
+let trim_2_mv = (v(xdut.vcmfb2)-v(xdut.vdp))*1e3
+let trim_3_mv = (v(xdut.vcmfb3)-v(xdut.vdp))*1e3
 let trim_master_mv = (v(xdut.master_vcmfb)-v(xdut.vdp))*1e3
 echo "gd_us = $&gd_us"
 echo "vds_v = $&vds_v"

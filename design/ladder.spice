@@ -1,6 +1,6 @@
 * Elliptic ladder, 0.2 dB / 40 dB, third order, by signal-flow graph
 
-.subckt ladder inp inn outp outn vctrl vdp vcm vbn vbp vbc vbt vdd vss
+.subckt ladder inp inn outp outn vctrl vdp vcm vbn vbp vbc vbt vdd vss cmfb1 cmfb2 cmfb3 vcmfb1 vcmfb2 vcmfb3
 
 * TRANSCONDUCTORS
 xota_in inp inn inp inn n1p n1n vctrl vdp vcmfb1 vcmfb1 vbn vbp vbc vbt vdd vss gm_cell
@@ -9,10 +9,12 @@ xota_2 n1p n1n outn outp n2p n2n vctrl vdp vcmfb2 vcmfb2 vbn vbp vbc vbt vdd vss
 xota_3 n2p n2n outn outp outp outn vctrl vdp vcmfb3 vcmfb3 vbn vbp vbc vbt vdd vss gm_cell
 
 * COMMON-MODE FEEDBACK
-* node 1 carries ota_in and ota_1, so one amplifier trims both
-xcmfb1 n1p n1n vcm vcmfb1 vbn vdd vss cmfb_amp
-xcmfb2 n2p n2n vcm vcmfb2 vbn vdd vss cmfb_amp
-xcmfb3 outp outn vcm vcmfb3 vbn vdd vss cmfb_amp
+* Node 1 carries ota_in and ota_1, so one amplifier trims both. Each amplifier
+* output (cmfbN) and the trim gates it drives (vcmfbN) are separate ports, joined
+* at the top level, so that a testbench can break each loop in the whole filter.
+xcmfb1 n1p n1n vcm cmfb1 vbn vdd vss cmfb_amp
+xcmfb2 n2p n2n vcm cmfb2 vbn vdd vss cmfb_amp
+xcmfb3 outp outn vcm cmfb3 vbn vdd vss cmfb_amp
 
 * NODE CAPACITORS
 * Each differential capacitor is split into two antiparallel MIMs so that the

@@ -355,6 +355,95 @@ def test_integrator_without_unity_crossing_fails():
         measure.integrator(freq, 0.5 / (1j * freq / 1e3))
 
 
+# LOOP GAIN
+
+def test_return_ratio_of_a_loaded_break():
+    # A Thevenin driver -A v(y) with impedance zx into a load zy has the return ratio A zy / (zx + zy).
+    freq = log_grid(1e3, 1e9, 20)
+    s = 2j * np.pi * freq
+    gain = 300 / (1 + s / 2e5)
+    zx = 5e3 / (1 + s * 5e3 * 1e-12)
+    zy = 1 / (s * 2e-12) + 100.0
+
+    # 1 V in series: v(x) = v(y) + 1 = -A v(y) - zx v(y) / zy
+    vy = -1 / (1 + gain + zx / zy)
+    vx = vy + 1
+
+    # 1 A into y with the probe at 0 V: the probe carries -(1 + A) v / zx from x to y
+    v = 1 / (1 / zy + (1 + gain) / zx)
+    ip = -(1 + gain) * v / zx
+    expected = gain * zy / (zx + zy)
+    assert np.allclose(measure.return_ratio(vx, vy, ip), expected, rtol=1e-9)
+
+
+def two_poles(freq, dc, first, second):
+    s = 1j * freq
+    return dc / ((1 + s / first) * (1 + s / second))
+
+
+def test_loop_margins_two_poles():
+    freq = log_grid(1e3, 1e9, 200)
+    dc, first, second = 1000.0, 10e3, 8e6
+    unity = np.sqrt((np.sqrt((first**2 + second**2) ** 2 + 4 * (dc**2 - 1) * first**2 * second**2)
+                     - first**2 - second**2) / 2)
+    margin = 180 - np.degrees(np.arctan(unity / first) + np.arctan(unity / second))
+    result = measure.loop_margins(freq, two_poles(freq, dc, first, second))
+    assert result.unity_hz == pytest.approx(unity, rel=1e-3)
+    assert result.phase_margin_deg == pytest.approx(margin, abs=0.02)
+    assert np.isnan(result.gain_margin_db)
+
+
+def test_loop_margins_three_equal_poles():
+    # the phase reaches -180 degrees at sqrt(3) times the pole, where |T| is dc / 8
+    freq = log_grid(1e3, 1e9, 400)
+    dc, pole = 4.0, 1e6
+    t = dc / (1 + 1j * freq / pole) ** 3
+    unity = pole * np.sqrt(dc ** (2 / 3) - 1)
+    result = measure.loop_margins(freq, t)
+    assert result.unity_hz == pytest.approx(unity, rel=1e-3)
+    assert result.phase_margin_deg == pytest.approx(180 - 3 * np.degrees(np.arctan(unity / pole)), abs=0.05)
+    assert result.gain_margin_db == pytest.approx(20 * np.log10(8 / dc), abs=0.01)
+
+
+def test_loop_margins_unstable_loop_is_negative():
+    freq = log_grid(1e3, 1e9, 400)
+    t = 20.0 / (1 + 1j * freq / 1e6) ** 3
+    result = measure.loop_margins(freq, t)
+    assert result.phase_margin_deg < 0
+    assert result.gain_margin_db == pytest.approx(20 * np.log10(8 / 20), abs=0.01)
+
+
+def bumped_loop(freq):
+    """Falls through unity near 2 MHz, rises above it again and falls near 5.5 MHz."""
+    decades = np.log10(freq / 5e6)
+    gain_db = 6 - 20 * np.log10(freq / 1e6) + 10 * np.exp(-(decades / 0.1) ** 2)
+    phase_deg = -np.degrees(np.arctan(freq / 1e5)) - 30 * np.log10(1 + freq / 1e6)
+    return gain_db, phase_deg, 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase_deg))
+
+
+def test_loop_margins_takes_worst_crossing():
+    dense = log_grid(1e3, 1e9, 100000)
+    gain_db, phase_deg, _ = bumped_loop(dense)
+    crossings = np.nonzero(np.diff(np.sign(gain_db)))[0]
+    assert len(crossings) == 3
+    last = crossings[-1]
+    freq = log_grid(1e3, 1e9, 400)
+    result = measure.loop_margins(freq, bumped_loop(freq)[2])
+    assert result.unity_hz == pytest.approx(dense[last], rel=1e-3)
+    assert result.phase_margin_deg == pytest.approx(180 + phase_deg[last], abs=0.05)
+
+
+@pytest.mark.parametrize("t, message", [
+    (lambda f: -two_poles(f, 1000.0, 10e3, 8e6), "starts at -?17[0-9.]* degrees, so the loop is not negative feedback"),
+    (lambda f: two_poles(f, 0.5, 10e3, 8e6), "loop gain at the lowest frequency is -6.0[0-9] dB, not above unity"),
+    (lambda f: two_poles(f, 1e6, 1e9, 1e10), "does not fall to unity by 1000 MHz"),
+])
+def test_loop_margins_failures(t, message):
+    freq = log_grid(1e3, 1e9, 40)
+    with pytest.raises(MeasurementError, match=message):
+        measure.loop_margins(freq, t(freq))
+
+
 # NOISE
 
 def test_white_noise():

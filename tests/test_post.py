@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wiltune import post
+from wiltune import measure, post
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent.parent / "build" / "cases"
@@ -180,6 +180,60 @@ def test_integrator_picks_worst_in_either_order(capsys, tmp_path, names):
     assert result["dc_gain_db"] == pytest.approx(41.0, abs=1e-3)
 
 
+def cmfb_case_loop(freq, pole_a_cap, third_pole=None):
+    """Return ratio of one loop of tests/cases/ladder_cmfb_loop/loops.sp."""
+    s = 2j * np.pi * freq
+    za = 100e3 / (1 + s * 100e3 * pole_a_cap)
+    zx = 10e3 / (1 + s * 10e3 * 1e-12)
+    zy = 20e3 / (1 + s * 20e3 * 0.5e-12)
+    t = 1e-3 * za * 1e-3 * zx * zy / (zx + zy)
+    return t / (1 + s / (2 * np.pi * third_pole)) if third_pole else t
+
+
+def test_ladder_cmfb_loop(capsys):
+    code, out, err = run(capsys, "ladder_cmfb_loop", CASES / "ladder_cmfb_loop")
+    assert code == 0 and err == ""
+    result = figures(out)
+    freq = np.logspace(3, 9, 600001)
+    expected = {node: measure.loop_margins(freq, cmfb_case_loop(freq, *case))
+                for node, case in ((1, (100e-12,)), (2, (50e-12, 20e6)), (3, (200e-12,)))}
+    assert list(result) == ["node1_phase_margin_deg", "node1_ugf_mhz", "node2_phase_margin_deg", "node2_ugf_mhz",
+                            "node2_gain_margin_db", "node3_phase_margin_deg", "node3_ugf_mhz",
+                            "phase_margin_deg", "ugf_mhz", "op_shift_mv"]
+    for node, margins in expected.items():
+        assert result[f"node{node}_phase_margin_deg"] == pytest.approx(margins.phase_margin_deg, abs=0.05)
+        assert result[f"node{node}_ugf_mhz"] == pytest.approx(margins.unity_hz / 1e6, rel=1e-3)
+    assert result["node2_gain_margin_db"] == pytest.approx(expected[2].gain_margin_db, abs=0.02)
+    assert result["phase_margin_deg"] == result["node2_phase_margin_deg"]
+    assert result["ugf_mhz"] == result["node2_ugf_mhz"]
+    assert result["op_shift_mv"] == 0.05
+
+
+def write_loop(path, freq, t):
+    """Injection records whose combined return ratio is t: x driven by -t v(y) through zero impedance."""
+    vy = np.ones_like(t)
+    columns = [("vx", -t * vy), ("vy", vy), ("ip", np.full_like(t, -1 + 1e-9))]
+    lines = [" frequency" + "".join(f" {name} {name}" for name, _ in columns)]
+    for i, f in enumerate(freq):
+        lines.append(f" {f:.10e}" + "".join(f" {v[i].real:.10e} {v[i].imag:.10e}" for _, v in columns))
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("worst", [1, 3])
+def test_ladder_cmfb_loop_picks_worst_node(capsys, tmp_path, worst):
+    freq = np.logspace(3, 9, 241)
+    for node in (1, 2, 3):
+        write_loop(tmp_path / f"loop_{node}.txt", freq, cmfb_case_loop(freq, 20e-12 if node == worst else 200e-12))
+    (tmp_path / "op.txt").write_text("op_shift_mv = 0.3\n")
+    code, out, err = run(capsys, "ladder_cmfb_loop", tmp_path)
+    assert code == 0, err
+    result = figures(out)
+    low = measure.loop_margins(freq, cmfb_case_loop(freq, 20e-12))
+    assert result["phase_margin_deg"] == pytest.approx(low.phase_margin_deg, abs=0.5)
+    assert result["phase_margin_deg"] == result[f"node{worst}_phase_margin_deg"]
+    assert result["node2_phase_margin_deg"] > result["phase_margin_deg"] + 30
+
+
 # FAILURES
 
 def drop(path):
@@ -252,6 +306,11 @@ def strip_header_value(path):
      "no integrator_.*txt file"),
     ("integrator", "integrator", ["integrator_ota_2.txt"], below(50e3), "integrator_ota_2.txt: .* unity"),
     ("tune_ac", "tune_ac", ["hold.txt"], drop, "hold.txt: missing"),
+    ("ladder_cmfb_loop", "ladder_cmfb_loop", ["loop_2.txt"], drop, "loop_2.txt: missing"),
+    ("ladder_cmfb_loop", "ladder_cmfb_loop", ["loop_3.txt"], garble, "loop_3.txt: line 41: .* is not a number"),
+    ("ladder_cmfb_loop", "ladder_cmfb_loop", ["loop_1.txt"], keep(11), "loop_1.txt: 10 data points, at least 20"),
+    ("ladder_cmfb_loop", "ladder_cmfb_loop", ["loop_1.txt"], below(5e6), "loop_1.txt: .* does not fall to unity"),
+    ("ladder_cmfb_loop", "ladder_cmfb_loop", ["op.txt"], drop, "op.txt: missing"),
 ])
 def test_bad_run_fails(capsys, tmp_path, bench, case, files, change, message):
     folder = case_copy(tmp_path, case)
@@ -273,6 +332,24 @@ def test_hold_that_moves_nothing_fails(capsys, tmp_path, bench, text, message):
     folder = case_copy(tmp_path, bench)
     (folder / "hold.txt").write_text(text)
     check_failure(capsys, bench, folder, message)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("op_shift_mv = 2.5\n", "op_shift_mv = 2.5, the operating point left the settled transient"),
+    ("vctrl_v = 0.3\n", "op.txt: no op_shift_mv"),
+])
+def test_ladder_cmfb_loop_off_its_operating_point_fails(capsys, tmp_path, text, message):
+    folder = case_copy(tmp_path, "ladder_cmfb_loop")
+    (folder / "op.txt").write_text(text)
+    check_failure(capsys, "ladder_cmfb_loop", folder, message)
+
+
+def test_ladder_cmfb_loop_positive_feedback_fails(capsys, tmp_path):
+    freq = np.logspace(3, 9, 241)
+    for node in (1, 2, 3):
+        write_loop(tmp_path / f"loop_{node}.txt", freq, cmfb_case_loop(freq, 200e-12) * (-1 if node == 2 else 1))
+    (tmp_path / "op.txt").write_text("op_shift_mv = 0.3\n")
+    check_failure(capsys, "ladder_cmfb_loop", tmp_path, "loop_2.txt: loop gain starts at 17[0-9.]* degrees, so the loop is not negative feedback")
 
 
 def one_step(name):

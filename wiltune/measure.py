@@ -379,6 +379,64 @@ def integrator(freq, h):
     return IntegratorFigures(unity_hz=unity, excess_phase_deg=float(-deviation), dc_gain_db=float(gain[0]))
 
 
+# LOOP GAIN
+
+def return_ratio(vx, vy, ip):
+    """Loop gain at a break from a voltage and a current injection (Middlebrook, as combined by Tian).
+
+    The probe source runs from x, the driving side, to y. vx and vy are the node
+    voltages with 1 V injected in series, ip the probe's current (x to y) with
+    1 A injected into y. A negative feedback loop has a positive loop gain at DC.
+    """
+    vx, vy, ip = (np.asarray(values, dtype=complex) for values in (vx, vy, ip))
+    if np.any(vy == 0) or np.any(ip == -1):
+        raise MeasurementError("an injection left the node it drives unmoved")
+    tv = -vx / vy
+    ti = -ip / (ip + 1)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+@dataclass
+class LoopMargins:
+    phase_margin_deg: float
+    unity_hz: float
+    gain_margin_db: float  # nan where the phase never reaches -180 degrees in the sweep
+
+
+def loop_margins(freq, t):
+    """Least phase margin over every unity crossing of a loop gain, and its gain margin."""
+    freq, t = _frequency_response(freq, t, "loop gain")
+    gain = gain_db(t)
+    if gain[0] <= 0:
+        raise MeasurementError(f"loop gain at the lowest frequency is {gain[0]:.3g} dB, not above unity")
+    start = np.degrees(np.angle(t[0]))
+    if abs(start) >= 90:
+        raise MeasurementError(f"loop gain starts at {start:.1f} degrees, so the loop is not negative feedback")
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    phase -= 360 * np.round(phase[0] / 360)
+
+    crossings = np.nonzero(np.diff(np.sign(gain)) != 0)[0]
+    if len(crossings) == 0:
+        raise MeasurementError(f"loop gain does not fall to unity by {freq[-1] / 1e6:g} MHz")
+    margins = []
+    for i in crossings:
+        fraction = gain[i] / (gain[i] - gain[i + 1])
+        at = float(np.exp(np.log(freq[i]) + fraction * np.log(freq[i + 1] / freq[i])))
+        margin = 180 + phase[i] + fraction * (phase[i + 1] - phase[i])
+        margins.append((margin if margin <= 180 else 360 - margin, at))
+    margin, unity = min(margins)
+
+    # gain margin at each crossing of -180 degrees or an odd multiple of it
+    turns = (phase + 180) / 360
+    below = []
+    for i in np.nonzero(np.floor(turns[1:]) != np.floor(turns[:-1]))[0]:
+        level = max(np.floor(turns[i]), np.floor(turns[i + 1]))
+        fraction = (level - turns[i]) / (turns[i + 1] - turns[i])
+        below.append(-(gain[i] + fraction * (gain[i + 1] - gain[i])))
+    return LoopMargins(phase_margin_deg=float(margin), unity_hz=unity,
+                       gain_margin_db=float(min(below)) if below else float("nan"))
+
+
 # NOISE
 
 def integrate_noise(freq, density, f_low, f_high):

@@ -8,12 +8,14 @@ import numpy as np
 
 from wiltune import measure
 from wiltune.measure import MeasurementError
-from wiltune.spicedata import read_ac, read_noise_sources, read_spectrum, read_tran, read_values
+from wiltune.spicedata import read_ac, read_ac_vectors, read_noise_sources, read_spectrum, read_tran, read_values
 
 AC_POINTS = 20
 TRAN_POINTS = 100
 HOLDS = ("vtune_hold_mv", "servo_hold_mv")
 HOLD_MIN_MV = 0.5
+OP_SHIFT_MAX_MV = 2.0
+LADDER_NODES = (1, 2, 3)
 
 
 # BENCHES
@@ -170,6 +172,39 @@ def noise(folder, options):
     return [("inoise_uvrms", rms * 1e6)] + [(f"share_{group}_pct", share) for group, share in shares.items()]
 
 
+def ladder_cmfb_loop(folder, options):
+    # An operating point away from the settled transient would give the margins
+    # of some other circuit, so it fails the run.
+    shift = read_values(folder / "op.txt")
+    if "op_shift_mv" not in shift:
+        raise MeasurementError("op.txt: no op_shift_mv")
+    if shift["op_shift_mv"] > OP_SHIFT_MAX_MV:
+        raise MeasurementError(f"op.txt: op_shift_mv = {shift['op_shift_mv']:g}, the operating point "
+                               f"left the settled transient by more than {OP_SHIFT_MAX_MV:g} mV")
+
+    figures, worst = [], None
+    for node in LADDER_NODES:
+        path = folder / f"loop_{node}.txt"
+        freq, (vx, vy, ip) = read_ac_vectors(path, ("vx", "vy", "ip"), min_points=AC_POINTS)
+        try:
+            result = measure.loop_margins(freq, measure.return_ratio(vx, vy, ip))
+        except MeasurementError as error:
+            raise _prefixed(path.name, error)
+        figures += [
+            (f"node{node}_phase_margin_deg", result.phase_margin_deg),
+            (f"node{node}_ugf_mhz", result.unity_hz / 1e6),
+        ]
+        if np.isfinite(result.gain_margin_db):
+            figures.append((f"node{node}_gain_margin_db", result.gain_margin_db))
+        if worst is None or result.phase_margin_deg < worst.phase_margin_deg:
+            worst = result
+    return figures + [
+        ("phase_margin_deg", worst.phase_margin_deg),
+        ("ugf_mhz", worst.unity_hz / 1e6),
+        ("op_shift_mv", shift["op_shift_mv"]),
+    ]
+
+
 BENCHES = {
     "tune_ac": tune_ac,
     "im3": im3,
@@ -178,6 +213,7 @@ BENCHES = {
     "core_settle": settle,
     "integrator": integrator,
     "noise": noise,
+    "ladder_cmfb_loop": ladder_cmfb_loop,
 }
 
 

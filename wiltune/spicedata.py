@@ -139,6 +139,16 @@ def read_ac(path, name=None, min_points=2):
     return data.scale, h
 
 
+def read_ac_vectors(path, names, min_points=2):
+    """Frequency and the named complex vectors of an AC wrdata file, in that order."""
+    data = read_wrdata(path, min_points)
+    vectors = [_one_vector(data, name, "frequency") for name in names]
+    for name, vector in zip(names, vectors):
+        if not np.iscomplexobj(vector):
+            raise MeasurementError(f"{data.path.name}: vector '{name}' is real, a complex response is needed")
+    return data.scale, vectors
+
+
 def read_tran(path, name=None, min_points=2):
     """Time and one real vector of a transient wrdata file, with its header values."""
     data = read_wrdata(path, min_points)
