@@ -24,8 +24,8 @@ xcmfb3 outp outn vcm cmfb3 vbn vdd vss cmfb_amp
 * 4.0 MHz edge.
 xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=37.69 l=37.69 $ C1 7.3 pF total, about 1.5 pF of it from two cell outputs and loads
 xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=37.69 l=37.69 $ other half of C1
-xcla n2p n2n sky130_fd_pr__cap_mim_m3_1 w=37.76 l=37.76 $ L2 as 6.7 pF total, about 0.9 pF from one cell output and loads
-xclb n2n n2p sky130_fd_pr__cap_mim_m3_1 w=37.76 l=37.76 $ other half of L2
+xcla n2p n2n sky130_fd_pr__cap_mim_m3_1 w=35.45 l=35.45 $ L2 as 6.7 pF total, about 1.6 pF from one cell output, the node-2 Miller capacitors and loads
+xclb n2n n2p sky130_fd_pr__cap_mim_m3_1 w=35.45 l=35.45 $ other half of L2
 xc3a outp outn sky130_fd_pr__cap_mim_m3_1 w=38.81 l=38.81 $ C3 7.3 pF total, about 1.2 pF from one cell output, loads and the next stage
 xc3b outn outp sky130_fd_pr__cap_mim_m3_1 w=38.81 l=38.81 $ other half of C3
 xc2p n1p outp sky130_fd_pr__cap_mim_m3_1 w=20.80 l=20.80 $ twice C2 (0.44 pF) on each side gives the floating C2
@@ -38,6 +38,12 @@ xcg2p n2p vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ same as xcg1p
 xcg2n n2n vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ same as xcg1p
 xcg3p outp vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ same as xcg1p, with the next stage adding its own
 xcg3n outn vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ same as xcg3p
+* Node 2 has one cell, and its common mode also returns through the common-mode
+* gain of ota_1 and ota_3 and then ota_2. At 1.62 V and 85 C that path lifts the
+* loop's crossover from about 3 to 5.7 MHz. A second cell's worth of Miller
+* capacitance to the trim gates brings it back below 2.5 MHz.
+xcm2p n2p vcmfb2 sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.4 pF, as the cell's own XC_cmfb
+xcm2n n2n vcmfb2 sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ same as xcm2p
 
 * WIRE LOAD
 cw_n1p n1p vss 30f

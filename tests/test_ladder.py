@@ -39,7 +39,9 @@ def test_design_cells_and_amplifiers():
 
 def test_design_capacitors():
     parsed = ladder.parse(DESIGN)
-    assert len(parsed.mims) == 14
+    assert len(parsed.mims) == 16
+    assert ("xcm2p", "n2p", "vcmfb2") in parsed.mims
+    assert parsed.trims == {"vcmfb1", "vcmfb2", "vcmfb3"}
     assert ("xc2p", "n1p", "outp") in parsed.mims
     assert ("xcg3n", "outn", "vss") in parsed.mims
     wires = {name: (a, b, farads) for name, a, b, farads in parsed.capacitors}
@@ -54,10 +56,11 @@ def test_design_capacitances_with_unit_mims():
     parsed = ladder.parse(DESIGN)
     matrix = ladder.capacitances(parsed, {name: PICO for name, _, _ in parsed.mims})
 
-    # Two MIMs across, two CMFB MIMs and two wire capacitors to vss per node
+    # Two MIMs across, two CMFB MIMs and two wire capacitors to vss per node, and on
+    # node 2 two Miller MIMs to the trim gates
     assert set(matrix) == {("n1", "n1"), ("n2", "n2"), ("out", "out"), ("n1", "out")}
     assert matrix["n1", "n1"] == close(2 * PICO + 2 * PICO / 4 + 2 * 30e-15 / 4)
-    assert matrix["n2", "n2"] == close(2 * PICO + 2 * PICO / 4 + 2 * 25e-15 / 4)
+    assert matrix["n2", "n2"] == close(2 * PICO + 4 * PICO / 4 + 2 * 25e-15 / 4)
     assert matrix["out", "out"] == close(2 * PICO + 2 * PICO / 4 + 2 * 25e-15 / 4)
     assert matrix["n1", "out"] == close(2 * PICO / 4)
 
@@ -94,6 +97,22 @@ def test_side_to_rail_counts_a_quarter():
     matrix = ladder.capacitances(parsed, {"xg1": PICO, "xg2": PICO})
     assert matrix == close({("n1", "n1"): 2 * PICO / 4, ("n2", "n2"): 2 * PICO / 4,
                                     ("out", "out"): 4 * PICO / 4})
+
+
+def test_side_to_trim_gates_counts_a_quarter(tmp_path):
+    path = variant(tmp_path, "across.spice", "cx outp outn 0.5p", "cx outp outn 0.5p\ncm n1p vcmfb 1p\ncn vcmfb n1n 1p")
+    matrix = ladder.capacitances(ladder.parse(path), {"xc1": PICO, "xc2": 2 * PICO})
+    assert matrix == close({("n1", "n1"): PICO + 2 * PICO / 4, ("n2", "n2"): 2 * PICO, ("out", "out"): 0.5 * PICO})
+
+
+def test_trims_on_two_nets_are_not_quiet(tmp_path):
+    path = variant(tmp_path, "across.spice", "xota_1 n1n n1p n2n n2p n1p n1n vctrl vdp vcmfb vcmfb",
+                   "xota_1 n1n n1p n2n n2p n1p n1n vctrl vdp trimp trimn")
+    path.write_text(path.read_text().replace("cx outp outn 0.5p", "cx outp outn 0.5p\ncm n1p trimp 1p"))
+    parsed = ladder.parse(path)
+    assert parsed.trims == {"vcmfb"}
+    with pytest.raises(LadderError, match="cm: n1p trimp joins a ladder node to an inner net"):
+        ladder.capacitances(parsed, {"xc1": PICO, "xc2": PICO})
 
 
 def test_like_sides_of_two_nodes_count_a_quarter():
@@ -160,7 +179,7 @@ def test_diode_is_unknown(tmp_path):
     ("cbad n1p n2n 1p", "cbad: n1p n2n couples opposite sides of two nodes"),
     ("cbad outn n2p 1p", "cbad: outn n2p couples opposite sides of two nodes"),
     ("cbad n1p n1p 1p", "cbad: both plates on n1p"),
-    ("cbad n1p vcmfb 1p", "cbad: n1p vcmfb joins a ladder node to an inner net"),
+    ("cbad n1p vbn 1p", "cbad: n1p vbn joins a ladder node to an inner net"),
 ])
 def test_bad_capacitor_fails(tmp_path, line, message):
     parsed = ladder.parse(variant(tmp_path, "across.spice", "cx outp outn 0.5p", f"cx outp outn 0.5p\n{line}"))

@@ -20,6 +20,7 @@ class Ladder:
     capacitors: list = field(default_factory=list)  # (name, net a, net b, farads)
     cells: list = field(default_factory=list)       # (name, ina node, inb node, out node)
     amplifiers: list = field(default_factory=list)  # (name, sensed node)
+    trims: set = field(default_factory=set)         # nets that carry both trim gates of a cell
 
 
 def _farads(text):
@@ -64,6 +65,8 @@ def parse(path):
             pins = [word.lower() for word in words[1:7]]
             ladder.cells.append((name, _pair(*pins[0:2], name), _pair(*pins[2:4], name),
                                  _pair(*pins[4:6], name)))
+            if words[9].lower() == words[10].lower():
+                ladder.trims.add(words[9].lower())
         elif name.startswith("x") and words[-1] == "cmfb_amp":
             ladder.amplifiers.append((name, _pair(words[1].lower(), words[2].lower(), name)))
         elif name.startswith("c"):
@@ -77,11 +80,11 @@ def parse(path):
     return ladder
 
 
-def _add(matrix, a, b, farads, where):
+def _add(matrix, a, b, farads, where, quiet):
     """One capacitor in differential-mode quantities: the voltage is the difference of the two
     sides and the current half the difference of their currents."""
     side_a, side_b = SIDES.get(a), SIDES.get(b)
-    if side_a is None and a not in GROUND or side_b is None and b not in GROUND:
+    if side_a is None and a not in quiet or side_b is None and b not in quiet:
         if side_a or side_b:
             raise LadderError(f"{where}: {a} {b} joins a ladder node to an inner net")
         return
@@ -106,14 +109,16 @@ def capacitances(ladder, mim_farads):
 
     A capacitor across a node's two sides counts whole. One from a side to ground,
     or between like sides of two nodes, counts a quarter, because its twin on the
-    other side carries the other half of the differential current."""
-    matrix = {}
+    other side carries the other half of the differential current. A net that
+    carries both trim gates of a cell moves with the common mode only, so it is
+    ground to the differential mode."""
+    matrix, quiet = {}, GROUND | ladder.trims
     for name, a, b in ladder.mims:
         if name not in mim_farads:
             raise LadderError(f"{name}: no value")
-        _add(matrix, a, b, mim_farads[name], name)
+        _add(matrix, a, b, mim_farads[name], name, quiet)
     for name, a, b, farads in ladder.capacitors:
-        _add(matrix, a, b, farads, name)
+        _add(matrix, a, b, farads, name, quiet)
     return matrix
 
 
