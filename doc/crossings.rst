@@ -38,8 +38,10 @@ on commit 77bfc01 (``signoff sim signoff/crossings/wiltune.toml BENCHES
 --corner CORNER --samples 0``), with the low-supply stack. Every whole-filter
 bench simulates the tuning core extracted from its layout; the block benches
 (the three loop benches, rectifier_pair and vtoi_sweep) use schematic cells.
-The power row is specified at tt only, so its figures here are for
-information. Rows with an input common-mode offset, a master offset or a start
+The ladder_cmfb_stability row is from ``signoff sim
+signoff/crossings/wiltune.toml ladder_cmfb_loop`` at the three crossings on
+commit 95ea950. The power row is specified at tt only, so its figures here
+are for information. Rows with an input common-mode offset, a master offset or a start
 level give their worst variant.
 
 .. list-table::
@@ -100,6 +102,11 @@ level give their worst variant.
      - 58.28, met
      - 51.56, met
      - 59.14, met
+   * - ladder_cmfb_stability
+     - at least 45 deg
+     - 76.75, met
+     - 72.86, met
+     - 54.01, met
    * - rgc_stability
      - at least 45 deg
      - 65.52, met

@@ -18,7 +18,7 @@ Figures on this sheet come from three kinds of run, and each is marked:
 
 Unless a figure names another run, it is from the sign-off run
 (``signoff run signoff/wiltune.toml``) of the clean-clone CI run of commit
-27e61e5.
+95ea950.
 
 Operation
 ---------
@@ -59,15 +59,23 @@ ladder node has a common-mode feedback amplifier. We chose this because:
 - the ladder's floating capacitors and cross-coupled cells need a defined
   output common mode at every node, with 0.2 V of signal on a 1.62 V supply;
 - even-order products cancel, so the two-tone IM3 is set by the odd terms
-  alone: -53.2 to -42.3 dBc at 300 mVpp per tone over the five corners, and
-  -46.2 dBc at worst over 10 mismatch samples (extracted);
+  alone: -52.4 to -42.1 dBc at 300 mVpp per tone over the five corners, and
+  -47.2 dBc at worst over 10 mismatch samples (extracted);
 - common-mode disturbances reach the output only through mismatch: the
-  common-mode rejection at the edge is 41.6 dB at worst over 20 mismatch
+  common-mode rejection at the edge is 41.4 dB at worst over 20 mismatch
   samples (stretch row cmrr, extracted).
 
 The cost is the tail device and the common-mode loops, which take part of the
 headroom at 1.62 V (the rows im3_slow_hot and crossing_im3_input_cm_low_rc
-below).
+below). Each node's common mode also reaches the next cells' inputs, so the
+ladder's common-mode loops are coupled through the cells' common-mode gain.
+Node 2, which carries one cell, has two extra Miller capacitors to its trim
+gates for that reason. Broken at its amplifier's output in the tuned filter,
+each node's loop keeps at least 55.4 degrees of phase margin at the five
+corners, 74.3 degrees at tt and ss at 1.62 V and 85 C, and 66.7 degrees over
+10 mismatch samples at fast_hot_1v62 (rows ladder_cmfb_stability,
+ladder_cmfb_stability_hot_1v62 and ladder_cmfb_stability_mismatch,
+extracted).
 
 Why there is no phase-tuning loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -82,9 +90,9 @@ hold the excess phase and DC gain by design instead:
   (at least 40 dB) hold what is left at every corner;
 - at the five corners the excess phase is 0.63 to 0.88 degree and the DC
   gain 41.6 to 44.2 dB (integrator bench, extracted);
-- without a phase loop the edge stays within 3.988 to 4.025 MHz over the
+- without a phase loop the edge stays within 3.986 to 4.025 MHz over the
   five corners at both ends of the temperature range, the mean and 3 sigma
-  over 20 mismatch samples span 3.80 to 4.19 MHz, and the ripple is 0.34 to
+  over 20 mismatch samples span 3.80 to 4.18 MHz, and the ripple is 0.34 to
   0.41 dB (tune_ac, extracted), against limits of 3.68 to 4.32 MHz and 1 dB.
 
 Pins
@@ -187,9 +195,10 @@ Typical curves
 The response, edge, noise and settling curves are written by ``make
 datasheet-plots`` from the run folders of the sign-off run above (tune_ac at
 the five corners and over 20 mismatch samples at tt, noise and settle at tt,
-all extracted). The IM3 curve is from ``make sweeps`` on a clean clone of the
-same commit (model, with one transistor point per corner). The drawn core is
-from ``make layout-plot``.
+all extracted). The IM3 curve is from ``make sweeps`` on a clean clone of
+commit 27e61e5 (model, with one transistor point per corner), whose ladder
+lacked only the node-2 Miller capacitors. The drawn core is from ``make
+layout-plot``.
 
 .. image:: plots/response_corners.png
 

@@ -504,3 +504,41 @@ corners on the extracted tuning core, while the bench was being written.
   with the model's IM3 and dynamic range. The filter's own IM3 is read well
   after its tones settle: the 100 us spectrum at tt, 24 us after the tones
   start, gives -50.1 dBc, as the im3 bench does.
+
+Ladder common-mode loops
+------------------------
+
+Figures here come from ``signoff sim signoff/wiltune.toml ladder_cmfb_loop``
+on the extracted tuning core, with the ladder, bias and replica bias as
+schematics, and name the commit whose circuit they ran.
+
+- **Node-2 CMFB loop at 11.1 degrees at fast_hot_1v62** (commit 8771549),
+  where cmfb_loop reads 49.8 degrees. cmfb_loop holds every cell input at
+  vcm. In the ladder the common mode of node 2 also returns through the
+  common-mode gain of ota_1 and ota_3, whose inputs node 2 drives, and then
+  through ota_2, whose inputs nodes 1 and 3 drive. The two inversions make
+  that path positive, and at 1.62 V and 85 C it carries gain near crossover
+  and lifted the node-2 crossover from about 3 to 5.7 MHz (gain margin
+  2.8 dB). Node 2 read 24.4 degrees at tt and 34.9 and 17.6 degrees at ss
+  with high and low R and C, all at 1.62 V and 85 C, and nodes 1 and 3 read
+  55.8 degrees or more. Over 30 samples at fast_hot_1v62 node 2 spanned 1.2
+  to 36.3 degrees, and sample 29 oscillated. Its node-2 common mode swung
+  1.11 V peak to peak at the end of the tuning transient, and its operating
+  point lay 23.9 mV from the transient's mean, which fails the run.
+- **Grounded compensation made it worse.** 1, 2 and 4 pF per side on node 2,
+  in place of 0.5 pF, gave 8.0, 4.1 and 1.0 degrees, because the extra load
+  lowers the loop's second pole. 1 pF from the node-2 amplifier output to
+  vss brought every node's loop near 0 degrees. These and the next two were
+  runs of the bench's deck at fast_hot_1v62 with vtune and the servo held at
+  their settled values, without the tuning transient.
+- **Fix.** Two 1.4 pF MIMs from node 2 to its trim gates, which is the
+  Miller capacitance of a second cell (node 1 has two cells). 0.7 pF per
+  side gave 51.1 degrees at 4.0 MHz and 1.4 pF gave 83.2 degrees at 2.0 MHz.
+  The trim gates are quiet in the differential mode, so the pair adds
+  0.68 pF to node 2, and L2's MIMs went from 37.76 to 35.45 um. The edge at
+  tt moved from 4.001 to 3.9996 MHz (tune_ac at tt). On commit 95ea950
+  node 2 reads 76.4 to 85.0 degrees over the same 30 samples, the least of
+  the three nodes is 66.0 degrees, and every sample's node common mode stays
+  within 1.7 mV peak to peak over the last 5 us of tuning. Node 3 now sets
+  the least margin: 55.4 degrees at fast_hot and 54.0 degrees at the
+  crossing fast_cold_high_rc.

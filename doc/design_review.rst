@@ -301,9 +301,7 @@ schematic.
        corner that binds, with the reason in the row. The whole-filter
        benches simulate the extraction with its parallel fingers merged,
        2.5 times faster than Magic's finger-by-finger netlist.
-     - CI time per configuration in the README: 1432 s in all for commit
-       27e61e5 (about 5 minutes for the tuning core, 20 for wiltune with the
-       model bench at five corners and its fault).
+     - CI time per configuration in the README.
    * - W6
      - The loop benches swept vctrl over 0.2 to 0.55 V, but the loop tunes
        0.18 V at fast_cold_1v62.
@@ -312,3 +310,26 @@ schematic.
      - Rows in the CI run: CMFB 49.8 to 61.9, RGC 64.4 to 65.0 and replica
        48.2 to 57.2 degrees over the five corners, met.
 
+
+Finding on the whole filter
+---------------------------
+
+A loop-gain run of the whole tuned filter, after the drawn core was signed
+off, found the row below. Its last column names the clean-clone CI run of
+commit 95ea950.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, and what it showed
+   * - F1
+     - Node 2's CMFB loop also closes through the cells' common-mode gain:
+       11.1 degrees at fast_hot_1v62; one of 30 samples oscillated.
+     - breaks stability
+     - 1.4 pF Miller MIMs, node 2 to its trims.
+     - ladder_cmfb_stability rows: at least 55.4 degrees, met.

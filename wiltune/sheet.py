@@ -35,6 +35,7 @@ SOURCES = {
     "settle": "extracted layout",
     "startup": "extracted layout",
     "integrator": "extracted layout",
+    "ladder_cmfb_loop": "extracted layout",
     "cmfb_loop": "schematic",
     "rgc_loop": "schematic",
     "replica_loop": "schematic",

@@ -45,7 +45,7 @@ below), because the triode gm of ota_in follows its gate common mode.
 ## Results
 
 The table below is signoff's spec/table.md from the whole `signoff run
-signoff/wiltune.toml` of the clean-clone CI run of commit 27e61e5. Every
+signoff/wiltune.toml` of the clean-clone CI run of commit 95ea950. Every
 whole-filter bench in it simulates the tuning core extracted from its layout
 (capacitance only, with parallel fingers merged by `make extracted`); the
 ladder, bias and replica bias are schematic netlists with estimated wire
@@ -61,7 +61,7 @@ fault caught.
 
 Every row of the specification that the transistor netlists can show is met
 at the five corners, and the edge is held under mismatch (20 samples, mean
-3.993 MHz, sigma 1.6%). The model agrees with the transistor edge to within
+3.991 MHz, sigma 1.6%). The model agrees with the transistor edge to within
 0.08% at every corner. The project row im3_slow_hot (ss, 1.62 V, 85 C, which
 no sign-off corner reaches) is missed and listed with its reason in
 signoff/pending, so `SIGNOFF OPEN` is the expected verdict. The stretch row
@@ -71,44 +71,48 @@ transistors (doc/sweeps); signoff/pending lists it too.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB edge after power-up tuning, typical corner | at least 3.68, at most 4.32 | 4.001 | MHz | tt | 4.001 | 4.001 | met on the schematic |
-| -3 dB edge after power-up tuning, every corner at both ends of the temperature range | at least 3.68, at most 4.32 | 4.0251 | MHz | fast_hot_1v62 temp=-40 | 3.988 | 4.0251 | met on the schematic |
-| -3 dB edge after power-up tuning, mean and 3 sigma of fixed-seed mismatch samples | at least 3.68, at most 4.32 | 3.8 | MHz | tt, 3sigma of 20 samples | 3.8 | 4.185 | met on the schematic |
-| passband ripple | at most 1 | 0.40617 | dB | fast_cold_1v62 | 0.34037 | 0.40617 | met on the schematic |
-| attenuation from 12 to 100 MHz below the passband gain | at least 30 | 40.396 | dB | slow_cold | 40.396 | 40.829 | met on the schematic |
-| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each, loop running | at most -40 | -42.271 | dBc | fast_hot_1v62 | -53.158 | -42.271 | met on the schematic |
-| input-referred noise of the filter, 10 kHz to 4 MHz, rms | at most 200 | 179.19 | uV | fast_cold_1v62 | 126.14 | 179.19 | met on the schematic |
+| -3 dB edge after power-up tuning, typical corner | at least 3.68, at most 4.32 | 3.9996 | MHz | tt | 3.9996 | 3.9996 | met on the schematic |
+| -3 dB edge after power-up tuning, every corner at both ends of the temperature range | at least 3.68, at most 4.32 | 4.0246 | MHz | fast_hot_1v62 temp=-40 | 3.9855 | 4.0246 | met on the schematic |
+| -3 dB edge after power-up tuning, mean and 3 sigma of fixed-seed mismatch samples | at least 3.68, at most 4.32 | 3.7985 | MHz | tt, 3sigma of 20 samples | 3.7985 | 4.1835 | met on the schematic |
+| passband ripple | at most 1 | 0.40601 | dB | fast_cold_1v62 | 0.34018 | 0.40601 | met on the schematic |
+| attenuation from 12 to 100 MHz below the passband gain | at least 30 | 40.392 | dB | slow_cold | 40.392 | 40.828 | met on the schematic |
+| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each, loop running | at most -40 | -42.118 | dBc | fast_hot_1v62 | -52.447 | -42.118 | met on the schematic |
+| input-referred noise of the filter, 10 kHz to 4 MHz, rms | at most 200 | 179.21 | uV | fast_cold_1v62 | 126.18 | 179.21 | met on the schematic |
 | total power, filter and tuning | at most 6 | 5.9368 | mW | tt | 5.9368 | 5.9368 | met on the schematic |
-| vctrl within 2 mV of its final mean, averaged over one reference period, from either rail | at most 100 | 46.898 | us | fast_hot start_level=0 | 30.771 | 46.898 | met on the schematic |
-| vctrl within 2 mV of its final mean, averaged over one reference period, from a supply ramp | at most 100 | 47.919 | us | slow_cold | 38.398 | 47.919 | met on the schematic |
+| vctrl within 2 mV of its final mean, averaged over one reference period, from either rail | at most 100 | 46.897 | us | fast_hot start_level=0 | 30.769 | 46.897 | met on the schematic |
+| vctrl within 2 mV of its final mean, averaged over one reference period, from a supply ramp | at most 100 | 47.91 | us | slow_cold | 38.387 | 47.91 | met on the schematic |
 | phase margin of the common-mode feedback loop | at least 45 | 49.752 | deg | fast_hot_1v62 | 49.752 | 61.87 | met on the schematic |
 | phase margin of the regulated-gate cascode loops | at least 45 | 64.362 | deg | fast_cold_1v62 | 64.362 | 64.967 | met on the schematic |
 | phase margin of the replica bias loop | at least 45 | 48.197 | deg | fast_hot_1v62 | 48.197 | 57.221 | met on the schematic |
-| DC gain of every integrator, the lowest | at least 40 | 41.636 | dB | fast_hot | 41.636 | 44.212 | met on the schematic |
-| magnitude of the excess phase of every integrator at its unity-gain frequency, the largest | at most 1 | 0.88318 | deg | fast_hot | 0.62749 | 0.88318 | met on the schematic |
-| magnitude of the model edge error against the transistor edge at the same corner | at most 2 | 0.074383 | % | fast_cold_1v62 | 0.0063429 | 0.074383 | met on the schematic |
-| one tone's rms at -40 dBc IM3 against integrated noise, from the model | at least 60 | 58.72 | dB | fast_cold_1v62 | 58.72 | 61.648 | missed on the schematic (stretch) |
-| common-mode rejection at the edge, every one of the fixed-seed mismatch samples | at least 40 | 41.617 | dB | tt sample 9 | 41.617 | 57.202 | met on the schematic (stretch) |
-| passband ripple with the input common mode 25 mV either side of the vcm pin | at most 1 | 0.4065 | dB | fast_cold_1v62 input_cm_offset=0.025 | 0.3442 | 0.4065 | met on the schematic |
-| IM3 with the input common mode 25 mV either side of the vcm pin | at most -40 | -41.493 | dBc | fast_hot_1v62 input_cm_offset=-0.025 | -52.042 | -41.493 | met on the schematic |
-| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each, every one of the fixed-seed mismatch samples | at most -40 | -46.249 | dBc | tt sample 1 | -51.317 | -46.249 | met on the schematic |
-| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each at ss, 1.62 V and 85 C with high R and C | at most -40 | -31.672 | dBc | slow_cold temp=85 | -31.672 | -31.672 | missed on the schematic |
-| rise of IM3 in dBc per dB of tone, from tones 1 dB either side of 300 mVpp | at most 3 | 2.9891 | dB/dB | tt im3_slope=1 | 2.9891 | 2.9891 | met on the schematic (stretch) |
-| -3 dB edge with the reference common mode 50 mV either side of vcm | at least 3.68, at most 4.32 | 4.001 | MHz | tt ref_cm_offset=-0.05 | 4.001 | 4.001 | met on the schematic |
-| IM3 of the Verilog-A model for 3.8 and 3.9 MHz tones of 300 mVpp each, parameters fitted at the same corner | at most -40 | -46.531 | dBc | fast_hot_1v62 | -58.687 | -46.531 | met on the schematic |
+| DC gain of every integrator, the lowest | at least 40 | 41.635 | dB | fast_hot | 41.635 | 44.212 | met on the schematic |
+| magnitude of the excess phase of every integrator at its unity-gain frequency, the largest | at most 1 | 0.88319 | deg | fast_hot | 0.62751 | 0.88319 | met on the schematic |
+| magnitude of the model edge error against the transistor edge at the same corner | at most 2 | 0.074412 | % | fast_cold_1v62 | 0.0062566 | 0.074412 | met on the schematic |
+| one tone's rms at -40 dBc IM3 against integrated noise, from the model | at least 60 | 58.719 | dB | fast_cold_1v62 | 58.719 | 61.652 | missed on the schematic (stretch) |
+| common-mode rejection at the edge, every one of the fixed-seed mismatch samples | at least 40 | 41.43 | dB | tt sample 9 | 41.43 | 56.1 | met on the schematic (stretch) |
+| passband ripple with the input common mode 25 mV either side of the vcm pin | at most 1 | 0.40634 | dB | fast_cold_1v62 input_cm_offset=0.025 | 0.34355 | 0.40634 | met on the schematic |
+| IM3 with the input common mode 25 mV either side of the vcm pin | at most -40 | -41.28 | dBc | fast_hot_1v62 input_cm_offset=-0.025 | -52.53 | -41.28 | met on the schematic |
+| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each, every one of the fixed-seed mismatch samples | at most -40 | -47.157 | dBc | tt sample 1 | -51.646 | -47.157 | met on the schematic |
+| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each at ss, 1.62 V and 85 C with high R and C | at most -40 | -31.681 | dBc | slow_cold temp=85 | -31.681 | -31.681 | missed on the schematic |
+| rise of IM3 in dBc per dB of tone, from tones 1 dB either side of 300 mVpp | at most 3 | 2.8401 | dB/dB | tt im3_slope=1 | 2.8401 | 2.8401 | met on the schematic (stretch) |
+| -3 dB edge with the reference common mode 50 mV either side of vcm | at least 3.68, at most 4.32 | 3.9996 | MHz | tt ref_cm_offset=-0.05 | 3.9996 | 3.9996 | met on the schematic |
+| IM3 of the Verilog-A model for 3.8 and 3.9 MHz tones of 300 mVpp each, parameters fitted at the same corner | at most -40 | -46.535 | dBc | fast_hot_1v62 | -58.686 | -46.535 | met on the schematic |
+| phase margin of each ladder node's common-mode feedback loop, broken at its amplifier output in the tuned filter, the least | at least 45 | 55.366 | deg | fast_hot | 55.366 | 72.079 | met on the schematic |
+| phase margin of each ladder node's common-mode feedback loop at 1.62 V and 85 C, tt and ss with high R and C | at least 45 | 74.31 | deg | tt temp=85 vdd=1.62 | 74.31 | 76.746 | met on the schematic |
+| phase margin of each ladder node's common-mode feedback loop, every one of the fixed-seed mismatch samples at fast_hot_1v62 | at least 45 | 66.677 | deg | fast_hot_1v62 sample 8 | 66.677 | 72.855 | met on the schematic |
 | V-to-I output current at zero input, vtune 0.7 to 1.1 V, largest magnitude | at most 10 | 2.7862 | nA | fast_hot_1v62 | 0.50726 | 2.7862 | met on the schematic |
 | rectified mean per peak amplitude around 100 mV, the slope the loop gain is sized on | at least 0.3 | 0.32269 | mV/mV | fast_hot | 0.32269 | 0.42857 | met on the schematic |
 | difference of the two rectifiers' means at equal amplitude, sigma of fixed-seed mismatch samples | at most 0.6 | 0.40932 | mV | tt, sigma of 20 samples | 0.40932 | 0.40932 | met on the schematic |
-| vctrl settling from either rail with a 20 mV master input offset of either sign | at most 100 | 72.651 | us | slow_cold master_offset=-0.02 start_level=0 | 38.35 | 72.651 | met on the schematic |
-| vctrl settling from a supply ramp with a 20 mV master input offset of either sign | at most 100 | 80.38 | us | slow_cold master_offset=-0.02 | 63.469 | 80.38 | met on the schematic |
-| master output DC difference after settling, with a 20 mV master input offset of either sign | at most 20 | 2.0543 | mV | slow_cold master_offset=-0.02 start_level=0 | 0.16575 | 2.0543 | met on the schematic |
+| vctrl settling from either rail with a 20 mV master input offset of either sign | at most 100 | 72.453 | us | slow_cold master_offset=-0.02 start_level=0 | 38.352 | 72.453 | met on the schematic |
+| vctrl settling from a supply ramp with a 20 mV master input offset of either sign | at most 100 | 80.541 | us | slow_cold master_offset=-0.02 | 63.437 | 80.541 | met on the schematic |
+| master output DC difference after settling, with a 20 mV master input offset of either sign | at most 20 | 1.6921 | mV | slow_cold master_offset=-0.02 start_level=0 | 0.16575 | 1.6921 | met on the schematic |
 
 ![Response after power-up tuning at tt](doc/response.png)
 
 ![vctrl during power-up tuning at tt](doc/vctrl.png)
 
 Both plots are written by `make plots` (tune_ac at tt, with the tuning core
-extracted from its layout).
+extracted from its layout). The ones shown were drawn by the same plot script
+from the tune_ac run at tt of the CI run above.
 
 ## Verilog-A model
 
@@ -200,14 +204,18 @@ The view is written by `make layout-plot`.
 | `make datasheet-table` | doc/characteristics.rst, the datasheet's table, from the report of the last `make signoff` |
 
 CI (`.ci/run`) installs what it uses, runs `make test` and prints
-signoff/pending. The clean-clone run of commit 27e61e5 took 1432 s (24 minutes) on
-8 cores: about 5 minutes for signoff/tuning_core.toml (DRC, LVS, extraction,
-ten core_settle runs and the layout fault) and 20 minutes for
-signoff/wiltune.toml (spec check 926 s, with the model bench at the five
-corners, and faults 266 s, most of it the model fault's five model runs),
-after drawing and extracting the core. The whole-filter benches simulate the extraction with its
-parallel fingers merged into multi-finger devices, which gave the same edge to
-five digits and ran 2.5 times faster than Magic's finger-by-finger netlist.
+signoff/pending. The clean-clone run of commit 95ea950 took 4721 s (79 minutes)
+on 8 cores and 515 CPU-minutes of user time (`time bash .ci/run`): about
+12 minutes for signoff/tuning_core.toml (DRC, LVS, extraction, ten
+core_settle runs and the layout fault) and 69 minutes for
+signoff/wiltune.toml (spec check 3325 s and faults 790 s), after drawing and
+extracting the core. Summed over their runs, each on one core, im3 took
+about 156 minutes, tune_ac 114, the model bench 56, settle and startup 57
+and ladder_cmfb_loop 24. That is more than three times the 150 CPU-minutes that
+a two-core CI machine allows. The whole-filter benches simulate the
+extraction with its parallel fingers merged into multi-finger devices, which
+gave the same edge to five digits and ran 2.5 times faster than Magic's
+finger-by-finger netlist.
 
 ## Layout of the repository
 
@@ -215,7 +223,7 @@ five digits and ran 2.5 times faster than Magic's finger-by-finger netlist.
 |---|---|
 | design/ | one SPICE subcircuit per block; ladder, master_integrator, tuning_core and wiltune are the levels above |
 | benches/ | ngspice testbench decks; harness.spice is the shared supply, reference and load |
-| wiltune/ | measurement code used by the benches' post scripts (edge, ripple, attenuation, IM3, settling, integrators, noise shares, hold check), the finger merge of the extracted core, the model bench with its fits, and the sweep and datasheet writers |
+| wiltune/ | measurement code used by the benches' post scripts (edge, ripple, attenuation, IM3, settling, integrators, loop margins, noise shares, hold check), the finger merge of the extracted core, the model bench with its fits, and the sweep and datasheet writers |
 | model/ | the Verilog-A model of the ladder |
 | tests/ | pytest tests, their input decks in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (wiltune, and tuning_core for the drawn core), the copies of the locked limits, the pending list and the crossing corners |
