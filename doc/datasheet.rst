@@ -72,10 +72,10 @@ ladder's common-mode loops are coupled through the cells' common-mode gain.
 Node 2, which carries one cell, has two extra Miller capacitors to its trim
 gates for that reason. Broken at its amplifier's output in the tuned filter,
 each node's loop keeps at least 55.4 degrees of phase margin at the five
-corners, 74.3 degrees at tt and ss at 1.62 V and 85 C, and 66.7 degrees over
-10 mismatch samples at fast_hot_1v62 (rows ladder_cmfb_stability,
-ladder_cmfb_stability_hot_1v62 and ladder_cmfb_stability_mismatch,
-extracted).
+corners, 74.3 degrees at tt and at ss with high R and C, both at 1.62 V and
+85 C, and 66.7 degrees over 10 mismatch samples at fast_hot_1v62 (rows
+ladder_cmfb_stability, ladder_cmfb_stability_hot_1v62 and
+ladder_cmfb_stability_mismatch, extracted).
 
 Why there is no phase-tuning loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
