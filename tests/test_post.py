@@ -35,14 +35,20 @@ def case_copy(tmp_path, name):
 
 def write_wrdata(path, scale_name, scale, name, vector):
     """Same layout as ngspice wrdata with wr_singlescale and wr_vecnames."""
+    write_vectors(path, scale_name, scale, {name: vector})
+
+
+def write_vectors(path, scale_name, scale, vectors):
+    """write_wrdata for several vectors, in the order given."""
     columns = [scale]
     names = [scale_name]
-    if np.iscomplexobj(vector):
-        columns += [vector.real, vector.imag]
-        names += [name, name]
-    else:
-        columns.append(vector)
-        names.append(name)
+    for name, vector in vectors.items():
+        if np.iscomplexobj(vector):
+            columns += [vector.real, vector.imag]
+            names += [name, name]
+        else:
+            columns.append(vector)
+            names.append(name)
     lines = [" " + "".join(f"{item:<16}" for item in names)]
     for row in np.column_stack(columns):
         lines.append("".join(f"{value: .8e} " for value in row))
@@ -212,11 +218,7 @@ def test_ladder_cmfb_loop(capsys):
 def write_loop(path, freq, t):
     """Injection records whose combined return ratio is t: x driven by -t v(y) through zero impedance."""
     vy = np.ones_like(t)
-    columns = [("vx", -t * vy), ("vy", vy), ("ip", np.full_like(t, -1 + 1e-9))]
-    lines = [" frequency" + "".join(f" {name} {name}" for name, _ in columns)]
-    for i, f in enumerate(freq):
-        lines.append(f" {f:.10e}" + "".join(f" {v[i].real:.10e} {v[i].imag:.10e}" for _, v in columns))
-    path.write_text("\n".join(lines) + "\n")
+    write_vectors(path, "frequency", freq, {"vx": -t * vy, "vy": vy, "ip": np.full_like(t, -1 + 1e-9)})
 
 
 @pytest.mark.parametrize("worst", [1, 3])
