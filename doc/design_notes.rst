@@ -418,6 +418,79 @@ and high C, to be shared between the triode margin and the PMOS cascode.
 The remaining levers lie outside the bias: lower A1 noise, which would let
 the triode devices widen, or a smaller swing at nodes 1 and 2.
 
+IM3 at 1.62 V and 85 C on typical and slow parts
+------------------------------------------------
+
+- **IM3 missed at tt, 1.62 V, 85 C** (-37.6 dBc; -36.7 dBc with the input
+  common mode 25 mV low), **at ss, 1.62 V, 27 C with high R and C**
+  (-36.9 dBc) **and at ss, 1.8 V, 85 C with high R and C** (-38.5 dBc).
+  These are ``signoff sim`` runs of im3 on the extracted core at each case,
+  the rows im3_hot_1v62, im3_input_cm_hot_1v62, im3_slow_27 and
+  im3_slow_hot_1v8. No sign-off corner combines tt or ss with 1.62 V and
+  85 C, and the crossings run took ss only with the supply and temperature
+  at their ends.
+
+  An operating point at the settled vtune at tt, 1.62 V, 85 C shows the
+  cause. The triode Vds is 0.28 V. The gm_cell tail sits at 72 mV against a
+  Vdsat of 93 mV and carries 403 uA instead of its 540 uA. With less current
+  the triode devices need less overdrive, so their least gate-to-drain
+  margin at the tone peaks is only +29 mV. The PMOS cascodes keep 0.25 V
+  above Vdsat, against peaks of 0.22 V at nodes 1 and 2. At ss, 1.8 V,
+  85 C the triode Vds is 0.33 V. The tail stays 13 mV above Vdsat at the
+  tone peaks, yet at 110 mV of Vds it carries 474 uA, and the triode margin
+  is +30 mV.
+
+Three attempts moved the tail current in the bias block, which leaves the
+drawn core as it is. Each attempt is a scratch copy of design/bias.spice in
+which an ideal amplifier (gain 300, output clamped to the rails) drives vbt.
+It holds the tail reference XN_t at the replica's tail voltage, so every
+tail carries its mirror ratio whatever its Vds. A real amplifier was not
+built, because none of the attempts reached a margin that would be worth
+one. The figures are from ``signoff sim`` runs of im3 on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt, 1.62 V, 85 C (input common mode 25 mV low)
+     - ss, 1.62 V, 27 C (25 mV low)
+     - ss, 1.8 V, 85 C
+     - fast_hot_1v62
+     - What binds
+   * - 1: tail current held at 540 uA
+     - -40.6 dBc, triode margin +80 mV (25 mV low not run)
+     - -39.9 dBc (not run)
+     - -43.2 dBc
+     - -42.4 dBc
+     - 0.6 dB of room at tt and none at ss
+   * - 2: as 1, with XN_t 16 to 14 um (a design tail of 617 uA)
+     - -40.8 dBc (-40.5 dBc)
+     - -40.2 dBc (-39.8 dBc)
+     - -44.6 dBc
+     - -42.4 dBc
+     - at tt, 1.62 V, 85 C the tail sits at 9 mV with vbt at the supply and
+       carries 473 uA, so the tail has no more current to give. At tt,
+       1.8 V the tails are saturated, so all of the extra one-seventh flows:
+       about 0.6 mW on the 5.94 mW of the power row (limit 6 mW). That
+       figure is estimated from the tail currents and was not run
+   * - 3: as 2, with the cascode-bias diode XP_c 7.5 to 8.25 um
+     - -41.2 dBc (-40.9 dBc)
+     - -40.5 dBc (not run)
+     - not run
+     - -42.9 dBc
+     - the power of attempt 2. Moving room from the PMOS load to the cascode
+       already cost DC gain at fast_hot_1v62 in the earlier attempts
+
+With the tail held, the triode margin no longer depends on vcm or the
+supply. At 1.62 V and 85 C, though, the tail is then a closed switch, and
+the PMOS cascodes have about 25 mV to spare at the peaks of nodes 1 and 2.
+The stack is out of room at both ends, and no bias-block lever reaches
+-40 dBc with a margin that mismatch would leave intact. The levers that
+remain change the drawn core: a lower triode threshold (forward body bias
+of the isolated triode p-well), or PMOS loads and cascodes with less Vdsat
+(wider, with more capacitance on every ladder node). The four rows stay
+listed in signoff/pending with the present figures.
+
 Redrawn master and the extracted netlist
 ----------------------------------------
 

@@ -314,9 +314,10 @@ schematic.
 Finding on the whole filter
 ---------------------------
 
-A loop-gain run of the whole tuned filter, after the drawn core was signed
-off, found the row below. Its last column names the clean-clone CI run of
-commit 95ea950.
+Runs of the whole tuned filter after the drawn core was signed off found the
+rows below: F1 in a loop-gain run, F2 in a two-tone run. The last column
+names the clean-clone CI run of commit 95ea950 for F1 and of commit
+CIRUN for F2.
 
 .. list-table::
    :header-rows: 1
@@ -333,3 +334,9 @@ commit 95ea950.
      - breaks stability
      - 1.4 pF Miller MIMs, node 2 to its trims.
      - ladder_cmfb_stability rows: at least 55.4 degrees, met.
+   * - F2
+     - IM3 -37.6 dBc at tt, 1.62 V, 85 C; missed at ss, 1.62 V, 27 C and
+       1.8 V, 85 C.
+     - misses a row
+     - None: tail out of saturation; three bias-block attempts fell short.
+     - Four im3 project rows: missed, listed.

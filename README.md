@@ -62,9 +62,12 @@ fault caught.
 Every row of the specification that the transistor netlists can show is met
 at the five corners, and the edge is held under mismatch (20 samples, mean
 3.991 MHz, sigma 1.6%). The model agrees with the transistor edge to within
-0.08% at every corner. The project row im3_slow_hot (ss, 1.62 V, 85 C, which
-no sign-off corner reaches) is missed and listed with its reason in
-signoff/pending, so `SIGNOFF OPEN` is the expected verdict. The stretch row
+0.08% at every corner. IM3 misses -40 dBc where the low supply or the high
+temperature meets typical or slow transistors, which no sign-off corner
+reaches. The project rows im3_slow_hot (ss, 1.62 V, 85 C), im3_hot_1v62
+and im3_input_cm_hot_1v62 (tt, 1.62 V, 85 C), im3_slow_27 (ss, 1.62 V,
+27 C) and im3_slow_hot_1v8 (ss, 1.8 V, 85 C) are missed and listed with
+their reasons in signoff/pending, so `SIGNOFF OPEN` is the expected verdict. The stretch row
 dynamic_range, which gates nothing, is below 60 dB at the two low-supply fast
 corners, and the model it comes from reads IM3 2.7 to 6.6 dB better than the
 transistors (doc/sweeps); signoff/pending lists it too.
