@@ -18,7 +18,7 @@ Figures on this sheet come from three kinds of run, and each is marked:
 
 Unless a figure names another run, it is from the sign-off run
 (``signoff run signoff/wiltune.toml``) of the clean-clone CI run of commit
-95ea950.
+1a58ab3.
 
 Operation
 ---------
@@ -66,9 +66,9 @@ ladder node has a common-mode feedback amplifier. We chose this because:
   samples (stretch row cmrr, extracted).
 
 The cost is the tail device and the common-mode loops, which take part of the
-headroom at 1.62 V (the rows im3_slow_hot, im3_hot_1v62, im3_input_cm_hot_1v62,
-im3_slow_27 and im3_slow_hot_1v8 and the crossing crossing_im3_input_cm_low_rc
-below). Each node's common mode also reaches the next cells' inputs, so the
+headroom at the low supply and the high temperature (the rows im3_slow_hot,
+im3_hot_1v62, im3_input_cm_hot_1v62, im3_slow_27 and im3_slow_hot_1v8 and
+the crossing crossing_im3_input_cm_low_rc below). Each node's common mode also reaches the next cells' inputs, so the
 ladder's common-mode loops are coupled through the cells' common-mode gain.
 Node 2, which carries one cell, has two extra Miller capacitors to its trim
 gates for that reason. Broken at its amplifier's output in the tuned filter,
@@ -252,10 +252,11 @@ Not yet drawn or not yet met
   common mode 25 mV low (rows im3_hot_1v62 and im3_input_cm_hot_1v62). It
   fails at ss with high R and C at 1.62 V and 27 C (-36.9 dBc, row
   im3_slow_27) and at 1.8 V and 85 C (-38.5 dBc, row im3_slow_hot_1v8).
-  These are im3 runs on the extracted core, and all four rows are listed in
-  signoff/pending. The gm_cell tail leaves saturation and the triode margin
-  at the tone peaks is about +30 mV. Three recorded attempts in the bias
-  block did not reach a usable margin.
+  All four rows are listed in signoff/pending. In operating points of
+  the same decks at their settled vtune, the gm_cell tail carries 12 to 25%
+  less than its 540 uA, and the triode margin at the tone peaks is about
+  +30 mV. Three recorded attempts in the bias block did not reach a usable
+  margin (design notes, IM3 at 1.62 V and 85 C on typical and slow parts).
 - The stretch row dynamic_range is below 60 dB at the two low-supply fast
   corners (see the table), from the model, whose IM3 is optimistic as noted
   above.

@@ -425,8 +425,9 @@ IM3 at 1.62 V and 85 C on typical and slow parts
   common mode 25 mV low), **at ss, 1.62 V, 27 C with high R and C**
   (-36.9 dBc) **and at ss, 1.8 V, 85 C with high R and C** (-38.5 dBc).
   These are ``signoff sim`` runs of im3 on the extracted core at each case,
-  the rows im3_hot_1v62, im3_input_cm_hot_1v62, im3_slow_27 and
-  im3_slow_hot_1v8. No sign-off corner combines tt or ss with 1.62 V and
+  which the rows im3_hot_1v62, im3_input_cm_hot_1v62, im3_slow_27 and
+  im3_slow_hot_1v8 repeat with the same figures in the CI run of commit
+  1a58ab3. No sign-off corner combines tt or ss with 1.62 V and
   85 C, and the crossings run took ss only with the supply and temperature
   at their ends.
 

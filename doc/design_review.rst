@@ -317,7 +317,7 @@ Finding on the whole filter
 Runs of the whole tuned filter after the drawn core was signed off found the
 rows below: F1 in a loop-gain run, F2 in a two-tone run. The last column
 names the clean-clone CI run of commit 95ea950 for F1 and of commit
-CIRUN for F2.
+1a58ab3 for F2.
 
 .. list-table::
    :header-rows: 1

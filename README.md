@@ -45,7 +45,7 @@ below), because the triode gm of ota_in follows its gate common mode.
 ## Results
 
 The table below is signoff's spec/table.md from the whole `signoff run
-signoff/wiltune.toml` of the clean-clone CI run of commit 95ea950. Every
+signoff/wiltune.toml` of the clean-clone CI run of commit 1a58ab3. Every
 whole-filter bench in it simulates the tuning core extracted from its layout
 (capacitance only, with parallel fingers merged by `make extracted`); the
 ladder, bias and replica bias are schematic netlists with estimated wire
@@ -67,10 +67,10 @@ temperature meets typical or slow transistors, which no sign-off corner
 reaches. The project rows im3_slow_hot (ss, 1.62 V, 85 C), im3_hot_1v62
 and im3_input_cm_hot_1v62 (tt, 1.62 V, 85 C), im3_slow_27 (ss, 1.62 V,
 27 C) and im3_slow_hot_1v8 (ss, 1.8 V, 85 C) are missed and listed with
-their reasons in signoff/pending, so `SIGNOFF OPEN` is the expected verdict. The stretch row
-dynamic_range, which gates nothing, is below 60 dB at the two low-supply fast
-corners, and the model it comes from reads IM3 2.7 to 6.6 dB better than the
-transistors (doc/sweeps); signoff/pending lists it too.
+their reasons in signoff/pending, so `SIGNOFF OPEN` is the expected verdict.
+The stretch row dynamic_range, which gates nothing, is below 60 dB at the two
+low-supply fast corners, and the model it comes from reads IM3 2.7 to 6.6 dB
+better than the transistors (doc/sweeps); signoff/pending lists it too.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -96,6 +96,10 @@ transistors (doc/sweeps); signoff/pending lists it too.
 | IM3 with the input common mode 25 mV either side of the vcm pin | at most -40 | -41.28 | dBc | fast_hot_1v62 input_cm_offset=-0.025 | -52.53 | -41.28 | met on the schematic |
 | IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each, every one of the fixed-seed mismatch samples | at most -40 | -47.157 | dBc | tt sample 1 | -51.646 | -47.157 | met on the schematic |
 | IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each at ss, 1.62 V and 85 C with high R and C | at most -40 | -31.681 | dBc | slow_cold temp=85 | -31.681 | -31.681 | missed on the schematic |
+| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each at tt, 1.62 V and 85 C | at most -40 | -37.564 | dBc | tt temp=85 vdd=1.62 | -37.564 | -37.564 | missed on the schematic |
+| IM3 at tt, 1.62 V and 85 C with the input common mode 25 mV either side of the vcm pin | at most -40 | -36.703 | dBc | tt input_cm_offset=-0.025 temp=85 vdd=1.62 | -38.446 | -36.703 | missed on the schematic |
+| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each at ss, 1.62 V and 27 C with high R and C | at most -40 | -36.925 | dBc | slow_cold temp=27 | -36.925 | -36.925 | missed on the schematic |
+| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each at ss, 1.8 V and 85 C with high R and C | at most -40 | -38.471 | dBc | slow_cold temp=85 vdd=1.8 | -38.471 | -38.471 | missed on the schematic |
 | rise of IM3 in dBc per dB of tone, from tones 1 dB either side of 300 mVpp | at most 3 | 2.8401 | dB/dB | tt im3_slope=1 | 2.8401 | 2.8401 | met on the schematic (stretch) |
 | -3 dB edge with the reference common mode 50 mV either side of vcm | at least 3.68, at most 4.32 | 3.9996 | MHz | tt ref_cm_offset=-0.05 | 3.9996 | 3.9996 | met on the schematic |
 | IM3 of the Verilog-A model for 3.8 and 3.9 MHz tones of 300 mVpp each, parameters fitted at the same corner | at most -40 | -46.535 | dBc | fast_hot_1v62 | -58.686 | -46.535 | met on the schematic |
@@ -207,14 +211,15 @@ The view is written by `make layout-plot`.
 | `make datasheet-table` | doc/characteristics.rst, the datasheet's table, from the report of the last `make signoff` |
 
 CI (`.ci/run`) installs what it uses, runs `make test` and prints
-signoff/pending. The clean-clone run of commit 95ea950 took 4721 s (79 minutes)
-on 8 cores and 515 CPU-minutes of user time (`time bash .ci/run`): about
-12 minutes for signoff/tuning_core.toml (DRC, LVS, extraction, ten
-core_settle runs and the layout fault) and 69 minutes for
-signoff/wiltune.toml (spec check 3325 s and faults 790 s), after drawing and
-extracting the core. Summed over their runs, each on one core, im3 took
-about 156 minutes, tune_ac 114, the model bench 56, settle and startup 57
-and ladder_cmfb_loop 24. That is more than three times the 150 CPU-minutes that
+signoff/pending. The clean-clone run of commit 1a58ab3 took 4042 s (67 minutes)
+on 8 cores and 443 CPU-minutes of user time (`time bash .ci/run`): about
+10 minutes for signoff/tuning_core.toml (DRC, LVS, extraction, ten
+core_settle runs and the layout fault) and 59 minutes for
+signoff/wiltune.toml (spec check 2864 s and faults 668 s), after drawing and
+extracting the core. By the file times of their run folders, which start
+after each run's set-up and so read low, im3 took at least 137
+single-core minutes, tune_ac 103, settle and startup 49, the model bench 36
+and ladder_cmfb_loop 22. That is about three times the 150 CPU-minutes that
 a two-core CI machine allows. The whole-filter benches simulate the
 extraction with its parallel fingers merged into multi-finger devices, which
 gave the same edge to five digits and ran 2.5 times faster than Magic's
