@@ -42,7 +42,7 @@ save v(vtune) v(vctrl) v(outp) v(outn) v(vdd) i(vsupply) v(mdc) v(xdut.master_ou
 save v(xdut.master_gatep) v(xdut.master_gaten) v(xdut.vdp) v(xdut.master_vcmfb)
 save v(xdut.vcmfb1) v(xdut.vcmfb2) v(xdut.vcmfb3)
 save v(xdut.rect_a_out) v(xdut.rect_a_ref) v(xdut.rect_b_out) v(xdut.rect_b_ref)
-save v(xdut.servo_integ) v(xdut.master_trimp) v(xdut.master_trimn)
+save v(xdut.servo_integ) v(xdut.master_trimp) v(xdut.master_trimn) v(sigp) v(sign)
 tran 5n 150u 0 10n
 meas tran vtune_settled avg v(vtune) from=145u to=150u
 meas tran vctrl_settled avg v(vctrl) from=145u to=150u
@@ -136,25 +136,40 @@ let servo_hold_mv = abs({$servo_plot}.trims_moved-trims_held)*1e3
 echo "vtune_hold_mv = $&vtune_hold_mv" > hold.txt
 echo "servo_hold_mv = $&servo_hold_mv" >> hold.txt
 
-* DIFFERENTIAL RESPONSE
-* the reference drives the master in the same run, for its gain at 1 MHz
+* MASTER GAIN
+* the reference alone drives the master, at 1 MHz
+alter @vsigp[acmag] = 0
+alter @vsign[acmag] = 0
 alter @vrefp[acmag] = 0.5
 alter @vrefn[acmag] = 0.5
 alter @vrefn[acphase] = 180
-ac dec 40 10k 200meg
-let h = v(outp)-v(outn)
-wrdata ac_dm.txt h
+ac lin 1 1meg 1meg
 let master_gain = mag((v(xdut.master_outp)-v(xdut.master_outn))/(v(xdut.master_gatep)-v(xdut.master_gaten)))
-meas ac master_gain_1m find master_gain at=1meg
+let master_gain_1m = master_gain
 let master_gain_error_pct = (master_gain_1m-1)*100
 echo "master_gain_error_pct = $&master_gain_error_pct"
 set ac_plot = "$curplot"
 
+* DIFFERENTIAL RESPONSE
+* 0.5 V on each side in antiphase, with the reference's AC drive off. Each
+* response is written with the drive that made it: the output difference, and
+* the input difference or mean, so the reader takes both per volt of input.
+alter @vrefp[acmag] = 0
+alter @vrefn[acmag] = 0
+alter @vsigp[acmag] = 0.5
+alter @vsign[acmag] = 0.5
+ac dec 40 10k 200meg
+let h = v(outp)-v(outn)
+let drive = v(sigp)-v(sign)
+wrdata ac_dm.txt h drive
+
 * COMMON-MODE RESPONSE
+* 0.5 V on each side in phase, which is 0.5 V of common-mode input
 alter @vsign[acphase] = 0
 ac dec 40 10k 200meg
 let h_cm = v(outp)-v(outn)
-wrdata ac_cm.txt h_cm
+let drive_cm = (v(sigp)+v(sign))/2
+wrdata ac_cm.txt h_cm drive_cm
 
 * RECTIFIED SLOPE
 * A second transient with the holds in place and the reference 5% smaller gives

@@ -246,7 +246,7 @@ def test_plots_missing_file(tmp_path, capsys):
 def test_plots_garbled_file(tmp_path, capsys):
     root = run_tree(tmp_path / "runs")
     shutil.copy(CASE / "ac_dm_garbled.txt", root / "tune_ac_slow_cold/spec/tune_ac/slow_cold/ac_dm.txt")
-    assert "line 12: 1 fields, the header has 3" in plots_fail(tmp_path, capsys, root)
+    assert "line 12: 1 fields, the header has 5" in plots_fail(tmp_path, capsys, root)
 
 
 def test_plots_garbled_noise(tmp_path, capsys):

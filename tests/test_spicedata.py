@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from wiltune.measure import MeasurementError
-from wiltune.spicedata import read_ac, read_tran, read_wrdata
+from wiltune.spicedata import read_ac, read_ac_per_volt, read_tran, read_wrdata
 
 CASES = Path(__file__).parent.parent / "build" / "cases"
 
@@ -37,10 +37,28 @@ def write(path, text):
 
 
 def test_complex_columns_are_real_then_imaginary():
-    freq, h = read_ac(CASES / "tune_ac" / "ac_dm.txt")
+    freq, h = read_ac(CASES / "tune_ac" / "ac_dm.txt", "h")
     assert len(freq) == 431
     assert freq[0] == pytest.approx(10e3) and freq[-1] == pytest.approx(200e6)
     assert h == pytest.approx(ladder_response(freq), rel=1e-6, abs=1e-9)
+
+
+def test_response_per_volt_of_its_drive():
+    # The deck drives 0.5 V on each side in phase; the negative half sees it through a
+    # 400 MHz pole, so per volt of common-mode input the output difference is
+    # L(f) * (1 - 1/(1 + j f/400 MHz)), twice what the file's h_cm holds.
+    freq, h_cm = read_ac_per_volt(CASES / "tune_ac" / "ac_cm.txt", "h_cm", "drive_cm")
+    _, raw = read_ac(CASES / "tune_ac" / "ac_cm.txt", "h_cm")
+    expected = ladder_response(freq) * (1 - 1 / (1 + 1j * freq / 400e6))
+    assert h_cm == pytest.approx(expected, rel=1e-5, abs=1e-12)
+    assert raw == pytest.approx(expected / 2, rel=1e-5, abs=1e-12)
+
+
+def test_zero_drive_fails(tmp_path):
+    path = write(tmp_path / "ac.txt", " frequency h h drive drive\n"
+                 " 1e4 1 0 0 0\n 2e4 1 0 1 0\n")
+    with pytest.raises(MeasurementError, match="the drive 'drive' is zero"):
+        read_ac_per_volt(path, "h", "drive")
 
 
 def test_header_values_and_scale():

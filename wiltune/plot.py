@@ -6,7 +6,7 @@ import numpy as np
 
 from wiltune import measure
 from wiltune.measure import MeasurementError
-from wiltune.spicedata import read_ac, read_tran
+from wiltune.spicedata import read_ac_per_volt, read_tran
 
 
 def main(argv=None):
@@ -16,7 +16,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        freq, h = read_ac(options.run / "ac_dm.txt")
+        freq, h = read_ac_per_volt(options.run / "ac_dm.txt", "h", "drive")
         time, vctrl, _ = read_tran(options.run / "vctrl.txt")
         edge = measure.f3db(freq, h)
     except (MeasurementError, OSError) as error:

@@ -8,7 +8,7 @@ import numpy as np
 
 from wiltune import measure
 from wiltune.measure import MeasurementError
-from wiltune.spicedata import read_ac, read_ac_vectors, read_noise_sources, read_spectrum, read_tran, read_values
+from wiltune.spicedata import read_ac, read_ac_per_volt, read_ac_vectors, read_noise_sources, read_spectrum, read_tran, read_values
 
 AC_POINTS = 20
 TRAN_POINTS = 100
@@ -38,8 +38,8 @@ def holds(folder):
 
 
 def tune_ac(folder, options):
-    freq, h_dm = read_ac(folder / "ac_dm.txt", min_points=AC_POINTS)
-    freq_cm, h_cm = read_ac(folder / "ac_cm.txt", min_points=AC_POINTS)
+    freq, h_dm = read_ac_per_volt(folder / "ac_dm.txt", "h", "drive", min_points=AC_POINTS)
+    freq_cm, h_cm = read_ac_per_volt(folder / "ac_cm.txt", "h_cm", "drive_cm", min_points=AC_POINTS)
     if len(freq_cm) != len(freq) or not np.allclose(freq_cm, freq, rtol=1e-9, atol=0):
         raise MeasurementError("ac_dm.txt and ac_cm.txt are on different frequency grids")
     figures = measure.filter_figures(freq, h_dm, h_cm)

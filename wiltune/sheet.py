@@ -13,7 +13,7 @@ import numpy as np
 
 from wiltune import measure
 from wiltune.measure import MeasurementError
-from wiltune.spicedata import read_ac, read_spectrum, read_tran
+from wiltune.spicedata import read_ac_per_volt, read_spectrum, read_tran
 
 CORNERS = ("tt", "slow_cold", "fast_hot", "fast_hot_1v62", "fast_cold_1v62")
 TYPICAL = "tt"
@@ -112,7 +112,7 @@ def corner_responses(root, corners=CORNERS):
     curves = []
     for corner in corners:
         folder = run_folder(root, "tune_ac", corner)
-        freq, h = _read(read_ac, folder, folder / "ac_dm.txt")
+        freq, h = _read(read_ac_per_volt, folder, folder / "ac_dm.txt", "h", "drive")
         edge = _measured(measure.f3db, folder, "ac_dm.txt", freq, h)
         curves.append((corner, freq, h, edge))
     return curves
@@ -121,7 +121,7 @@ def corner_responses(root, corners=CORNERS):
 def sample_edges(root, corner=TYPICAL):
     edges = []
     for folder in sample_folders(root, "tune_ac", corner):
-        freq, h = _read(read_ac, folder, folder / "ac_dm.txt")
+        freq, h = _read(read_ac_per_volt, folder, folder / "ac_dm.txt", "h", "drive")
         edges.append(_measured(measure.f3db, folder, "ac_dm.txt", freq, h))
     return np.array(edges)
 

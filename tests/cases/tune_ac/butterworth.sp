@@ -18,9 +18,11 @@ xdm_p srcp_dm outp_dm half
 xdm_n srcn_dm outn_dm half
 
 * COMMON-MODE DRIVE
-* The negative half sees the input through a 400 MHz pole, so the common-mode
-* rejection is 10*log10(1 + (fpcm/f)^2) at every frequency.
-vcm cm 0 dc 0 ac 1
+* 0.5 V on each side in phase, as the testbench drives it, so the responses
+* are known per volt only through the drive written beside them. The negative
+* half sees the input through a 400 MHz pole, so the common-mode rejection is
+* 10*log10(1 + (fpcm/f)^2) at every frequency.
+vcm cm 0 dc 0 ac 0.5
 ecp srcp_cm 0 cm 0 1
 rpole cm cmpole 1k
 cpole cmpole 0 {1/(twopi*fpcm*1k)}
@@ -34,9 +36,11 @@ set wr_singlescale
 set wr_vecnames
 ac dec 100 10k 200meg
 let h = v(outp_dm) - v(outn_dm)
+let drive = v(srcp_dm) - v(srcn_dm)
 let h_cm = v(outp_cm) - v(outn_cm)
-wrdata ac_dm.txt h
-wrdata ac_cm.txt h_cm
+let drive_cm = v(cm)
+wrdata ac_dm.txt h drive
+wrdata ac_cm.txt h_cm drive_cm
 
 * HOLD CHECK
 * the figures that the testbench's hold check writes, here as constants
