@@ -18,7 +18,7 @@ Figures on this sheet come from three kinds of run, and each is marked:
 
 Unless a figure names another run, it is from the sign-off run
 (``signoff run signoff/wiltune.toml``) of the clean-clone CI run of commit
-1a58ab3.
+0212367.
 
 Operation
 ---------
@@ -61,9 +61,10 @@ ladder node has a common-mode feedback amplifier. We chose this because:
 - even-order products cancel, so the two-tone IM3 is set by the odd terms
   alone: -52.4 to -42.1 dBc at 300 mVpp per tone over the five corners, and
   -47.2 dBc at worst over 10 mismatch samples (extracted);
-- common-mode disturbances reach the output only through mismatch: the
-  common-mode rejection at the edge is 41.4 dB at worst over 20 mismatch
-  samples (stretch row cmrr, extracted).
+- common-mode disturbances reach the output only through mismatch. Per volt
+  of differential against per volt of common-mode input, the rejection at
+  the edge is 34.8 to 49.5 dB over 20 mismatch samples, and 9 of them are
+  below 40 dB (stretch row cmrr, missed (stretch), extracted).
 
 The cost is the tail device and the common-mode loops, which take part of the
 headroom at the low supply and the high temperature (the rows im3_slow_hot,
@@ -260,3 +261,5 @@ Not yet drawn or not yet met
 - The stretch row dynamic_range is below 60 dB at the two low-supply fast
   corners (see the table), from the model, whose IM3 is optimistic as noted
   above.
+- The stretch row cmrr is missed: 34.8 dB at worst over 20 mismatch samples
+  at tt, against 40 dB (see the table).

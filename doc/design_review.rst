@@ -225,7 +225,8 @@ schematic.
        the symmetric schematic.
      - misreads cmrr
      - The locked stretch row runs on 20 samples, each judged.
-     - Stretch row cmrr in the CI run: 41.4 to 63.5 dB over the 20 samples, met.
+     - Stretch row cmrr in the CI run of commit 0212367: 34.8 to 49.5 dB over
+       the 20 samples, missed (stretch), listed.
    * - V6
      - With mismatch, IM3 at tt reads -36.5 dBc in one sample of five.
      - breaks im3 on real parts
@@ -315,9 +316,9 @@ Finding on the whole filter
 ---------------------------
 
 Runs of the whole tuned filter after the drawn core was signed off found the
-rows below: F1 in a loop-gain run, F2 in a two-tone run. The last column
-names the clean-clone CI run of commit 95ea950 for F1 and of commit
-1a58ab3 for F2.
+rows below: F1 in a loop-gain run, F2 in a two-tone run, F3 in a reading of
+the AC sweeps. The last column names the clean-clone CI run of commit 95ea950
+for F1, of commit 1a58ab3 for F2 and of commit 0212367 for F3.
 
 .. list-table::
    :header-rows: 1
@@ -340,3 +341,9 @@ names the clean-clone CI run of commit 95ea950 for F1 and of commit
      - misses a row
      - None: tail out of saturation; three bias-block attempts fell short.
      - Four im3 project rows: missed, listed.
+   * - F3
+     - cmrr_db read 6.0 dB high: the common-mode sweep drove 0.5 V against
+       1 V differential.
+     - misreads cmrr
+     - Each sweep writes its drive; both are read per volt; reference AC off.
+     - Known-answer reader case; cmrr 34.8 dB worst, missed (stretch), listed.

@@ -45,7 +45,7 @@ below), because the triode gm of ota_in follows its gate common mode.
 ## Results
 
 The table below is signoff's spec/table.md from the whole `signoff run
-signoff/wiltune.toml` of the clean-clone CI run of commit 1a58ab3. Every
+signoff/wiltune.toml` of the clean-clone CI run of commit 0212367. Every
 whole-filter bench in it simulates the tuning core extracted from its layout
 (capacitance only, with parallel fingers merged by `make extracted`); the
 ladder, bias and replica bias are schematic netlists with estimated wire
@@ -91,7 +91,7 @@ better than the transistors (doc/sweeps); signoff/pending lists it too.
 | magnitude of the excess phase of every integrator at its unity-gain frequency, the largest | at most 1 | 0.88319 | deg | fast_hot | 0.62751 | 0.88319 | met on the schematic |
 | magnitude of the model edge error against the transistor edge at the same corner | at most 2 | 0.074412 | % | fast_cold_1v62 | 0.0062566 | 0.074412 | met on the schematic |
 | one tone's rms at -40 dBc IM3 against integrated noise, from the model | at least 60 | 58.719 | dB | fast_cold_1v62 | 58.719 | 61.652 | missed on the schematic (stretch) |
-| common-mode rejection at the edge, every one of the fixed-seed mismatch samples | at least 40 | 41.43 | dB | tt sample 9 | 41.43 | 56.1 | met on the schematic (stretch) |
+| common-mode rejection at the edge, every one of the fixed-seed mismatch samples | at least 40 | 34.827 | dB | tt sample 9 | 34.827 | 49.45 | missed on the schematic (stretch) |
 | passband ripple with the input common mode 25 mV either side of the vcm pin | at most 1 | 0.40634 | dB | fast_cold_1v62 input_cm_offset=0.025 | 0.34355 | 0.40634 | met on the schematic |
 | IM3 with the input common mode 25 mV either side of the vcm pin | at most -40 | -41.28 | dBc | fast_hot_1v62 input_cm_offset=-0.025 | -52.53 | -41.28 | met on the schematic |
 | IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each, every one of the fixed-seed mismatch samples | at most -40 | -47.157 | dBc | tt sample 1 | -51.646 | -47.157 | met on the schematic |
@@ -211,15 +211,15 @@ The view is written by `make layout-plot`.
 | `make datasheet-table` | doc/characteristics.rst, the datasheet's table, from the report of the last `make signoff` |
 
 CI (`.ci/run`) installs what it uses, runs `make test` and prints
-signoff/pending. The clean-clone run of commit 1a58ab3 took 4042 s (67 minutes)
-on 8 cores and 443 CPU-minutes of user time (`time bash .ci/run`): about
-10 minutes for signoff/tuning_core.toml (DRC, LVS, extraction, ten
-core_settle runs and the layout fault) and 59 minutes for
-signoff/wiltune.toml (spec check 2864 s and faults 668 s), after drawing and
+signoff/pending. The clean-clone run of commit 0212367 took 3960 s (66 minutes)
+on 8 cores and 428 CPU-minutes of user time (`time bash .ci/run`): about
+13 minutes for signoff/tuning_core.toml (DRC, LVS, extraction, ten
+core_settle runs and the layout fault) and 55 minutes for
+signoff/wiltune.toml (spec check 2691 s and faults 627 s), after drawing and
 extracting the core. By the file times of their run folders, which start
-after each run's set-up and so read low, im3 took at least 137
-single-core minutes, tune_ac 103, settle and startup 49, the model bench 36
-and ladder_cmfb_loop 22. That is about three times the 150 CPU-minutes that
+after each run's set-up and so read low, im3 took at least 123
+single-core minutes, tune_ac 95, settle and startup 54, the model bench 35
+and ladder_cmfb_loop 19. That is about three times the 150 CPU-minutes that
 a two-core CI machine allows. The whole-filter benches simulate the
 extraction with its parallel fingers merged into multi-finger devices, which
 gave the same edge to five digits and ran 2.5 times faster than Magic's
