@@ -5,9 +5,8 @@ The five sign-off corners leave out some combinations of process, supply,
 temperature and passives that the specification's ranges allow. We run every
 bench once at three of them, outside CI, with ``make crossings``
 (configuration signoff/crossings/wiltune.toml, which adds these corners to
-signoff/wiltune.toml). The low-supply transconductor stack makes no other
-combination more suspect than these: its headroom is least at ss, 1.62 V and
-85 C, and its noise is highest at ff and -40 C, which fast_cold_1v62 covers.
+signoff/wiltune.toml). Other crossings also miss rows; the last part,
+Other crossings, gives them.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +186,37 @@ What the misses are:
   nothing.
 - **Power at fast_cold_high_rc** (6.79 mW at 1.98 V) is above the tt limit,
   which does not apply there.
+
+Other crossings
+---------------
+
+IM3 also misses where the low supply or the high temperature meets typical or
+slow transistors, at crossings that the project rows below run in CI (im3 on
+the extracted core, clean-clone CI run of commit 0212367, no mismatch). The
+gm_cell tail carries less than its 540 uA there, and the triode margin at
+the tone peaks is about +30 mV (design notes, IM3 at 1.62 V and 85 C on
+typical and slow parts).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Project row
+     - IM3 (limit -40 dBc)
+   * - tt, 1.62 V, 85 C
+     - im3_hot_1v62
+     - -37.6 dBc, missed, listed
+   * - tt, 1.62 V, 85 C, input common mode 25 mV low and high
+     - im3_input_cm_hot_1v62
+     - -36.7 and -38.4 dBc, missed, listed
+   * - ss, 1.62 V, 27 C, high R and C
+     - im3_slow_27
+     - -36.9 dBc, missed, listed
+   * - ss, 1.8 V, 85 C, high R and C
+     - im3_slow_hot_1v8
+     - -38.5 dBc, missed, listed
+
+At ff, 1.98 V, -40 C with low R and C the noise is 201.2 uVrms against
+200 uVrms and ota_2's DC gain 39.9 dB against 40 dB (``signoff sim`` of noise
+and integrator at fast_hot with temp = -40 on commit 0212367, extracted). No
+row holds this crossing yet.

@@ -89,7 +89,9 @@ hold the excess phase and DC gain by design instead:
   3.3% (design review, row R8), so the part common to every corner was taken
   out once by scaling the ladder capacitors at tt;
 - the rows integrator_excess_phase (at most 1 degree) and integrator_dc_gain
-  (at least 40 dB) hold what is left at every corner;
+  (at least 40 dB) hold what is left at the five corners; ota_2's DC gain
+  misses at ff, 1.98 V, -40 C, which no sign-off corner reaches (see Not yet
+  drawn or not yet met);
 - at the five corners the excess phase is 0.63 to 0.88 degree and the DC
   gain 41.6 to 44.2 dB (integrator bench, extracted);
 - without a phase loop the edge stays within 3.986 to 4.025 MHz over the
@@ -115,7 +117,7 @@ Pins
      - Filtered output, common mode at vcm, for a load of 0.5 pF per side.
    * - refp, refn
      - in
-     - 1 MHz reference, 400 mVpp differential, AC-coupled inside.
+     - 1 MHz sine reference, 400 mVpp differential, AC-coupled inside.
    * - ibias
      - in
      - 10 uA into the pin.
@@ -154,11 +156,11 @@ Operating conditions
      - -25
      - 0
      - 25
-   * - Reference frequency (MHz)
+   * - Sine reference frequency (MHz)
      -
      - 1.0
      -
-   * - Reference amplitude (mVpp differential)
+   * - Sine reference amplitude (mVpp differential)
      -
      - 400
      -
@@ -174,6 +176,9 @@ Operating conditions
      -
      - 0.5
      -
+
+The reference must be a sine: a square reference of the same 400 mVpp
+mistunes the edge beyond its limit.
 
 The sign-off corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
 high R and C), fast_hot (ff, 1.98 V, 85 C, low R and C), fast_hot_1v62 and
@@ -249,6 +254,10 @@ Not yet drawn or not yet met
   signoff/pending with three recorded attempts).
 - IM3 at ss, 1.62 V, 85 C with low R and C and the input common mode 25 mV
   low is -39.5 dBc (crossings run, no sign-off row).
+- At ff, 1.98 V, -40 C with low R and C, a crossing that no sign-off corner
+  reaches, the noise fails at 201.2 uVrms against 200 uVrms and ota_2's DC
+  gain at 39.9 dB against 40 dB (``signoff sim`` of noise and integrator at
+  fast_hot with temp = -40 on commit 0212367, extracted; no row yet).
 - IM3 fails at tt, 1.62 V, 85 C: -37.6 dBc, and -36.7 dBc with the input
   common mode 25 mV low (rows im3_hot_1v62 and im3_input_cm_hot_1v62). It
   fails at ss with high R and C at 1.62 V and 27 C (-36.9 dBc, row

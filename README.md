@@ -4,7 +4,7 @@ wiltune is a fully differential third-order elliptic Gm-C low-pass filter for
 one I or Q branch of a low-IF receiver on SKY130. Its -3 dB edge is 4.0 MHz and
 is held by on-chip tuning, with no trim, against process, supply (1.62 to
 1.98 V) and temperature (-40 to 85 C). A master Gm-C integrator driven by a
-1 MHz, 400 mVpp differential reference is tuned to unity gain at the
+1 MHz sine reference of 400 mVpp differential is tuned to unity gain at the
 reference. Two full-wave rectifiers compare its input and output amplitudes,
 and a V-to-I converter charges the loop capacitor whose follower sets vctrl,
 the drain voltage of the triode devices in every transconductor. The slave
@@ -32,15 +32,15 @@ pseudo-differential one and no phase-tuning loop.
 |---|---|---|
 | inp, inn | in | signal input; common mode must be the vcm pin within 25 mV |
 | outp, outn | out | filtered output, common mode at vcm, for a load of 0.5 pF per side |
-| refp, refn | in | 1 MHz reference, 400 mVpp differential, AC-coupled inside (any common mode) |
+| refp, refn | in | 1 MHz sine reference, 400 mVpp differential, AC-coupled inside (any common mode) |
 | ibias | in | 10 uA into the pin |
 | vcm | out | common-mode reference for the input source, from a poly divider (about 20 kohm) between vdd and an lvt diode, so that it follows the triode threshold: 1.13 V at 1.8 V and 27 C, 1.02 V at 1.62 V and 85 C (tt models, an operating point of the bias schematic alone); drive MOS gates or a high-impedance source bias only |
 | vtune, vctrl | out | loop capacitor node and control voltage, for observation (benches hold vtune through this pin) |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-With the input common mode off vcm, the passband gain moves by about
-0.02 dB per mV (+0.49 and -0.49 dB at -25 and +25 mV, tune_ac at tt in the run
-below), because the triode gm of ota_in follows its gate common mode.
+With the input common mode off vcm, the passband gain moves by about 0.02 dB
+per mV (+0.40 and -0.41 dB at -25 and +25 mV, gain_db of tune_ac at tt in the
+run below), because the triode gm of ota_in follows its gate common mode.
 
 ## Results
 
@@ -59,18 +59,23 @@ PASS`: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match,
 core_settle on Magic's extraction at the five corners and the planted layout
 fault caught.
 
-Every row of the specification that the transistor netlists can show is met
-at the five corners, and the edge is held under mismatch (20 samples, mean
-3.991 MHz, sigma 1.6%). The model agrees with the transistor edge to within
-0.08% at every corner. IM3 misses -40 dBc where the low supply or the high
-temperature meets typical or slow transistors, which no sign-off corner
-reaches. The project rows im3_slow_hot (ss, 1.62 V, 85 C), im3_hot_1v62
-and im3_input_cm_hot_1v62 (tt, 1.62 V, 85 C), im3_slow_27 (ss, 1.62 V,
-27 C) and im3_slow_hot_1v8 (ss, 1.8 V, 85 C) are missed and listed with
-their reasons in signoff/pending, so `SIGNOFF OPEN` is the expected verdict.
-The stretch row dynamic_range, which gates nothing, is below 60 dB at the two
-low-supply fast corners, and the model it comes from reads IM3 2.7 to 6.6 dB
-better than the transistors (doc/sweeps); signoff/pending lists it too.
+Every row of the specification that the transistor netlists can show, the
+stretch rows aside, is met at the five sign-off corners, and the edge is held
+under mismatch (20 samples, mean 3.991 MHz, sigma 1.6%). The model agrees with
+the transistor edge to within 0.08% at every corner. IM3 misses -40 dBc where
+the low supply or the high temperature meets typical or slow transistors,
+which no sign-off corner reaches. The project rows im3_slow_hot (ss, 1.62 V,
+85 C), im3_hot_1v62 and im3_input_cm_hot_1v62 (tt, 1.62 V, 85 C), im3_slow_27
+(ss, 1.62 V, 27 C) and im3_slow_hot_1v8 (ss, 1.8 V, 85 C) are missed and
+listed with their reasons in signoff/pending, so `SIGNOFF OPEN` is the
+expected verdict. At ff, 1.98 V, -40 C, which no row holds yet, the noise
+(201.2 uVrms) and ota_2's DC gain (39.9 dB) miss as well (`signoff sim` of
+noise and integrator at fast_hot with temp = -40 on commit 0212367; Crossings,
+in the design documents, section Other crossings). The stretch row
+dynamic_range, which gates nothing, is below 60 dB at the two low-supply fast
+corners, and the model it comes from reads IM3 2.7 to 6.6 dB better than the
+transistors (doc/sweeps). The stretch row cmrr is 34.8 dB at worst over 20
+mismatch samples at tt, against 40 dB. signoff/pending lists both.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
