@@ -152,14 +152,10 @@ def read_ac_vectors(path, names, min_points=2):
 def read_ac_per_volt(path, response, drive, min_points=2):
     """Frequency and an AC response of a wrdata file divided by the drive written beside
     it: the output per volt of the input that the drive names."""
-    data = read_wrdata(path, min_points)
-    h, v = (_one_vector(data, name, "frequency") for name in (response, drive))
-    for name, vector in ((response, h), (drive, v)):
-        if not np.iscomplexobj(vector):
-            raise MeasurementError(f"{data.path.name}: vector '{name}' is real, a complex response is needed")
+    freq, (h, v) = read_ac_vectors(path, [response, drive], min_points)
     if np.any(v == 0):
-        raise MeasurementError(f"{data.path.name}: the drive '{drive}' is zero at some frequency")
-    return data.scale, h / v
+        raise MeasurementError(f"{Path(path).name}: the drive '{drive}' is zero at some frequency")
+    return freq, h / v
 
 
 def read_tran(path, name=None, min_points=2):
