@@ -10,10 +10,10 @@ XMC out casc_gate drain vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23
 XA_tail a1s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ seven vbp units, A1 thermal noise
 XA_ref a1m vctrl a1s a1s sky130_fd_pr__pfet_01v8 w=400 l=0.5 ad=116.00 as=116.00 pd=800.58 ps=800.58 $ wide for gm per current at -40 C, area for offset
 XA_in a1_out drain a1s a1s sky130_fd_pr__pfet_01v8 w=400 l=0.5 ad=116.00 as=116.00 pd=800.58 ps=800.58 $ same as XA_ref
-XA_md a1m a1m a1md vss sky130_fd_pr__nfet_01v8_lvt w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ W/L 4.5 keeps a1m 0.27 V below a1s at ff, 85 C; lvt so it can sink the whole A1 tail
+XA_md a1m a1m a1md vss sky130_fd_pr__nfet_01v8_lvt w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ W/L 4.5 keeps a1m 0.2 V below a1s at ff, 1.62 V, 85 C; lvt so it can sink the whole A1 tail
 XA_mo a1_out a1m a1mo vss sky130_fd_pr__nfet_01v8_lvt w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ same as XA_md
-XA_rd a1md vss vss sky130_fd_pr__res_high_po_0p35 l=4 $ 4 kohm degeneration cuts the mirror's share of A1 noise by about three
-XA_ro a1mo vss vss sky130_fd_pr__res_high_po_0p35 l=4 $ same as XA_rd
+XA_rd a1md vss vss sky130_fd_pr__res_high_po_0p35 l=8 $ 8 kohm degeneration lowers the mirror's noise current, for the noise at ff, 1.98 V, -40 C
+XA_ro a1mo vss vss sky130_fd_pr__res_high_po_0p35 l=8 $ same as XA_rd
 
 * LOAD
 XP_cas out vbc pnode vdd sky130_fd_pr__pfet_01v8_lvt w=900 l=1.5 ad=261.0 as=261.0 pd=1800.58 ps=1800.58 $ Vdsat near 0.15 V at ff, 1.62 V, 85 C leaves room for the 0.22 V output peak; l=1.5 for output resistance

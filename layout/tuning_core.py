@@ -1138,7 +1138,7 @@ GM = {
     "a1_tail": (28, 1, 1),      # XA_tail
     "a1_pair": (400, 0.5, 8),   # XA_ref, XA_in
     "a1_mirror": (36, 8, 2),    # XA_md, XA_mo
-    "a1_res": (4, 4),           # XA_rd, XA_ro as l and legs
+    "a1_res": (8, 4),           # XA_rd, XA_ro as l and legs
     "load_cascode": (900, 1.5, 18),  # XP_cas, two diffusions of 9
     "load": (960, 2, 20),       # XP_load, two diffusions of 10
     "trim": (288, 2, 6),        # XP_trim
