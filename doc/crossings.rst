@@ -179,7 +179,8 @@ What the misses are:
   -19 mV below the threshold) and the tail leaves saturation (21 mV short),
   so IM3 reads -31.7 dBc, and -31.1 dBc with the input common mode 25 mV low.
   With low R and C IM3 is met (-40.3 dBc) but not with the input common mode
-  25 mV low (-39.5 dBc). The project row im3_slow_hot (slow_cold at 85 C)
+  25 mV low (-39.5 dBc; -39.2 dBc on the circuit of commit 4884646, from
+  ``signoff sim`` of im3 at slow_hot_low_rc with that offset). The project row im3_slow_hot (slow_cold at 85 C)
   keeps the high-R-and-C case in CI. The low-R-and-C case has no corner that
   an ``at`` can reach, so it is listed in signoff/pending.
 - **im3_slope at slow_hot_low_rc** (3.13 dB per dB) is a stretch row and gates
@@ -192,7 +193,7 @@ Other crossings
 
 IM3 also misses where the low supply or the high temperature meets typical or
 slow transistors, at crossings that the project rows below run in CI (im3 on
-the extracted core, clean-clone CI run of commit 0212367, no mismatch). The
+the extracted core, clean-clone CI run of commit 4884646, no mismatch). The
 gm_cell tail carries less than its 540 uA there, and the triode margin at
 the tone peaks is about +30 mV (design notes, IM3 at 1.62 V and 85 C on
 typical and slow parts).
@@ -205,18 +206,17 @@ typical and slow parts).
      - IM3 (limit -40 dBc)
    * - tt, 1.62 V, 85 C
      - im3_hot_1v62
-     - -37.6 dBc, missed, listed
+     - -37.3 dBc, missed, listed
    * - tt, 1.62 V, 85 C, input common mode 25 mV low and high
      - im3_input_cm_hot_1v62
-     - -36.7 and -38.4 dBc, missed, listed
+     - -36.4 and -38.1 dBc, missed, listed
    * - ss, 1.62 V, 27 C, high R and C
      - im3_slow_27
-     - -36.9 dBc, missed, listed
+     - -36.7 dBc, missed, listed
    * - ss, 1.8 V, 85 C, high R and C
      - im3_slow_hot_1v8
-     - -38.5 dBc, missed, listed
+     - -38.2 dBc, missed, listed
 
-At ff, 1.98 V, -40 C with low R and C the noise is 201.2 uVrms against
-200 uVrms and ota_2's DC gain 39.9 dB against 40 dB (``signoff sim`` of noise
-and integrator at fast_hot with temp = -40 on commit 0212367, extracted). No
-row holds this crossing yet.
+At ff, 1.98 V, -40 C with low R and C, the rows noise_fast_cold_1v98 and
+integrator_dc_gain_fast_cold_1v98 read 196.1 uVrms and 41.0 dB in the same
+CI run, met (design notes, Noise and DC gain at ff, 1.98 V and -40 C).

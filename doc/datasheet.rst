@@ -18,7 +18,7 @@ Figures on this sheet come from three kinds of run, and each is marked:
 
 Unless a figure names another run, it is from the sign-off run
 (``signoff run signoff/wiltune.toml``) of the clean-clone CI run of commit
-0212367.
+4884646.
 
 Operation
 ---------
@@ -59,11 +59,11 @@ ladder node has a common-mode feedback amplifier. We chose this because:
 - the ladder's floating capacitors and cross-coupled cells need a defined
   output common mode at every node, with 0.2 V of signal on a 1.62 V supply;
 - even-order products cancel, so the two-tone IM3 is set by the odd terms
-  alone: -52.4 to -42.1 dBc at 300 mVpp per tone over the five corners, and
-  -47.2 dBc at worst over 10 mismatch samples (extracted);
+  alone: -52.4 to -41.5 dBc at 300 mVpp per tone over the five corners, and
+  -45.3 dBc at worst over 10 mismatch samples (extracted);
 - common-mode disturbances reach the output only through mismatch. Per volt
   of differential against per volt of common-mode input, the rejection at
-  the edge is 34.8 to 49.5 dB over 20 mismatch samples, and 9 of them are
+  the edge is 35.3 to 51.9 dB over 20 mismatch samples, and 4 of them are
   below 40 dB (stretch row cmrr, missed (stretch), extracted).
 
 The cost is the tail device and the common-mode loops, which take part of the
@@ -73,9 +73,9 @@ the crossing crossing_im3_input_cm_low_rc below). Each node's common mode also r
 ladder's common-mode loops are coupled through the cells' common-mode gain.
 Node 2, which carries one cell, has two extra Miller capacitors to its trim
 gates for that reason. Broken at its amplifier's output in the tuned filter,
-each node's loop keeps at least 55.4 degrees of phase margin at the five
-corners, 74.3 degrees at tt and at ss with high R and C, both at 1.62 V and
-85 C, and 66.7 degrees over 10 mismatch samples at fast_hot_1v62 (rows
+each node's loop keeps at least 55.3 degrees of phase margin at the five
+corners, 74.0 degrees at tt and at ss with high R and C, both at 1.62 V and
+85 C, and 66.5 degrees over 10 mismatch samples at fast_hot_1v62 (rows
 ladder_cmfb_stability, ladder_cmfb_stability_hot_1v62 and
 ladder_cmfb_stability_mismatch, extracted).
 
@@ -89,15 +89,15 @@ hold the excess phase and DC gain by design instead:
   3.3% (design review, row R8), so the part common to every corner was taken
   out once by scaling the ladder capacitors at tt;
 - the rows integrator_excess_phase (at most 1 degree) and integrator_dc_gain
-  (at least 40 dB) hold what is left at the five corners; ota_2's DC gain
-  misses at ff, 1.98 V, -40 C, which no sign-off corner reaches (see Not yet
-  drawn or not yet met);
-- at the five corners the excess phase is 0.63 to 0.88 degree and the DC
-  gain 41.6 to 44.2 dB (integrator bench, extracted);
-- without a phase loop the edge stays within 3.986 to 4.025 MHz over the
+  (at least 40 dB) hold what is left at the five corners, and the row
+  integrator_dc_gain_fast_cold_1v98 holds the DC gain at ff, 1.98 V, -40 C;
+- at the five corners the excess phase is 0.60 to 0.85 degree and the DC
+  gain 42.7 to 45.1 dB, and at ff, 1.98 V, -40 C the DC gain is 41.0 dB
+  (integrator bench, extracted);
+- without a phase loop the edge stays within 3.988 to 4.030 MHz over the
   five corners at both ends of the temperature range, the mean and 3 sigma
-  over 20 mismatch samples span 3.80 to 4.18 MHz, and the ripple is 0.34 to
-  0.41 dB (tune_ac, extracted), against limits of 3.68 to 4.32 MHz and 1 dB.
+  over 20 mismatch samples span 3.80 to 4.19 MHz, and the ripple is 0.35 to
+  0.42 dB (tune_ac, extracted), against limits of 3.68 to 4.32 MHz and 1 dB.
 
 Pins
 ----
@@ -203,8 +203,9 @@ The response, edge, noise and settling curves are written by ``make
 datasheet-plots`` from the run folders of the sign-off run above (tune_ac at
 the five corners and over 20 mismatch samples at tt, noise and settle at tt,
 all extracted). The IM3 curve is from ``make sweeps`` on a clean clone of
-commit 27e61e5 (model, with one transistor point per corner), whose ladder
-lacked only the node-2 Miller capacitors. The drawn core is from ``make
+commit 27e61e5 (model, with one transistor point per corner), whose circuit
+lacked the node-2 Miller capacitors, the 8 kohm A1 mirror degeneration and
+the narrower cascode-bias diode. The drawn core is from ``make
 layout-plot``.
 
 .. image:: plots/response_corners.png
@@ -250,18 +251,16 @@ Not yet drawn or not yet met
 - The slave ladder, the bias block and the replica bias are not drawn. Their
   figures are from schematics with estimated wire loads.
 - IM3 at ss, 1.62 V and 85 C with high R and C, a crossing that no sign-off
-  corner reaches, is -31.7 dBc against -40 dBc (row im3_slow_hot, listed in
+  corner reaches, is -31.4 dBc against -40 dBc (row im3_slow_hot, listed in
   signoff/pending with three recorded attempts).
 - IM3 at ss, 1.62 V, 85 C with low R and C and the input common mode 25 mV
-  low is -39.5 dBc (crossings run, no sign-off row).
-- At ff, 1.98 V, -40 C with low R and C, a crossing that no sign-off corner
-  reaches, the noise fails at 201.2 uVrms against 200 uVrms and ota_2's DC
-  gain at 39.9 dB against 40 dB (``signoff sim`` of noise and integrator at
-  fast_hot with temp = -40 on commit 0212367, extracted; no row yet).
-- IM3 fails at tt, 1.62 V, 85 C: -37.6 dBc, and -36.7 dBc with the input
+  low is -39.2 dBc (``signoff sim`` of im3 in signoff/crossings/wiltune.toml
+  at slow_hot_low_rc on the circuit of commit 4884646, extracted; no
+  sign-off row).
+- IM3 fails at tt, 1.62 V, 85 C: -37.3 dBc, and -36.4 dBc with the input
   common mode 25 mV low (rows im3_hot_1v62 and im3_input_cm_hot_1v62). It
-  fails at ss with high R and C at 1.62 V and 27 C (-36.9 dBc, row
-  im3_slow_27) and at 1.8 V and 85 C (-38.5 dBc, row im3_slow_hot_1v8).
+  fails at ss with high R and C at 1.62 V and 27 C (-36.7 dBc, row
+  im3_slow_27) and at 1.8 V and 85 C (-38.2 dBc, row im3_slow_hot_1v8).
   All four rows are listed in signoff/pending. In operating points of
   the same decks at their settled vtune, the gm_cell tail carries 12 to 25%
   less than its 540 uA, and the triode margin at the tone peaks is about
@@ -270,5 +269,5 @@ Not yet drawn or not yet met
 - The stretch row dynamic_range is below 60 dB at the two low-supply fast
   corners (see the table), from the model, whose IM3 is optimistic as noted
   above.
-- The stretch row cmrr is missed: 34.8 dB at worst over 20 mismatch samples
+- The stretch row cmrr is missed: 35.3 dB at worst over 20 mismatch samples
   at tt, against 40 dB (see the table).

@@ -492,6 +492,75 @@ of the isolated triode p-well), or PMOS loads and cascodes with less Vdsat
 (wider, with more capacitance on every ladder node). The four rows stay
 listed in signoff/pending with the present figures.
 
+Noise and DC gain at ff, 1.98 V and -40 C
+-----------------------------------------
+
+- **Noise 201.2 uVrms and ota_2's DC gain 39.88 dB** at ff, 1.98 V, -40 C
+  with low R and C, against 200 uVrms and 40 dB (``signoff sim`` of noise
+  and integrator on the extracted core at fast_hot with temp = -40, commit
+  778b0e3). No sign-off corner combines ff with the high supply and -40 C;
+  the rows noise_fast_cold_1v98 and integrator_dc_gain_fast_cold_1v98 hold
+  that case. Operating points at the settled vtune show the cause. The tail's
+  Vds follows vcm up with the supply (0.18 V, against 0.07 V at
+  fast_cold_1v62), so the tail carries 493 uA against 408 uA. With the
+  triode Vds tuned to 0.12 V, the triode output conductance is then 3.6 times
+  its gm (3.0 at fast_cold_1v62). A1's noise reaches the output through that
+  conductance and gave half of the input noise, and the A1 mirror over a
+  quarter of A1's part. The PMOS load carried 189 uA only 41 mV above its
+  Vdsat, with 0.21 mS of output conductance against 0.13 mS at
+  fast_cold_1v62. Fix: the A1 mirror's degeneration resistors 4 to 8 kohm, in
+  the schematic and in the drawn master, and the cascode-bias diode XP_c 7.5
+  to 7 um wide, which moves about 10 mV from the PMOS cascode to the load.
+  a1m then sits 0.2 V below a1s at fast_hot_1v62, 0.14 V above the A1
+  reference device's Vdsat, and the load 50 to 82 mV above its Vdsat over
+  the five corners and this case. Result, in the clean-clone CI run of
+  commit 4884646 (extracted core): noise 196.1 uVrms and DC gain 41.05 dB at
+  ff, 1.98 V, -40 C; at the five corners the noise fell by 1.4 to 4.6 uVrms
+  (174.6 uVrms at worst, fast_cold_1v62) and the DC gain rose by 0.9 to
+  1.2 dB (42.7 dB at worst), against ``signoff sim`` runs of commit 778b0e3.
+  Each change was run alone first (same benches, this case): 8 kohm alone
+  lowered the noise by 5.4 uVrms with the tuning core as a schematic, and
+  XP_c alone raised the DC gain to 41.03 dB and left the noise at
+  201.3 uVrms. Less
+  cascode room costs IM3 where the cascode is short of it. The rows below
+  compare the clean-clone CI runs of commits 0212367 and 4884646 (im3 on the
+  extracted core):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Row and case
+       - Before
+       - After
+     * - im3, fast_hot_1v62
+       - -42.12 dBc
+       - -41.53 dBc
+     * - im3_input_cm, fast_hot_1v62, 25 mV low
+       - -41.28 dBc
+       - -40.71 dBc
+     * - im3_mismatch, worst of 10 samples at tt
+       - -47.16 dBc
+       - -45.25 dBc
+     * - im3_slow_hot (listed)
+       - -31.68 dBc
+       - -31.44 dBc
+     * - im3_hot_1v62 (listed)
+       - -37.60 dBc
+       - -37.26 dBc
+     * - im3_input_cm_hot_1v62, 25 mV low (listed)
+       - -36.70 dBc
+       - -36.41 dBc
+     * - im3_slow_27 (listed)
+       - -36.90 dBc
+       - -36.72 dBc
+     * - im3_slow_hot_1v8 (listed)
+       - -38.47 dBc
+       - -38.22 dBc
+
+  Every listed miss moved by less than 0.4 dB. The mismatch row lost 1.9 dB
+  at its worst sample; why mismatch moves it more than the nominal tt case
+  (-50.66 to -50.40 dBc) was not analysed.
+
 Redrawn master and the extracted netlist
 ----------------------------------------
 

@@ -186,7 +186,7 @@ schematic.
      - tune_ac prints vtoi_input_mv and the rectifier pair's share in every
        sample. 40 samples: V-to-I share 1.31 to 0.37 mV sigma, pair share
        0.81 to 0.38 mV, edge sigma 5.2% to 1.69% (3 sigma 3.80 to 4.20 MHz).
-       Row edge_mismatch in the CI run: mean 3.993 MHz, sigma 0.064 MHz
+       Row edge_mismatch in the CI run: mean 3.996 MHz, sigma 0.064 MHz
        (1.6%), 3 sigma 3.80 to 4.19 MHz, met.
    * - V2
      - The rectifier_pair bench read 0.35 mV sigma while the in-loop share
@@ -208,38 +208,39 @@ schematic.
        lvt diode, degenerated A1 mirror) is in the design, and the master is
        redrawn with it.
      - Row vtoi_static_error met at every corner (0.5 to 2.8 nA). In the CI
-       run im3 is met at every corner (worst -42.3 dBc at fast_hot_1v62),
-       im3_input_cm too (-41.5 dBc) and integrator_dc_gain (41.6 dB at
-       worst). The crossing ss, 1.62 V, 85 C still misses IM3 (-31.7 dBc
+       run im3 is met at every corner (worst -41.5 dBc at fast_hot_1v62),
+       im3_input_cm too (-40.7 dBc) and integrator_dc_gain (42.7 dB at
+       worst). The crossing ss, 1.62 V, 85 C still misses IM3 (-31.4 dBc
        with high R and C): project row im3_slow_hot, listed.
    * - V4
      - Noise is 228 uVrms at ff, 1.62 V, -40 C, where the loop tunes Vds
        down and A1's noise gain rises.
      - breaks noise
      - Triode devices 7 um wide, an A1 pair of 400 um and a 36/8 um A1
-       mirror with 4 kohm degeneration in the low-supply stack.
-     - Row noise in the CI run: 179.2 uVrms at fast_cold_1v62 (126.1 to 179.2
+       mirror with degeneration (4 kohm, 8 kohm since F4) in the low-supply
+       stack.
+     - Row noise in the CI run: 174.6 uVrms at fast_cold_1v62 (124.4 to 174.6
        over the corners), met.
    * - V5
      - CMRR is 36.6 to 64.7 dB over 20 mismatch samples, not the 234 dB of
        the symmetric schematic.
      - misreads cmrr
      - The locked stretch row runs on 20 samples, each judged.
-     - Stretch row cmrr in the CI run of commit 0212367: 34.8 to 49.5 dB over
-       the 20 samples, missed (stretch), listed.
+     - Stretch row cmrr in the CI run: 35.3 to 51.9 dB over the 20 samples,
+       missed (stretch), listed.
    * - V6
      - With mismatch, IM3 at tt reads -36.5 dBc in one sample of five.
      - breaks im3 on real parts
      - Project row im3_mismatch on 10 fixed-seed samples at tt, and the
        low-supply stack's margin.
-     - Row im3_mismatch in the CI run: -51.3 to -46.2 dBc over the 10
+     - Row im3_mismatch in the CI run: -51.1 to -45.3 dBc over the 10
        samples, met.
    * - V7
      - IM3 rises 3.1 dB per dB of tone, so fifth-order terms matter.
      - thin margin on im3
      - im3 can add windows 1 dB either side of the tones; the stretch row
        im3_slope prints the slope at tt.
-     - Stretch row im3_slope in the CI run: 2.99 dB per dB at tt, met.
+     - Stretch row im3_slope in the CI run: 2.88 dB per dB at tt, met.
    * - V8
      - The noise sweep stopped at 3.98 MHz, and inoise_total is about 3%
        above the integral of the input density.
@@ -291,8 +292,8 @@ schematic.
      - breaks power or noise
      - The noise was cut by A1's noise gain and its mirror, not by current.
        The wider load and cascode raise the power to 5.94 mW at tt.
-     - Row power in the CI run: 5.94 mW at tt, met, with noise 179.2 uVrms at
-       worst.
+     - Row power in the CI run: 5.94 mW at tt, met, with noise 174.6 uVrms at
+       worst over the five corners.
    * - W5
      - Five corners, the drawn core and more samples bring CI near 30
        minutes.
@@ -308,8 +309,8 @@ schematic.
        0.18 V at fast_cold_1v62.
      - misses a stability case
      - cmfb_loop, rgc_loop and replica_loop sweep 0.16 to 0.55 V.
-     - Rows in the CI run: CMFB 49.8 to 61.9, RGC 64.4 to 65.0 and replica
-       48.2 to 57.2 degrees over the five corners, met.
+     - Rows in the CI run: CMFB 51.4 to 62.0, RGC 65.8 to 68.7 and replica
+       47.9 to 57.4 degrees over the five corners, met.
 
 
 Finding on the whole filter
@@ -317,8 +318,9 @@ Finding on the whole filter
 
 Runs of the whole tuned filter after the drawn core was signed off found the
 rows below: F1 in a loop-gain run, F2 in a two-tone run, F3 in a reading of
-the AC sweeps. The last column names the clean-clone CI run of commit 95ea950
-for F1, of commit 1a58ab3 for F2 and of commit 0212367 for F3.
+the AC sweeps, F4 in noise and integrator runs at ff, 1.98 V, -40 C. The last
+column names the clean-clone CI run of commit 95ea950 for F1, of commit
+1a58ab3 for F2, of commit 0212367 for F3 and of commit 4884646 for F4.
 
 .. list-table::
    :header-rows: 1
@@ -347,3 +349,8 @@ for F1, of commit 1a58ab3 for F2 and of commit 0212367 for F3.
      - misreads cmrr
      - Each sweep writes its drive; both are read per volt; reference AC off.
      - Known-answer reader case; cmrr 34.8 dB worst, missed (stretch), listed.
+   * - F4
+     - Noise 201.2 uVrms and ota_2 DC gain 39.88 dB at ff, 1.98 V, -40 C.
+     - misses a row
+     - A1 mirror degeneration 8 kohm; XP_c 7 um, 10 mV more for the load.
+     - Two project rows: 196.1 uVrms and 41.0 dB, met.

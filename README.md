@@ -45,7 +45,7 @@ run below), because the triode gm of ota_in follows its gate common mode.
 ## Results
 
 The table below is signoff's spec/table.md from the whole `signoff run
-signoff/wiltune.toml` of the clean-clone CI run of commit 0212367. Every
+signoff/wiltune.toml` of the clean-clone CI run of commit 4884646. Every
 whole-filter bench in it simulates the tuning core extracted from its layout
 (capacitance only, with parallel fingers merged by `make extracted`); the
 ladder, bias and replica bias are schematic netlists with estimated wire
@@ -61,62 +61,63 @@ fault caught.
 
 Every row of the specification that the transistor netlists can show, the
 stretch rows aside, is met at the five sign-off corners, and the edge is held
-under mismatch (20 samples, mean 3.991 MHz, sigma 1.6%). The model agrees with
-the transistor edge to within 0.08% at every corner. IM3 misses -40 dBc where
+under mismatch (20 samples, mean 3.996 MHz, sigma 1.6%). The model agrees with
+the transistor edge to within 0.1% at every corner. IM3 misses -40 dBc where
 the low supply or the high temperature meets typical or slow transistors,
 which no sign-off corner reaches. The project rows im3_slow_hot (ss, 1.62 V,
 85 C), im3_hot_1v62 and im3_input_cm_hot_1v62 (tt, 1.62 V, 85 C), im3_slow_27
 (ss, 1.62 V, 27 C) and im3_slow_hot_1v8 (ss, 1.8 V, 85 C) are missed and
 listed with their reasons in signoff/pending, so `SIGNOFF OPEN` is the
-expected verdict. At ff, 1.98 V, -40 C, which no row holds yet, the noise
-(201.2 uVrms) and ota_2's DC gain (39.9 dB) miss as well (`signoff sim` of
-noise and integrator at fast_hot with temp = -40 on commit 0212367; Crossings,
-in the design documents, section Other crossings). The stretch row
-dynamic_range, which gates nothing, is below 60 dB at the two low-supply fast
-corners, and the model it comes from reads IM3 2.7 to 6.6 dB better than the
-transistors (doc/sweeps). The stretch row cmrr is 34.8 dB at worst over 20
-mismatch samples at tt, against 40 dB. signoff/pending lists both.
+expected verdict. At ff, 1.98 V, -40 C the project rows
+noise_fast_cold_1v98 (196.1 uVrms) and integrator_dc_gain_fast_cold_1v98
+(41.0 dB) are met. The stretch row dynamic_range, which gates nothing, is
+below 60 dB at the two low-supply fast corners, and the model it comes from
+reads IM3 2.7 to 6.6 dB better than the transistors (doc/sweeps). The
+stretch row cmrr is 35.3 dB at worst over 20 mismatch samples at tt, against
+40 dB. signoff/pending lists both.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB edge after power-up tuning, typical corner | at least 3.68, at most 4.32 | 3.9996 | MHz | tt | 3.9996 | 3.9996 | met on the schematic |
-| -3 dB edge after power-up tuning, every corner at both ends of the temperature range | at least 3.68, at most 4.32 | 4.0246 | MHz | fast_hot_1v62 temp=-40 | 3.9855 | 4.0246 | met on the schematic |
-| -3 dB edge after power-up tuning, mean and 3 sigma of fixed-seed mismatch samples | at least 3.68, at most 4.32 | 3.7985 | MHz | tt, 3sigma of 20 samples | 3.7985 | 4.1835 | met on the schematic |
-| passband ripple | at most 1 | 0.40601 | dB | fast_cold_1v62 | 0.34018 | 0.40601 | met on the schematic |
-| attenuation from 12 to 100 MHz below the passband gain | at least 30 | 40.392 | dB | slow_cold | 40.392 | 40.828 | met on the schematic |
-| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each, loop running | at most -40 | -42.118 | dBc | fast_hot_1v62 | -52.447 | -42.118 | met on the schematic |
-| input-referred noise of the filter, 10 kHz to 4 MHz, rms | at most 200 | 179.21 | uV | fast_cold_1v62 | 126.18 | 179.21 | met on the schematic |
-| total power, filter and tuning | at most 6 | 5.9368 | mW | tt | 5.9368 | 5.9368 | met on the schematic |
-| vctrl within 2 mV of its final mean, averaged over one reference period, from either rail | at most 100 | 46.897 | us | fast_hot start_level=0 | 30.769 | 46.897 | met on the schematic |
-| vctrl within 2 mV of its final mean, averaged over one reference period, from a supply ramp | at most 100 | 47.91 | us | slow_cold | 38.387 | 47.91 | met on the schematic |
-| phase margin of the common-mode feedback loop | at least 45 | 49.752 | deg | fast_hot_1v62 | 49.752 | 61.87 | met on the schematic |
-| phase margin of the regulated-gate cascode loops | at least 45 | 64.362 | deg | fast_cold_1v62 | 64.362 | 64.967 | met on the schematic |
-| phase margin of the replica bias loop | at least 45 | 48.197 | deg | fast_hot_1v62 | 48.197 | 57.221 | met on the schematic |
-| DC gain of every integrator, the lowest | at least 40 | 41.635 | dB | fast_hot | 41.635 | 44.212 | met on the schematic |
-| magnitude of the excess phase of every integrator at its unity-gain frequency, the largest | at most 1 | 0.88319 | deg | fast_hot | 0.62751 | 0.88319 | met on the schematic |
-| magnitude of the model edge error against the transistor edge at the same corner | at most 2 | 0.074412 | % | fast_cold_1v62 | 0.0062566 | 0.074412 | met on the schematic |
-| one tone's rms at -40 dBc IM3 against integrated noise, from the model | at least 60 | 58.719 | dB | fast_cold_1v62 | 58.719 | 61.652 | missed on the schematic (stretch) |
-| common-mode rejection at the edge, every one of the fixed-seed mismatch samples | at least 40 | 34.827 | dB | tt sample 9 | 34.827 | 49.45 | missed on the schematic (stretch) |
-| passband ripple with the input common mode 25 mV either side of the vcm pin | at most 1 | 0.40634 | dB | fast_cold_1v62 input_cm_offset=0.025 | 0.34355 | 0.40634 | met on the schematic |
-| IM3 with the input common mode 25 mV either side of the vcm pin | at most -40 | -41.28 | dBc | fast_hot_1v62 input_cm_offset=-0.025 | -52.53 | -41.28 | met on the schematic |
-| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each, every one of the fixed-seed mismatch samples | at most -40 | -47.157 | dBc | tt sample 1 | -51.646 | -47.157 | met on the schematic |
-| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each at ss, 1.62 V and 85 C with high R and C | at most -40 | -31.681 | dBc | slow_cold temp=85 | -31.681 | -31.681 | missed on the schematic |
-| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each at tt, 1.62 V and 85 C | at most -40 | -37.564 | dBc | tt temp=85 vdd=1.62 | -37.564 | -37.564 | missed on the schematic |
-| IM3 at tt, 1.62 V and 85 C with the input common mode 25 mV either side of the vcm pin | at most -40 | -36.703 | dBc | tt input_cm_offset=-0.025 temp=85 vdd=1.62 | -38.446 | -36.703 | missed on the schematic |
-| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each at ss, 1.62 V and 27 C with high R and C | at most -40 | -36.925 | dBc | slow_cold temp=27 | -36.925 | -36.925 | missed on the schematic |
-| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each at ss, 1.8 V and 85 C with high R and C | at most -40 | -38.471 | dBc | slow_cold temp=85 vdd=1.8 | -38.471 | -38.471 | missed on the schematic |
-| rise of IM3 in dBc per dB of tone, from tones 1 dB either side of 300 mVpp | at most 3 | 2.8401 | dB/dB | tt im3_slope=1 | 2.8401 | 2.8401 | met on the schematic (stretch) |
-| -3 dB edge with the reference common mode 50 mV either side of vcm | at least 3.68, at most 4.32 | 3.9996 | MHz | tt ref_cm_offset=-0.05 | 3.9996 | 3.9996 | met on the schematic |
-| IM3 of the Verilog-A model for 3.8 and 3.9 MHz tones of 300 mVpp each, parameters fitted at the same corner | at most -40 | -46.535 | dBc | fast_hot_1v62 | -58.686 | -46.535 | met on the schematic |
-| phase margin of each ladder node's common-mode feedback loop, broken at its amplifier output in the tuned filter, the least | at least 45 | 55.366 | deg | fast_hot | 55.366 | 72.079 | met on the schematic |
-| phase margin of each ladder node's common-mode feedback loop at 1.62 V and 85 C, tt and ss with high R and C | at least 45 | 74.31 | deg | tt temp=85 vdd=1.62 | 74.31 | 76.746 | met on the schematic |
-| phase margin of each ladder node's common-mode feedback loop, every one of the fixed-seed mismatch samples at fast_hot_1v62 | at least 45 | 66.677 | deg | fast_hot_1v62 sample 8 | 66.677 | 72.855 | met on the schematic |
+| -3 dB edge after power-up tuning, typical corner | at least 3.68, at most 4.32 | 4.0039 | MHz | tt | 4.0039 | 4.0039 | met on the schematic |
+| -3 dB edge after power-up tuning, every corner at both ends of the temperature range | at least 3.68, at most 4.32 | 4.0296 | MHz | fast_hot_1v62 temp=-40 | 3.9881 | 4.0296 | met on the schematic |
+| -3 dB edge after power-up tuning, mean and 3 sigma of fixed-seed mismatch samples | at least 3.68, at most 4.32 | 3.8047 | MHz | tt, 3sigma of 20 samples | 3.8047 | 4.1866 | met on the schematic |
+| passband ripple | at most 1 | 0.42037 | dB | fast_cold_1v62 | 0.35366 | 0.42037 | met on the schematic |
+| attenuation from 12 to 100 MHz below the passband gain | at least 30 | 40.38 | dB | slow_cold | 40.38 | 40.827 | met on the schematic |
+| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each, loop running | at most -40 | -41.535 | dBc | fast_hot_1v62 | -52.431 | -41.535 | met on the schematic |
+| input-referred noise of the filter, 10 kHz to 4 MHz, rms | at most 200 | 174.58 | uV | fast_cold_1v62 | 124.38 | 174.58 | met on the schematic |
+| total power, filter and tuning | at most 6 | 5.9366 | mW | tt | 5.9366 | 5.9366 | met on the schematic |
+| vctrl within 2 mV of its final mean, averaged over one reference period, from either rail | at most 100 | 50.115 | us | fast_hot start_level=0 | 30.829 | 50.115 | met on the schematic |
+| vctrl within 2 mV of its final mean, averaged over one reference period, from a supply ramp | at most 100 | 47.469 | us | slow_cold | 38.043 | 47.469 | met on the schematic |
+| phase margin of the common-mode feedback loop | at least 45 | 51.432 | deg | fast_hot_1v62 | 51.432 | 62.008 | met on the schematic |
+| phase margin of the regulated-gate cascode loops | at least 45 | 65.786 | deg | fast_cold_1v62 | 65.786 | 68.663 | met on the schematic |
+| phase margin of the replica bias loop | at least 45 | 47.853 | deg | fast_hot_1v62 | 47.853 | 57.37 | met on the schematic |
+| DC gain of every integrator, the lowest | at least 40 | 42.679 | dB | fast_cold_1v62 | 42.679 | 45.122 | met on the schematic |
+| magnitude of the excess phase of every integrator at its unity-gain frequency, the largest | at most 1 | 0.84753 | deg | fast_hot | 0.59585 | 0.84753 | met on the schematic |
+| magnitude of the model edge error against the transistor edge at the same corner | at most 2 | 0.096714 | % | fast_cold_1v62 | 0.0035934 | 0.096714 | met on the schematic |
+| one tone's rms at -40 dBc IM3 against integrated noise, from the model | at least 60 | 58.916 | dB | fast_cold_1v62 | 58.916 | 61.718 | missed on the schematic (stretch) |
+| common-mode rejection at the edge, every one of the fixed-seed mismatch samples | at least 40 | 35.265 | dB | tt sample 5 | 35.265 | 51.869 | missed on the schematic (stretch) |
+| passband ripple with the input common mode 25 mV either side of the vcm pin | at most 1 | 0.42086 | dB | fast_cold_1v62 input_cm_offset=0.025 | 0.35661 | 0.42086 | met on the schematic |
+| IM3 with the input common mode 25 mV either side of the vcm pin | at most -40 | -40.713 | dBc | fast_hot_1v62 input_cm_offset=-0.025 | -52.269 | -40.713 | met on the schematic |
+| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each, every one of the fixed-seed mismatch samples | at most -40 | -45.254 | dBc | tt sample 6 | -51.1 | -45.254 | met on the schematic |
+| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each at ss, 1.62 V and 85 C with high R and C | at most -40 | -31.438 | dBc | slow_cold temp=85 | -31.438 | -31.438 | missed on the schematic |
+| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each at tt, 1.62 V and 85 C | at most -40 | -37.257 | dBc | tt temp=85 vdd=1.62 | -37.257 | -37.257 | missed on the schematic |
+| IM3 at tt, 1.62 V and 85 C with the input common mode 25 mV either side of the vcm pin | at most -40 | -36.407 | dBc | tt input_cm_offset=-0.025 temp=85 vdd=1.62 | -38.13 | -36.407 | missed on the schematic |
+| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each at ss, 1.62 V and 27 C with high R and C | at most -40 | -36.716 | dBc | slow_cold temp=27 | -36.716 | -36.716 | missed on the schematic |
+| IM3 for 3.8 and 3.9 MHz tones of 300 mVpp each at ss, 1.8 V and 85 C with high R and C | at most -40 | -38.223 | dBc | slow_cold temp=85 vdd=1.8 | -38.223 | -38.223 | missed on the schematic |
+| input-referred noise of the filter, 10 kHz to 4 MHz, rms, at ff, 1.98 V and -40 C with low R and C | at most 200 | 196.1 | uV | fast_hot temp=-40 | 196.1 | 196.1 | met on the schematic |
+| DC gain of every integrator, the lowest, at ff, 1.98 V and -40 C with low R and C | at least 40 | 41.045 | dB | fast_hot temp=-40 | 41.045 | 41.045 | met on the schematic |
+| rise of IM3 in dBc per dB of tone, from tones 1 dB either side of 300 mVpp | at most 3 | 2.8751 | dB/dB | tt im3_slope=1 | 2.8751 | 2.8751 | met on the schematic (stretch) |
+| -3 dB edge with the reference common mode 50 mV either side of vcm | at least 3.68, at most 4.32 | 4.0039 | MHz | tt ref_cm_offset=-0.05 | 4.0039 | 4.0039 | met on the schematic |
+| IM3 of the Verilog-A model for 3.8 and 3.9 MHz tones of 300 mVpp each, parameters fitted at the same corner | at most -40 | -46.417 | dBc | fast_hot_1v62 | -58.634 | -46.417 | met on the schematic |
+| phase margin of each ladder node's common-mode feedback loop, broken at its amplifier output in the tuned filter, the least | at least 45 | 55.325 | deg | fast_hot | 55.325 | 71.732 | met on the schematic |
+| phase margin of each ladder node's common-mode feedback loop at 1.62 V and 85 C, tt and ss with high R and C | at least 45 | 73.995 | deg | tt temp=85 vdd=1.62 | 73.995 | 76.474 | met on the schematic |
+| phase margin of each ladder node's common-mode feedback loop, every one of the fixed-seed mismatch samples at fast_hot_1v62 | at least 45 | 66.508 | deg | fast_hot_1v62 sample 8 | 66.508 | 72.454 | met on the schematic |
 | V-to-I output current at zero input, vtune 0.7 to 1.1 V, largest magnitude | at most 10 | 2.7862 | nA | fast_hot_1v62 | 0.50726 | 2.7862 | met on the schematic |
 | rectified mean per peak amplitude around 100 mV, the slope the loop gain is sized on | at least 0.3 | 0.32269 | mV/mV | fast_hot | 0.32269 | 0.42857 | met on the schematic |
 | difference of the two rectifiers' means at equal amplitude, sigma of fixed-seed mismatch samples | at most 0.6 | 0.40932 | mV | tt, sigma of 20 samples | 0.40932 | 0.40932 | met on the schematic |
-| vctrl settling from either rail with a 20 mV master input offset of either sign | at most 100 | 72.453 | us | slow_cold master_offset=-0.02 start_level=0 | 38.352 | 72.453 | met on the schematic |
-| vctrl settling from a supply ramp with a 20 mV master input offset of either sign | at most 100 | 80.541 | us | slow_cold master_offset=-0.02 | 63.437 | 80.541 | met on the schematic |
-| master output DC difference after settling, with a 20 mV master input offset of either sign | at most 20 | 1.6921 | mV | slow_cold master_offset=-0.02 start_level=0 | 0.16575 | 1.6921 | met on the schematic |
+| vctrl settling from either rail with a 20 mV master input offset of either sign | at most 100 | 58.088 | us | slow_cold master_offset=-0.02 start_level=0 | 38.692 | 58.088 | met on the schematic |
+| vctrl settling from a supply ramp with a 20 mV master input offset of either sign | at most 100 | 65.265 | us | slow_cold master_offset=-0.02 | 51.539 | 65.265 | met on the schematic |
+| master output DC difference after settling, with a 20 mV master input offset of either sign | at most 20 | 0.60415 | mV | tt master_offset=0.02 start_level=0 | 0.12767 | 0.60415 | met on the schematic |
 
 ![Response after power-up tuning at tt](doc/response.png)
 
@@ -216,15 +217,15 @@ The view is written by `make layout-plot`.
 | `make datasheet-table` | doc/characteristics.rst, the datasheet's table, from the report of the last `make signoff` |
 
 CI (`.ci/run`) installs what it uses, runs `make test` and prints
-signoff/pending. The clean-clone run of commit 0212367 took 3960 s (66 minutes)
-on 8 cores and 428 CPU-minutes of user time (`time bash .ci/run`): about
-13 minutes for signoff/tuning_core.toml (DRC, LVS, extraction, ten
-core_settle runs and the layout fault) and 55 minutes for
-signoff/wiltune.toml (spec check 2691 s and faults 627 s), after drawing and
+signoff/pending. The clean-clone run of commit 4884646 took 2041 s (34 minutes)
+on 8 cores and 213 CPU-minutes of user time (`time bash .ci/run`): about
+7 minutes for signoff/tuning_core.toml (DRC, LVS, extraction, ten
+core_settle runs and the layout fault) and 28 minutes for
+signoff/wiltune.toml (spec check 1327 s and faults 367 s), after drawing and
 extracting the core. By the file times of their run folders, which start
-after each run's set-up and so read low, im3 took at least 123
-single-core minutes, tune_ac 95, settle and startup 54, the model bench 35
-and ladder_cmfb_loop 19. That is about three times the 150 CPU-minutes that
+after each run's set-up and so read low, im3 took at least 59
+single-core minutes, tune_ac 49, settle and startup 24, the model bench 17
+and ladder_cmfb_loop 9. That is about 1.4 times the 150 CPU-minutes that
 a two-core CI machine allows. The whole-filter benches simulate the
 extraction with its parallel fingers merged into multi-finger devices, which
 gave the same edge to five digits and ran 2.5 times faster than Magic's
