@@ -16,7 +16,7 @@ XN_t vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 p
 
 * CASCODE BIAS
 XN_c vbc ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS unit
-XP_c vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ W/L leaves the load 50 mV or more above Vdsat, for DC gain at ff, 1.98 V, -40 C, and gives the cascode the rest
+XP_c vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ W/L leaves the load 50 to 82 mV above Vdsat at the five corners and at ff, 1.98 V, -40 C, for DC gain, and gives the cascode the rest
 
 * COMMON MODE
 * The divider returns to an lvt diode instead of vss, so that vcm follows the threshold
